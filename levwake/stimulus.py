@@ -1,0 +1,236 @@
+import argparse
+import math
+import sys
+from pathlib import Path
+
+from levwake.schedule import ROOT, ROWS, WORD_BITS, Entry, Schedule, check
+
+COMMAND = "python3 -m levwake.stimulus"
+
+PERIOD_NS = 20.0
+FIRST_RISE_NS = 50.0
+EDGE_NS = 0.1
+SETTLE_NS = 3.0  # inputs and WAKE move this long after a falling edge
+POWER_UP_CYCLES = 3
+CALIBRATION_CYCLES = 24
+STOPPED_PERIODS = 2
+SLEEP_NS = 200.0
+ABORT_RISE = 5  # WAKE falls on this rising edge after the aborted wake rises
+ABORT_DELAY_NS = 3.0
+ABORT_LOW_CYCLES = 3
+WARM_UP_READS = 24
+END_CYCLES = 2
+ENERGY_READS = 8
+
+CHECKERBOARD = (0x5555, 0xAAAA)
+WORD_MASK = (1 << WORD_BITS) - 1
+ADDRESS_BITS = 4
+
+CONTROL_PINS = ["clk", "wake", "ce", "we"] + [f"a{bit}" for bit in range(ADDRESS_BITS)]
+MACRO_PINS = CONTROL_PINS + [f"d{bit}" for bit in range(WORD_BITS)]
+MARGIN_PINS = CONTROL_PINS
+
+
+class Sequence:
+    def __init__(self, memory=None):
+        self.entries = []
+        self.memory = dict(memory or {})
+        self.next_rise = FIRST_RISE_NS
+        self.running = True
+        self.count = 0
+
+    @property
+    def last_fall(self):
+        return self.next_rise - PERIOD_NS / 2
+
+    def cycle(self, op, phase, address=None, data=None):
+        if not self.running:
+            raise ValueError("cycle while the clock is stopped")
+        if op == "write":
+            self.memory[address] = data
+        elif op == "read":
+            data = self.memory[address]
+        entry = Entry(self.count, self.next_rise, op, address, data, phase)
+        self.entries.append(entry)
+        self.count += 1
+        self.next_rise += PERIOD_NS
+        return entry
+
+    def event(self, op, t_ns, phase):
+        self.entries.append(Entry(None, t_ns, op, phase=phase))
+
+    def stop_clock(self, phase):
+        self.event("clock_stop", self.last_fall, phase)
+        self.running = False
+
+    def start_clock(self, not_before_ns, phase):
+        # restart on the original grid of rising edges
+        slots = math.ceil((not_before_ns - FIRST_RISE_NS) / PERIOD_NS - 1e-9)
+        self.next_rise = FIRST_RISE_NS + slots * PERIOD_NS
+        self.running = True
+        self.event("clock_start", self.next_rise, phase)
+
+    def schedule(self):
+        schedule = Schedule(list(self.entries), PERIOD_NS, self.next_rise)
+        check(schedule)
+        return schedule
+
+
+def wake_and_calibrate(sequence):
+    for _ in range(POWER_UP_CYCLES):
+        sequence.cycle("idle", "power_up")
+    sequence.event("wake_up", sequence.last_fall + SETTLE_NS, "wake1")
+    for _ in range(CALIBRATION_CYCLES):
+        sequence.cycle("idle", "wake1")
+
+
+def finish(sequence):
+    for _ in range(END_CYCLES):
+        sequence.cycle("idle", "end")
+    return sequence.schedule()
+
+
+def macro_schedule():
+    sequence = Sequence()
+    wake_and_calibrate(sequence)
+
+    # checkerboard, then its inverse
+    for row in range(ROWS):
+        sequence.cycle("write", "checker_write", row, CHECKERBOARD[row % 2])
+    for row in range(ROWS):
+        sequence.cycle("read", "checker_read", row)
+    for row in range(ROWS):
+        sequence.cycle("write", "inverse_write", row, CHECKERBOARD[row % 2] ^ WORD_MASK)
+    sequence.cycle("read", "pre_sleep_read", 1)
+
+    # sleep: clock first, then WAKE
+    sequence.stop_clock("sleep")
+    sleep_start = sequence.last_fall + STOPPED_PERIODS * PERIOD_NS + SETTLE_NS
+    sequence.event("wake_down", sleep_start, "sleep")
+
+    # wake aborted during its search
+    sequence.start_clock(sleep_start + SLEEP_NS, "abort")
+    sequence.cycle("idle", "abort")
+    sequence.event("wake_up", sequence.last_fall + SETTLE_NS, "abort")
+    for _ in range(ABORT_RISE - 1):
+        sequence.cycle("idle", "abort")
+    abort = sequence.cycle("abort", "abort")
+    sequence.event("wake_down", abort.t_ns + ABORT_DELAY_NS, "abort")
+    for _ in range(ABORT_LOW_CYCLES):
+        sequence.cycle("idle", "abort")
+
+    # second wake, read at once
+    sequence.event("wake_up", sequence.last_fall + SETTLE_NS, "wake2")
+    for _ in range(WARM_UP_READS):
+        sequence.cycle("read", "wake2_read", 0)
+    for row in range(1, ROWS):
+        sequence.cycle("read", "inverse_read", row)
+    return finish(sequence)
+
+
+def energy_schedule():
+    sequence = Sequence(memory={0: 0x0000})
+    wake_and_calibrate(sequence)
+    for _ in range(ENERGY_READS):
+        sequence.cycle("read", "energy_read", 0)
+    return finish(sequence)
+
+
+def margin_schedule():
+    sequence = Sequence(memory={0: 0x0000, 1: WORD_MASK})
+    wake_and_calibrate(sequence)
+    sequence.cycle("read", "selected_zero", 0)
+    sequence.cycle("read", "selected_one", 1)
+    return finish(sequence)
+
+
+def input_changes(schedule, pins):
+    """Level changes (t_ns, 0 or 1) of each pin; every pin starts low."""
+    levels = {pin: 0 for pin in pins}
+    changes = {pin: [] for pin in pins}
+
+    def move(pin, t_ns, level):
+        if pin in levels and levels[pin] != level:
+            levels[pin] = level
+            changes[pin].append((t_ns, level))
+
+    address = 0
+    data = 0
+    timed = []
+    for entry in schedule.entries:
+        if entry.op == "wake_up":
+            timed.append((entry.t_ns, "wake", 1))
+        elif entry.op == "wake_down":
+            timed.append((entry.t_ns, "wake", 0))
+        elif entry.is_cycle:
+            setup = entry.t_ns - PERIOD_NS / 2 + SETTLE_NS
+            if entry.address is not None:
+                address = entry.address
+            if entry.op == "write":
+                data = entry.data
+            timed.append((setup, "ce", int(entry.op in ("read", "write"))))
+            timed.append((setup, "we", int(entry.op == "write")))
+            timed += [(setup, f"a{bit}", (address >> bit) & 1) for bit in range(ADDRESS_BITS)]
+            timed += [(setup, f"d{bit}", (data >> bit) & 1) for bit in range(WORD_BITS)]
+            timed.append((entry.t_ns, "clk", 1))
+            timed.append((entry.t_ns + PERIOD_NS / 2, "clk", 0))
+    for t_ns, pin, level in sorted(timed, key=lambda item: item[0]):
+        move(pin, t_ns, level)
+    return changes
+
+
+def _time(t_ns):
+    text = f"{t_ns:.3f}".rstrip("0").rstrip(".")
+    return "0" if text in ("0", "-0") else text + "n"
+
+
+def pwl_source(pin, changes):
+    points = [("0", "0")]
+    level = 0
+    for t_ns, new in changes:
+        points.append((_time(t_ns - EDGE_NS / 2), "{vdd}" if level else "0"))
+        points.append((_time(t_ns + EDGE_NS / 2), "{vdd}" if new else "0"))
+        level = new
+    lines = [f"v{pin}_src {pin}_src 0 pwl("]
+    for start in range(0, len(points), 4):
+        lines.append("+ " + " ".join(f"{t} {v}" for t, v in points[start:start + 4]))
+    lines.append("+ )")
+    return "\n".join(lines)
+
+
+def stimulus_text(schedule, pins):
+    changes = input_changes(schedule, pins)
+    parts = [f"* generated by {COMMAND}, do not edit"]
+    parts += [pwl_source(pin, changes[pin]) for pin in pins]
+    return "\n".join(parts) + "\n"
+
+
+BENCHES = {
+    "macro": (macro_schedule, MACRO_PINS),
+    "energy": (energy_schedule, MACRO_PINS),
+    "margin": (margin_schedule, MARGIN_PINS),
+}
+
+
+def generated_files():
+    files = {}
+    for name, (build, pins) in BENCHES.items():
+        schedule = build()
+        files[f"{name}_stim.inc"] = stimulus_text(schedule, pins)
+        files[f"{name}_schedule.csv"] = schedule.text(COMMAND)
+    return files
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND)
+    parser.add_argument("--bench", type=Path, default=ROOT / "bench", help="output folder")
+    arguments = parser.parse_args(argv)
+    arguments.bench.mkdir(parents=True, exist_ok=True)
+    for name, text in generated_files().items():
+        (arguments.bench / name).write_text(text)
+        print(arguments.bench / name)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

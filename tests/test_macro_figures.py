@@ -1,0 +1,474 @@
+import io
+import os
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from levwake import macro_figures, stimulus
+from levwake.schedule import ROOT
+
+VDD = 1.8
+DRIVER_NS = 0.3
+RAMP_NS = 0.1
+Q_RAMP_NS = 0.2
+READY_AFTER_WAKE_NS = 337.2
+CAL_AFTER_WAKE_NS = 57.2
+RESET_NS = 0.3
+SE_NS = 1.8
+SE_LOW_NS = 10.5
+CODES = [9, 10]
+
+SCHEDULE = stimulus.macro_schedule()
+READS = {entry.cycle: entry for entry in SCHEDULE.reads()}
+WAKE2_RISE_NS = next(entry.t_ns for entry in SCHEDULE.events if entry.op == "wake_up" and entry.phase == "wake2") + DRIVER_NS
+FIRST_AFTER_WAKE2 = min(cycle for cycle, entry in READS.items() if entry.t_ns > WAKE2_RISE_NS + READY_AFTER_WAKE_NS)
+
+
+def access_default(bit):
+    return 2.0 + 0.01 * bit
+
+
+@dataclass
+class FakeMacro:
+    access: dict = field(default_factory=dict)
+    se_delay: dict = field(default_factory=dict)
+    stuck: set = field(default_factory=set)
+    toggles: list = field(default_factory=list)
+    fault: list = field(default_factory=list)
+    wake2_ready: bool = True
+    cal_in_abort: bool = True
+    se_at_abort: bool = False
+    q_start: int = 0x0F0F
+    level: float = VDD
+    clock_shift_ns: float = 0.0
+    invert_clock: bool = False
+
+    def build(self):
+        d = DRIVER_NS
+        events = {name: [] for name in macro_figures.COLUMNS}
+
+        def put(name, t_ns, value, ramp=RAMP_NS):
+            events[name].append((t_ns, value, ramp))
+
+        def put_code(t_ns, code):
+            for bit in range(4):
+                put(f"code{bit}", t_ns, (code >> bit) & 1)
+
+        for entry in SCHEDULE.cycles:
+            put("clk", entry.t_ns + d + self.clock_shift_ns, 1)
+            put("clk", entry.t_ns + SCHEDULE.period_ns / 2 + d + self.clock_shift_ns, 0)
+
+        # controller: a search that ends 17 cycles after WAKE rises
+        wakes = [entry for entry in SCHEDULE.events if entry.op in ("wake_up", "wake_down")]
+        ready_spans = []
+        completed = 0
+        for index, entry in enumerate(wakes):
+            put("wake", entry.t_ns + d, int(entry.op == "wake_up"))
+            if entry.op != "wake_up":
+                continue
+            rise = entry.t_ns + d
+            down = wakes[index + 1].t_ns + d if index + 1 < len(wakes) else None
+            ready = rise + READY_AFTER_WAKE_NS
+            start = rise + CAL_AFTER_WAKE_NS
+            second = completed == 1
+            if (down is None or down > ready) and (self.wake2_ready or not second):
+                put("cal", start, 1)
+                put_code(start, 8)
+                put_code(ready - 20, CODES[completed])
+                put("cal", ready, 0)
+                put("ready", ready, 1)
+                ready_spans.append((ready, down if down is not None else np.inf))
+                completed += 1
+                if down is not None:
+                    put("ready", down + RESET_NS, 0)
+                    put_code(down + RESET_NS, 0)
+            elif down is not None and down > start:
+                if self.cal_in_abort:
+                    put("cal", start, 1)
+                    put("cal", down + RESET_NS, 0)
+                put_code(start, 8)
+                put_code(down + RESET_NS, 0)
+                if self.se_at_abort:
+                    put("se", down - 1.0, 1)
+                    put("se", down + 2.0, 0)
+
+        # reads and stray Q moves, in time order
+        actions = [(t_ns, "toggle", bit) for t_ns, bit in self.toggles]
+        for entry in READS.values():
+            t_clk = entry.t_ns + d
+            if any(low < t_clk < high for low, high in ready_spans):
+                actions.append((t_clk, "read", entry))
+        self.judged = []
+        state = self.q_start
+        q_toggles = {bit: [] for bit in range(16)}
+        for t_ns, kind, item in sorted(actions, key=lambda action: action[0]):
+            if kind == "toggle":
+                q_toggles[item].append(t_ns)
+                state ^= 1 << item
+                continue
+            self.judged.append(item.cycle)
+            se = self.se_delay.get(item.cycle, SE_NS)
+            put("se", t_ns + se, 1)
+            put("se", t_ns + SE_LOW_NS, 0)
+            for bit in range(16):
+                expected = (item.data >> bit) & 1
+                if (state >> bit) & 1 != expected and (item.cycle, bit) not in self.stuck:
+                    q_toggles[bit].append(t_ns + self.access.get((item.cycle, bit), access_default(bit)))
+                    state ^= 1 << bit
+        for bit, times in q_toggles.items():
+            value = (self.q_start >> bit) & 1
+            for t_ns in sorted(times):
+                value ^= 1
+                put(f"q{bit}", t_ns, value, Q_RAMP_NS)
+
+        for low, high in self.fault:
+            put("fault", low, 1)
+            put("fault", high, 0)
+
+        starts = {"clk": 1 if self.invert_clock else 0}
+        starts.update({f"q{bit}": (self.q_start >> bit) & 1 for bit in range(16)})
+        traces = {}
+        for name, items in events.items():
+            value = starts.get(name, 0)
+            times, values = [0.0], [value]
+            for t_ns, new, ramp in sorted(items):
+                if name == "clk" and self.invert_clock:
+                    new = 1 - new
+                if new == value:
+                    continue
+                times += [t_ns - ramp / 2, t_ns + ramp / 2]
+                values += [value, new]
+                value = new
+            times.append(SCHEDULE.duration_ns)
+            values.append(value)
+            traces[name] = (np.array(times), np.array(values, dtype=float) * self.level)
+        grid = np.unique(np.concatenate([times for times, _ in traces.values()]))
+        grid = grid[(grid >= 0) & (grid <= SCHEDULE.duration_ns)]
+        self.grid = grid * 1e-9
+        self.columns = {name: np.interp(grid, *trace) for name, trace in traces.items()}
+        return self
+
+    def write(self, folder, style="plain", drop=None):
+        names = [name for name in macro_figures.COLUMNS if name != drop]
+        header = {"plain": lambda n: n, "vector": lambda n: f"v({n})", "upper": lambda n: f"V({n.upper()})"}[style]
+        lines = [" " + " ".join(f"{label:<19}" for label in ["time"] + [header(name) for name in names])]
+        table = np.column_stack([self.grid] + [self.columns[name] for name in names])
+        lines += [" " + " ".join(f"{value: .12e}" for value in row) + " " for row in table]
+        path = Path(folder) / macro_figures.WAVE_FILE
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+
+def run(folder, schedule=None, vdd=VDD, environ=None):
+    schedule = schedule or write_schedule(folder)
+    stdout, stderr = io.StringIO(), io.StringIO()
+    environ = {"SIGNOFF_VDD": str(vdd)} if environ is None else environ
+    status = macro_figures.main([str(folder), "--schedule", str(schedule)], environ, stdout, stderr)
+    figures = {}
+    for line in stdout.getvalue().splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals, line
+        figures.setdefault(name, []).append(float(value))
+    return status, figures, stderr.getvalue()
+
+
+def write_schedule(folder, schedule=SCHEDULE):
+    path = Path(folder) / "schedule.csv"
+    path.write_text(schedule.text("test"))
+    return path
+
+
+def measured(tmp_path, fake=None, **keywords):
+    fake = (fake or FakeMacro()).build()
+    fake.write(tmp_path)
+    return run(tmp_path, **keywords)
+
+
+ALL_BITS = 39 * 16
+
+
+def test_clean_run(tmp_path):
+    fake = FakeMacro().build()
+    fake.write(tmp_path)
+    status, figures, stderr = run(tmp_path)
+    assert status == 0, stderr
+    assert len(fake.judged) == 39
+    assert figures["bits_correct"] == [ALL_BITS]
+    assert figures["bit_errors"] == [0]
+    assert figures["access_ns"][0] == pytest.approx(2.15, abs=1e-3)
+    assert figures["wake_to_read_ns"][0] == pytest.approx(READS[FIRST_AFTER_WAKE2].t_ns + DRIVER_NS + 2.15 - WAKE2_RISE_NS, abs=1e-3)
+    assert figures["code"] == CODES
+    assert figures["searches"] == [2]
+    assert figures["aborted"] == [1]
+    assert figures["se_at_abort"] == [0]
+    assert figures["fault"] == [0]
+    assert figures["se_ns"][0] == pytest.approx(SE_NS, abs=1e-3)
+    assert list(figures) == [
+        "bits_correct", "bit_errors", "access_ns", "wake_to_read_ns", "code",
+        "searches", "aborted", "se_at_abort", "fault", "se_ns",
+    ]
+
+
+def test_first_read_after_second_wake_follows_ready():
+    entry = READS[FIRST_AFTER_WAKE2]
+    assert entry.t_ns == pytest.approx(2330.0) and entry.phase == "wake2_read"
+    assert entry.data == READS[75].data ^ 0xFFFF
+
+
+@pytest.mark.parametrize("style", ["vector", "upper"])
+def test_column_spellings_agree(tmp_path, style):
+    fake = FakeMacro().build()
+    fake.write(tmp_path)
+    plain = run(tmp_path)
+    fake.write(tmp_path, style=style)
+    assert run(tmp_path) == plain
+
+
+def test_low_supply(tmp_path):
+    status, figures, _ = measured(tmp_path, FakeMacro(level=1.62), vdd=1.62)
+    assert status == 0
+    assert figures["bits_correct"] == [ALL_BITS] and figures["access_ns"][0] == pytest.approx(2.15, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(2.6, 2.4), (2.4, 2.6)])
+def test_worst_access_in_either_order(tmp_path, first, second):
+    fake = FakeMacro(access={(45, 3): first, (110, 12): second})
+    status, figures, _ = measured(tmp_path, fake)
+    assert status == 0
+    assert figures["access_ns"][0] == pytest.approx(2.6, abs=1e-3)
+    assert figures["bit_errors"] == [0]
+
+
+@pytest.mark.parametrize("slow_bit", [3, 12])
+def test_wake_to_read_takes_the_last_bit(tmp_path, slow_bit):
+    fake = FakeMacro(access={(FIRST_AFTER_WAKE2, slow_bit): 2.5})
+    status, figures, _ = measured(tmp_path, fake)
+    assert status == 0
+    assert figures["wake_to_read_ns"][0] == pytest.approx(READS[FIRST_AFTER_WAKE2].t_ns + DRIVER_NS + 2.5 - WAKE2_RISE_NS, abs=1e-3)
+
+
+def test_se_delay_is_a_mean(tmp_path):
+    fake = FakeMacro(se_delay={cycle: 1.2 if cycle % 2 else 2.4 for cycle in READS}).build()
+    fake.write(tmp_path)
+    status, figures, _ = run(tmp_path)
+    expected = np.mean([1.2 if cycle % 2 else 2.4 for cycle in fake.judged])
+    assert status == 0
+    assert figures["se_ns"][0] == pytest.approx(expected, abs=1e-3)
+    assert abs(expected - 1.8) > 0.01
+
+
+def test_bit_expected_to_change_that_never_does(tmp_path):
+    status, figures, stderr = measured(tmp_path, FakeMacro(stuck={(45, 3)}))
+    assert status == 0
+    assert figures["bit_errors"] == [1]
+    assert figures["bits_correct"] == [ALL_BITS - 1]
+    assert "cycle 45" in stderr and "q3 wrong" in stderr
+
+
+def test_missing_change_in_the_first_read_after_wake(tmp_path):
+    status, figures, stderr = measured(tmp_path, FakeMacro(stuck={(FIRST_AFTER_WAKE2, 5)}))
+    assert status == 1
+    assert "wake_to_read_ns" not in figures
+    assert "wake_to_read_ns not measured" in stderr
+    assert figures["bit_errors"] == [1]
+
+
+def test_bit_that_settles_after_se_is_wrong(tmp_path):
+    status, figures, _ = measured(tmp_path, FakeMacro(access={(45, 3): 3.5}))
+    assert figures["bit_errors"] == [1]
+    assert figures["access_ns"][0] == pytest.approx(2.15, abs=1e-3)
+
+
+def test_bit_crossing_three_times_gives_no_access_time(tmp_path):
+    t_clk = READS[45].t_ns + DRIVER_NS
+    fake = FakeMacro(toggles=[(t_clk + 5.0, 4), (t_clk + 6.0, 4)])
+    status, figures, _ = measured(tmp_path, fake)
+    assert figures["bit_errors"] == [1]
+    assert figures["access_ns"][0] == pytest.approx(2.15, abs=1e-3)
+
+
+def test_bit_that_moves_back_late_in_the_cycle(tmp_path):
+    t_clk = READS[45].t_ns + DRIVER_NS
+    status, figures, _ = measured(tmp_path, FakeMacro(toggles=[(t_clk + 12.0, 4)]))
+    assert figures["bit_errors"] == [1]
+    assert figures["bits_correct"] == [ALL_BITS - 1]
+
+
+@pytest.mark.parametrize("offsets", [(4.0, 4.5), (4.0,)])
+def test_bit_that_should_hold_moves(tmp_path, offsets):
+    assert READS[103].data == READS[102].data
+    t_clk = READS[103].t_ns + DRIVER_NS
+    status, figures, _ = measured(tmp_path, FakeMacro(toggles=[(t_clk + offset, 6) for offset in offsets]))
+    assert figures["bit_errors"] == [1]
+    assert figures["bits_correct"] == [ALL_BITS - 1]
+
+
+def test_no_access_time_from_the_first_read(tmp_path):
+    assert (0x0F0F >> 1) & 1 != (READS[43].data >> 1) & 1
+    status, figures, _ = measured(tmp_path, FakeMacro(q_start=0x0F0F, access={(43, 1): 2.7}))
+    assert figures["bit_errors"] == [0]
+    assert figures["access_ns"][0] == pytest.approx(2.15, abs=1e-3)
+
+
+def test_q_moves_while_not_judged(tmp_path):
+    warm_up = READS[85].t_ns + DRIVER_NS
+    fake = FakeMacro(toggles=[(warm_up + 5.0, 2), (warm_up + 6.0, 2), (1700.0, 0), (1900.0, 9)])
+    status, figures, stderr = measured(tmp_path, fake)
+    assert status == 0
+    assert figures["bit_errors"] == [4]
+    assert figures["bits_correct"] == [ALL_BITS]
+    assert "q0 moved at 1700.000 ns" in stderr
+
+
+def test_fault_during_reads(tmp_path):
+    fake = FakeMacro(fault=[(2300.0, 2785.0)]).build()
+    fake.write(tmp_path)
+    status, figures, _ = run(tmp_path)
+    counted = sum(1 for cycle in fake.judged if READS[cycle].t_ns > 2290) * 16
+    assert counted == 22 * 16
+    assert figures["bit_errors"] == [counted]
+    assert figures["bits_correct"] == [ALL_BITS - counted]
+    assert figures["fault"] == [1]
+
+
+def test_fault_outside_reads(tmp_path):
+    status, figures, _ = measured(tmp_path, FakeMacro(fault=[(700.0, 705.0)]))
+    assert figures["fault"] == [1]
+    assert figures["bit_errors"] == [0]
+
+
+def test_no_ready_after_second_wake(tmp_path):
+    status, figures, stderr = measured(tmp_path, FakeMacro(wake2_ready=False))
+    assert status == 1
+    assert figures["searches"] == [1]
+    assert figures["code"] == [CODES[0]]
+    assert figures["bit_errors"] == [15 * 16]
+    assert figures["bits_correct"] == [17 * 16]
+    assert "wake_to_read_ns not measured" in stderr
+
+
+def test_se_high_at_abort(tmp_path):
+    status, figures, _ = measured(tmp_path, FakeMacro(se_at_abort=True))
+    assert figures["aborted"] == [1]
+    assert figures["se_at_abort"] == [1]
+
+
+def test_abort_with_cal_low(tmp_path):
+    status, figures, _ = measured(tmp_path, FakeMacro(cal_in_abort=False))
+    assert figures["aborted"] == [0]
+    assert "se_at_abort" not in figures
+
+
+def fails_cleanly(result, message):
+    status, figures, stderr = result
+    assert status == 1
+    assert figures == {}
+    assert message in stderr
+    assert "no figures printed" in stderr
+
+
+def test_missing_wave(tmp_path):
+    fails_cleanly(run(tmp_path), "file not found")
+
+
+def test_missing_column(tmp_path):
+    FakeMacro().build().write(tmp_path, drop="q7")
+    fails_cleanly(run(tmp_path), "missing columns q7")
+
+
+def test_truncated_wave(tmp_path):
+    path = FakeMacro().build().write(tmp_path)
+    text = path.read_text()
+    path.write_text(text[: len(text) // 2])
+    fails_cleanly(run(tmp_path), "truncated")
+
+
+def test_run_cut_short(tmp_path):
+    path = FakeMacro().build().write(tmp_path)
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(lines[: len(lines) * 2 // 3]))
+    fails_cleanly(run(tmp_path), "before the schedule's")
+
+
+def test_non_numeric_field(tmp_path):
+    path = FakeMacro().build().write(tmp_path)
+    lines = path.read_text().splitlines(keepends=True)
+    fields = lines[100].split()
+    fields[5] = "1.8O"
+    lines[100] = " ".join(fields) + "\n"
+    path.write_text("".join(lines))
+    fails_cleanly(run(tmp_path), "line 101: non-numeric field '1.8O'")
+
+
+def test_time_going_back(tmp_path):
+    path = FakeMacro().build().write(tmp_path)
+    lines = path.read_text().splitlines(keepends=True)
+    lines[200], lines[201] = lines[201], lines[200]
+    path.write_text("".join(lines))
+    fails_cleanly(run(tmp_path), "line 202: time does not increase")
+
+
+def test_supply_not_given(tmp_path):
+    FakeMacro().build().write(tmp_path)
+    fails_cleanly(run(tmp_path, environ={}), "SIGNOFF_VDD is not set")
+    fails_cleanly(run(tmp_path, environ={"SIGNOFF_VDD": "1.8V"}), "not a number")
+
+
+def test_wrong_schedule(tmp_path):
+    FakeMacro().build().write(tmp_path)
+    other = write_schedule(tmp_path, stimulus.energy_schedule())
+    fails_cleanly(run(tmp_path, schedule=other), "CLK rising edges")
+
+
+def test_missing_or_garbled_schedule(tmp_path):
+    FakeMacro().build().write(tmp_path)
+    fails_cleanly(run(tmp_path, schedule=tmp_path / "none.csv"), "file not found")
+    path = write_schedule(tmp_path)
+    path.write_text(path.read_text().replace(",read,", ",reed,", 1))
+    fails_cleanly(run(tmp_path, schedule=path), "unknown op 'reed'")
+
+
+def test_inverted_clock(tmp_path):
+    FakeMacro(invert_clock=True).build().write(tmp_path)
+    fails_cleanly(run(tmp_path), "CLK rising edges")
+
+
+def test_clock_off_schedule(tmp_path):
+    FakeMacro(clock_shift_ns=5.0).build().write(tmp_path)
+    fails_cleanly(run(tmp_path), "CLK rising edges number")
+
+
+def test_threshold_follows_supply(tmp_path):
+    FakeMacro().build().write(tmp_path)
+    fails_cleanly(run(tmp_path, vdd=3.8), "0 CLK rising edges")
+
+
+def test_command_line_with_committed_schedule(tmp_path):
+    FakeMacro().build().write(tmp_path)
+    result = subprocess.run(
+        [sys.executable, "-m", "levwake.macro_figures", str(tmp_path)],
+        cwd=ROOT,
+        env={**os.environ, "SIGNOFF_VDD": "1.8"},
+        capture_output=True,
+        text=True,
+    )
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[0] == f"bits_correct = {ALL_BITS}"
+    assert lines[1] == "bit_errors = 0"
+    assert lines[2] == "access_ns = 2.1500"
+
+
+def test_ready_before_the_first_wake_is_no_search(tmp_path):
+    fake = FakeMacro().build()
+    early = (fake.grid > 45e-9) & (fake.grid < 80e-9)
+    fake.columns["ready"][early] = VDD
+    fake.write(tmp_path)
+    status, figures, _ = run(tmp_path)
+    assert np.any(early)
+    assert figures["searches"] == [2]
+    assert figures["code"] == CODES

@@ -1,0 +1,178 @@
+import io
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from levwake import margin_figures, stimulus
+from levwake.schedule import ROOT
+
+VDD = 1.8
+DRIVER_NS = 0.3
+SE_NS = 2.5
+SCHEDULE = stimulus.margin_schedule()
+ZERO = SCHEDULE.reads("selected_zero")[0].t_ns
+ONE = SCHEDULE.reads("selected_one")[0].t_ns
+
+
+def ramp(points, t_ns, old, new, width=0.1):
+    points += [(t_ns - width / 2, old), (t_ns + width / 2, new)]
+
+
+def write_wave(folder, zero_at_se=0.675, one_at_se=1.785, ready_ns=440.5, se_in_one=True, code=7):
+    traces = {name: [(0.0, 0.0)] for name in margin_figures.COLUMNS}
+    ramp(traces["ready"], ready_ns, 0, VDD)
+    for bit in range(4):
+        if (code >> bit) & 1:
+            ramp(traces[f"code{bit}"], ready_ns - 20, 0, VDD)
+    for t_ns in (ZERO, ONE):
+        if t_ns == ZERO or se_in_one:
+            ramp(traces["se"], t_ns + SE_NS, 0, VDD)
+            ramp(traces["se"], t_ns + 10.8, VDD, 0)
+    traces["rbl"] = [(0.0, VDD)]
+    for t_ns, at_se in ((ZERO, zero_at_se), (ONE, one_at_se)):
+        traces["rbl"] += [(t_ns + 1.0, VDD), (t_ns + SE_NS, at_se), (t_ns + 10.5, at_se), (t_ns + 11.0, VDD)]
+    end = SCHEDULE.duration_ns
+    grid = np.unique(np.concatenate([[t for t, _ in points] + [end] for points in traces.values()]))
+    columns = []
+    for name in margin_figures.COLUMNS:
+        times, values = zip(*traces[name])
+        columns.append(np.interp(grid, times, values))
+    table = np.column_stack([grid * 1e-9] + columns)
+    lines = [" time " + " ".join(f"v({name})" for name in margin_figures.COLUMNS)]
+    lines += [" ".join(f"{value: .12e}" for value in row) for row in table]
+    (Path(folder) / margin_figures.WAVE_FILE).write_text("\n".join(lines) + "\n")
+
+
+def write_trip(folder, trip=0.8, outputs=None):
+    inputs = [0.0, trip - 0.1, trip + 0.1, VDD]
+    outputs = outputs or [VDD, VDD, 0.0, 0.0]
+    lines = [" v-sweep             v(sense_out)       "]
+    lines += [f" {x: .12e} {y: .12e}" for x, y in zip(inputs, outputs)]
+    (Path(folder) / margin_figures.TRIP_FILE).write_text("\n".join(lines) + "\n")
+
+
+def run(folder, vdd=VDD):
+    schedule = Path(folder) / "schedule.csv"
+    schedule.write_text(SCHEDULE.text("test"))
+    stdout, stderr = io.StringIO(), io.StringIO()
+    status = margin_figures.main(
+        [str(folder), "--schedule", str(schedule)], {"SIGNOFF_VDD": str(vdd)}, stdout, stderr
+    )
+    figures = {}
+    for line in stdout.getvalue().splitlines():
+        name, _, value = line.partition(" = ")
+        figures.setdefault(name, []).append(float(value))
+    return status, figures, stderr.getvalue()
+
+
+@pytest.mark.parametrize(
+    "zero_at_se, one_at_se, trip, zero_gap, one_gap, margin",
+    [
+        (0.675, 1.785, 0.8, 125.0, 985.0, 125.0),
+        (0.55, 0.85, 0.8, 250.0, 50.0, 50.0),
+        (0.95, 1.785, 0.8, -150.0, 985.0, -150.0),
+        (0.675, 1.785, 0.75, 75.0, 1035.0, 75.0),
+    ],
+)
+def test_gaps(tmp_path, zero_at_se, one_at_se, trip, zero_gap, one_gap, margin):
+    write_wave(tmp_path, zero_at_se, one_at_se)
+    write_trip(tmp_path, trip)
+    status, figures, stderr = run(tmp_path)
+    assert status == 0, stderr
+    assert figures["trip_mv"][0] == pytest.approx(trip * 1e3, abs=0.01)
+    assert figures["zero_gap_mv"][0] == pytest.approx(zero_gap, abs=0.01)
+    assert figures["one_gap_mv"][0] == pytest.approx(one_gap, abs=0.01)
+    assert figures["margin_mv"][0] == pytest.approx(margin, abs=0.01)
+    assert figures["code"] == [7]
+    assert list(figures) == ["trip_mv", "zero_gap_mv", "one_gap_mv", "margin_mv", "code"]
+
+
+def test_trip_point_interpolates(tmp_path):
+    write_wave(tmp_path)
+    write_trip(tmp_path, 0.8, [VDD, 1.5, 0.0, 0.0])
+    status, figures, _ = run(tmp_path)
+    assert figures["trip_mv"][0] == pytest.approx(700.0 + 200.0 * 0.6 / 1.5, abs=0.01)
+
+
+@pytest.mark.parametrize(
+    "outputs, message",
+    [([VDD, VDD, VDD, VDD], "crosses vdd/2 0 times"), ([VDD, 0.0, VDD, 0.0], "crosses vdd/2 3 times")],
+)
+def test_trip_point_not_found(tmp_path, outputs, message):
+    write_wave(tmp_path)
+    write_trip(tmp_path, 0.8, outputs)
+    status, figures, stderr = run(tmp_path)
+    assert status == 1
+    assert list(figures) == ["code"]
+    assert message in stderr and "margin_mv not measured" in stderr
+
+
+def test_ready_low_at_the_zero_read(tmp_path):
+    write_wave(tmp_path, ready_ns=600.0)
+    write_trip(tmp_path)
+    status, figures, stderr = run(tmp_path)
+    assert status == 1
+    assert "zero_gap_mv" not in figures and "margin_mv" not in figures
+    assert figures["one_gap_mv"][0] == pytest.approx(985.0, abs=0.01)
+    assert "READY low at the selected_zero read" in stderr
+
+
+def test_no_sense_enable(tmp_path):
+    write_wave(tmp_path, se_in_one=False)
+    write_trip(tmp_path)
+    status, figures, stderr = run(tmp_path)
+    assert status == 1
+    assert "one_gap_mv" not in figures
+    assert "no SE rise in the selected_one read" in stderr
+
+
+@pytest.mark.parametrize(
+    "damage, message",
+    [
+        ("no_trip", "margin_trip.txt: file not found"),
+        ("no_wave", "margin_wave.txt: file not found"),
+        ("truncated", "file truncated"),
+        ("garbled", "non-numeric field"),
+        ("short", "before the schedule's 670.000 ns"),
+        ("no_column", "missing columns rbl"),
+    ],
+)
+def test_bad_inputs(tmp_path, damage, message):
+    write_wave(tmp_path)
+    write_trip(tmp_path)
+    wave = tmp_path / margin_figures.WAVE_FILE
+    text = wave.read_text()
+    if damage == "no_trip":
+        (tmp_path / margin_figures.TRIP_FILE).unlink()
+    elif damage == "no_wave":
+        wave.unlink()
+    elif damage == "truncated":
+        wave.write_text(text[:-20])
+    elif damage == "garbled":
+        wave.write_text(text.replace("e-07", "e-O7", 1))
+    elif damage == "short":
+        wave.write_text("".join(text.splitlines(keepends=True)[:-3]))
+    elif damage == "no_column":
+        wave.write_text(text.replace("v(rbl)", "v(rbl2)", 1))
+    status, figures, stderr = run(tmp_path)
+    assert status == 1
+    assert figures == {}
+    assert message in stderr and "no figures printed" in stderr
+
+
+def test_command_line(tmp_path):
+    write_wave(tmp_path)
+    write_trip(tmp_path)
+    result = subprocess.run(
+        [sys.executable, "-m", "levwake.margin_figures", str(tmp_path)],
+        cwd=ROOT,
+        env={**os.environ, "SIGNOFF_VDD": "1.8"},
+        capture_output=True,
+        text=True,
+    )
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[3] == "margin_mv = 125.0000"
