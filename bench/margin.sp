@@ -55,7 +55,7 @@ vtrip tprobe 0 0
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save clk ready rbl code0 code1 code2 code3 xs.se
+save clk ready rbl code0 code1 code2 code3 xs.se xs.xsa0.so tprobe
 tran 0.1n 672n
 let se = xs.se
 wrdata margin_wave.txt se rbl ready code0 code1 code2 code3

@@ -1,10 +1,10 @@
-* levwake_predecoder: static predecode with read-gated, write-gated and row lines, the timing line,
-* the precharge control and the write enable
-* every clocked line is a nor2 of its own static select and the shared clkb, so the timing line tl
-* leaves through the same gate, edge and load as a real read line
+* levwake_predecoder: read-gated, write-gated and row lines, the timing line, the precharge control
+* and the write enable
+* every clocked line is a nor2 of its own select and the shared clkb, so the timing line tl leaves
+* through the same gate, edge and load as a real read line
 
-.subckt levwake_predecoder clk ce we a0 a1 a2 a3 ready fire twl wtwl
-+ rl0 rl1 rl2 rl3 tl wl0 wl1 wl2 wl3 wtl row0 row1 row2 row3 pcb wen wenb rdy vdd vss
+.subckt levwake_predecoder clk ce we a0 a1 a2 a3 ready fire twl
++ rl0 rl1 rl2 rl3 tl wl0 wl1 wl2 wl3 row0 row1 row2 row3 pcb wen wenb rdy vdd vss
 
 * clock
 xck1 clk ckb1 vdd vss levwake_pd_inv
@@ -19,6 +19,7 @@ xwe2 web wet vdd vss levwake_pd_inv
 xry1 ready ryb vdd vss levwake_pd_inv
 xry2 ryb ryt vdd vss levwake_pd_inv
 xfi1 fire fib vdd vss levwake_pd_inv
+xfi2 fib fit vdd vss levwake_pd_inv
 xa01 a0 a0b vdd vss levwake_pd_inv
 xa02 a0b a0t vdd vss levwake_pd_inv
 xa11 a1 a1b vdd vss levwake_pd_inv
@@ -29,12 +30,15 @@ xa31 a3 a3b vdd vss levwake_pd_inv
 xa32 a3b a3t vdd vss levwake_pd_inv
 
 * access enables
-xrde ryt cet web rdenb vdd vss levwake_pd_nand3
+* qualified by the clock here, so ready and fire, which the controller changes just after the
+* falling edge, reach the lines only once the clock has closed them and can never leave a runt
+xrde ryt cet web ckt rdenb vdd vss levwake_pd_nand4
 xrdi rdenb rden vdd vss levwake_pd_inv
-xwre ryt cet wet wrenb vdd vss levwake_pd_nand3
+xwre ryt cet wet ckt wrenb vdd vss levwake_pd_nand4
 xwri wrenb wren vdd vss levwake_pd_inv
 * a read or a calibration fire starts the timing line
-xrdf rdenb fib rdf vdd vss levwake_pd_nand2
+xfic fit ckt ficb vdd vss levwake_pd_nand2
+xrdf rdenb ficb rdf vdd vss levwake_pd_nand2
 
 * read lines
 xrs0 rden a1b a0b rs0 vdd vss levwake_pd_nand3
@@ -53,12 +57,10 @@ xws0 wren a1b a0b ws0 vdd vss levwake_pd_nand3
 xws1 wren a1b a0t ws1 vdd vss levwake_pd_nand3
 xws2 wren a1t a0b ws2 vdd vss levwake_pd_nand3
 xws3 wren a1t a0t ws3 vdd vss levwake_pd_nand3
-xwst wren vdd vdd wst vdd vss levwake_pd_nand3
 xwl0 ws0 clkb wl0 vdd vss levwake_pd_nor2
 xwl1 ws1 clkb wl1 vdd vss levwake_pd_nor2
 xwl2 ws2 clkb wl2 vdd vss levwake_pd_nor2
 xwl3 ws3 clkb wl3 vdd vss levwake_pd_nor2
-xwlt wst clkb wtl vdd vss levwake_pd_nor2
 
 * row lines, static
 xro0 a3b a2b rob0 vdd vss levwake_pd_nand2
@@ -77,10 +79,11 @@ xpc1 ckt twl pcn vdd vss levwake_pd_nor2
 xpc2 pcn pcb vdd vss levwake_pd_inv8
 
 * write enable
-* held until the timing copy of the write wordline has fallen, so no cell sees a floating bitline
-xwe3 wtl wtwl wenn vdd vss levwake_pd_nor2
-xwe4 wenn wen vdd vss levwake_pd_inv8
-xwe5 wen wenb vdd vss levwake_pd_inv8
+* follows the clock-qualified write enable, so the drivers turn off within 0.5 ns of the falling
+* edge, before d may change; the bitlines then float at the written levels while wwl closes
+xwe3 wrenb wenp vdd vss levwake_pd_inv4
+xwe4 wenp wenb vdd vss levwake_pd_inv8
+xwe5 wenb wen vdd vss levwake_pd_inv8
 
 * ready to the columns
 xry3 ryb rdy vdd vss levwake_pd_inv4
@@ -116,7 +119,6 @@ xnb x b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2436 pd=1.1
 .ends levwake_pd_nand2
 
 .subckt levwake_pd_nand3 a b c y vdd vss
-* static selects settle before the clock, so only the leakage of the idle high output counts
 xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -124,6 +126,18 @@ xna y a x1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1764 pd=3.1 
 xnb x1 b x2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.1764 pd=1.54 ps=1.54
 xnc x2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3654 pd=1.54 ps=3.1
 .ends levwake_pd_nand3
+
+.subckt levwake_pd_nand4 a b c d y vdd vss
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpd y d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* four in series, each at four times the minimum so the stack pulls down like one 1 um device
+xna y a x1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.2352 pd=3.94 ps=1.96
+xnb x1 b x2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.2352 as=0.2352 pd=1.96 ps=1.96
+xnc x2 c x3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.2352 as=0.2352 pd=1.96 ps=1.96
+xnd x3 d vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.2352 as=0.4872 pd=1.96 ps=3.94
+.ends levwake_pd_nand4
 
 .subckt levwake_pd_nor2 a b y vdd vss
 * line driver: four wordline-driver inputs and 10 fF of wire rise within 0.25 ns at ss_cold

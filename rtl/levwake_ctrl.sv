@@ -58,7 +58,8 @@ module levwake_ctrl (
       wake_synced  <= wake_meta;
 
       // the decision taken at the edge that ends a fire cycle is used two
-      // edges later; arb_rst rises on that same edge, after the sample
+      // edges later; the arbiter is held one more cycle, so arb_rst never
+      // rises on the edge that samples it
       early_meta   <= early;
       early_synced <= early_meta;
 
@@ -69,21 +70,23 @@ module levwake_ctrl (
           cal       <= 1'b1;
           code      <= 4'b1000;
           trial_bit <= 2'd3;
-          arb_rst   <= 1'b0;
         end
 
         START: begin
-          state <= FIRE;
-          fire  <= 1'b1;
+          state   <= FIRE;
+          fire    <= 1'b1;
+          arb_rst <= 1'b0;
         end
 
         FIRE: begin
-          state   <= WAIT1;
-          fire    <= 1'b0;
-          arb_rst <= 1'b1;
+          state <= WAIT1;
+          fire  <= 1'b0;
         end
 
-        WAIT1: state <= WAIT2;
+        WAIT1: begin
+          state   <= WAIT2;
+          arb_rst <= 1'b1;
+        end
 
         WAIT2:
         if (zero_check) begin

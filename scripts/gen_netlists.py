@@ -35,28 +35,24 @@ def rows_and_timing(lines, wire_rows=True):
     lines += ["", "* wordline drivers, row = 4 * a[3:2] + a[1:0]"]
     for row in range(ROWS):
         lines.append(f"xwl{row} rl{row % 4} wl{row % 4} row{row // 4} rwl{row} wwl{row} vdd vss levwake_wl_driver")
-    lines += ["", "* timing wordlines: a copy of a row's drivers on tl and wtl",
-              "xwlt tl wtl vdd twl wtwl vdd vss levwake_wl_driver",
+    lines += ["", "* timing wordline: a copy of a row's drivers on tl, its write half idle",
+              "xwlt tl vss vdd twl wwlt vdd vss levwake_wl_driver",
               "* tl carries three more driver inputs, as a read line serves four rows"]
-    lines += [f"xwld{index} tl wtl vss twld{index} wtwld{index} vdd vss levwake_wl_driver" for index in range(3)]
-    lines += ["", "* twl loads: the replica's four firing gates and the delay line's input stand in for 4 of a row's 16 access gates"]
-    lines += [f"xtwg{index} vss twl vss vss {ACCESS}" for index in range(12)]
-    lines += ["* wtwl carries the gate area of a row's 32 write-access devices"]
-    lines += [f"xwtg{index} vss wtwl vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94" for index in range(8)]
+    lines += [f"xwld{index} tl vss vss twld{index} wwld{index} vdd vss levwake_wl_driver" for index in range(3)]
     if wire_rows:
         lines += ["", "* wire estimates"]
         lines += [f"cwr{row} rwl{row} vss {WIRE['rwl']}f" for row in range(ROWS)]
         lines += [f"cww{row} wwl{row} vss {WIRE['wwl']}f" for row in range(ROWS)]
-        lines += [f"cwt twl vss {WIRE['rwl']}f", f"cwwt wtwl vss {WIRE['wwl']}f"]
+        lines += [f"cwt twl vss {WIRE['rwl']}f"]
         lines += [f"cwl{index} rl{index} vss {WIRE['line']}f" for index in range(4)]
         lines += [f"cwg{index} wl{index} vss {WIRE['line']}f" for index in range(4)]
-        lines += [f"cwtl tl vss {WIRE['line']}f", f"cwwtl wtl vss {WIRE['line']}f"]
+        lines += [f"cwtl tl vss {WIRE['line']}f"]
         lines += [f"cwo{index} row{index} vss {WIRE['row']}f" for index in range(4)]
         lines += [f"cwpc pcb vss {WIRE['pcb']}f", f"cwse se vss {WIRE['se']}f", f"cwen wen vss {WIRE['wen']}f",
                   f"cwenb wenb vss {WIRE['wen']}f", f"cwrdy rdy vss {WIRE['rdy']}f", f"cwrr rblr vss {6 * WIRE['rbl']}f"]
 
 
-PREDECODER = ("xpre clk ce we a0 a1 a2 a3 ready fire twl wtwl rl0 rl1 rl2 rl3 tl wl0 wl1 wl2 wl3 wtl "
+PREDECODER = ("xpre clk ce we a0 a1 a2 a3 ready fire twl rl0 rl1 rl2 rl3 tl wl0 wl1 wl2 wl3 "
               "row0 row1 row2 row3 pcb wen wenb rdy vdd vss levwake_predecoder")
 TIMING = ["", "* calibration path",
           "xrep twl pcb rblr trip vdd vss levwake_replica",

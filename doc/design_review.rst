@@ -1,0 +1,177 @@
+Design review
+=============
+
+The plan was reviewed before circuit work, and the changes made while building it were reviewed
+again by a reviewer who saw only the specification, the plan and doc/design.rst. A further list
+of cases came from reading the plan and the specification. Each finding is kept below with its
+failing case, severity, fix and the run that shows it. The state column says what that run
+showed at the last landing; "pending" means the part or run does not exist yet and the item is
+in signoff/pending.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, state
+   * - DR1
+     - Shared predecoders raise WWL on a read, so reading row 0 after row 15 was written flips
+       the even rows.
+     - serious
+     - Read-gated and write-gated lines from A[1:0], row lines from A[3:2]; each row's RWL and
+       WWL drivers take different lines.
+     - macro bench, function_typical and function rows (checkerboard, then inverse over it).
+       STATE_DR1
+   * - DR2
+     - A transparent column latch stores the precharged bitline at ss_cold; precharge fights the
+       read stack.
+     - serious
+     - The column flop captures on SE's rising edge; precharge turns on only after TWL falls.
+     - macro bench judges Q at SE plus 1 ns and at the end of each cycle. STATE_DR2
+   * - DR3
+     - The margin slice had no controller, so mismatch samples ran at one fixed code.
+     - serious
+     - levwake_slice runs with the cosimulated controller; each sample searches its own code.
+     - margin bench, read_margin row, code printed per sample. STATE_DR3
+   * - DR4
+     - A search ending at code 0 never compared code 0 and raised READY without a guard step.
+     - serious
+     - Code 0 is compared once more; early keeps READY low, late raises READY; both raise FAULT.
+       Bits read with FAULT high count as errors.
+     - macro bench prints fault; the controller's own bench with always-early and always-late
+       replicas is pending. STATE_DR4
+   * - DR5
+     - Calibration fires clocked the column latches, so Q was 0xFFFF at READY and half the first
+       read's bits did not move.
+     - serious
+     - Column SE is gated (by READY, see R2-3); the word read before sleep is the complement of
+       the first word after it; access time only on bits expected to change.
+     - extractor tests (missing edge, unchanged bits); macro bench. STATE_DR5
+   * - DR6
+     - With the clock stopped before WAKE falls, a clocked synchroniser never sees the sleep.
+     - serious
+     - WAKE low resets every controller flop and the arbiter at once; release through two flops.
+     - macro bench stops the clock first and prints searches = 2 (own row searches_per_wake).
+       STATE_DR6
+   * - DR7
+     - One replica cell gives a zero gap of 66 mV at mean minus three sigma.
+     - serious
+     - Four firing cells on four times alpha column loads, alpha at least 1.5; trip sigma at most
+       10 mV.
+     - margin bench, 30 samples at ff_hot, read_margin row. STATE_DR7
+   * - DR8
+     - The model left out wordline rise, skewed-inverter delay and SE buffer.
+     - serious
+     - Model terms from block simulations at each corner.
+     - model bench and model_agreement row: pending.
+   * - DR9
+     - A skewed inverter cannot trip at 0.65 of VDD at ss_cold.
+     - serious
+     - Trip point from a DC sweep at every corner; the delay line ends in a copy of the skewed
+       inverter on a starved ramp.
+     - tables/sense_trip.csv (0.40 to 0.58 of VDD over the corners for the chosen sizes), tables/delay_line.csv.
+       STATE_DR9
+   * - DR10
+     - The standby bench's cosimulated controller draws no current.
+     - serious
+     - The standby bench runs the controller as its Yosys mapping on sky130_fd_sc_hd cells.
+     - standby bench, standby_leakage row. STATE_DR10
+   * - DR11
+     - The CPU budget left out the model, the faults and a realistic macro run.
+     - moderate
+     - Every run budgeted; KLU in transient decks; the tt macro bench is timed.
+     - README records the macro bench's CPU time. STATE_DR11
+
+Cases from a second reading of the plan
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, state
+   * - R2-1
+     - In sleep, precharge off: read bitlines float onto static skewed inverters and can settle
+       near their trip point, drawing more than the standby limit.
+     - serious
+     - Precharge stays on while the clock is stopped low, so the bitlines are held at VDD.
+     - standby bench prints rbl_droop_mv at the end of the run (own row rbl_held_in_sleep).
+       STATE_R21
+   * - R2-2
+     - Skew between a real RWL and TWL is invisible to calibration and to a slice without a
+       predecoder.
+     - serious
+     - The timing line is a NOR2 of a select and the inverted clock, exactly as a read line, with
+       four driver loads; levwake_slice contains the predecoder.
+     - margin bench on levwake_slice. Selecting the row with the latest RWL is not done yet.
+       STATE_R22
+   * - R2-3
+     - Releasing CAL while SE is still high (a WAKE fall during a fire) clocks the column flops.
+     - serious
+     - Each column ANDs SE with READY in front of its flop; READY rises two cycles after the
+       last fire.
+     - macro bench aborts a calibration with SE high and counts any Q change (own row
+       abort_while_se_high shows the abort hit SE high). STATE_R23
+   * - R2-4
+     - Most of the replica's load lies outside the drawn cell, so extraction moves alpha.
+     - serious
+     - The replica's whole load is drawn in levwake_colpair.
+     - layout: pending (levwake_colpair).
+
+Review of the changes made while building
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, state
+   * - R3-1
+     - The arbiter reset rose on the same edge that sampled the decision, leaving only bridge
+       delay as hold margin.
+     - serious
+     - The reset stays low through the first sampling cycle and rises one edge later.
+     - controller RTL; macro bench searches. STATE_R31
+   * - R3-2
+     - FIRE and READY change just after the falling edge, racing the inverted clock into the
+       predecode NOR2s; a runt on TWL or an ignored access could result.
+     - moderate
+     - Read and write enables and FIRE are ANDed with the buffered clock before the selects.
+     - macro bench at every corner. No dedicated runt check exists yet. STATE_R32
+   * - R3-3
+     - D may change 1 ns after the falling edge while the drivers are still enabled and WWL is
+       open.
+     - moderate
+     - The write enable follows the clock-qualified write enable; the bitlines float at the
+       written levels while WWL closes.
+     - scratch run at tt: WEN falls 0.79 ns after the falling edge, WWL 0.62 ns. No bench
+       changes D at the hold time yet; listed open.
+   * - R3-4
+     - The arbiter sees SE one gate earlier than the column flops.
+     - minor
+     - A copy of the column's SE gate, its other input high, in front of the arbiter.
+     - STATE_R34
+   * - R3-5
+     - The arbiter reset level outside a search step was not stated.
+     - minor
+     - Reset asserted from controller reset until the first fire and after the search.
+     - controller RTL. STATE_R35
+   * - R3-6
+     - Standby depends on the clock being stopped low; with it stopped high the bitlines float.
+     - minor
+     - None in this design: the port table requires the clock stopped low in sleep.
+     - datasheet states it. Not simulated with the clock stopped high.

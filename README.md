@@ -1,0 +1,94 @@
+# Levwake
+
+Levwake is a 16-word by 16-bit 8T SRAM macro in SKY130 (sky130A, nfet_01v8 and pfet_01v8 at
+1.8 V) that holds trim and sequencing words beside a buck converter's power stage. Each word is
+one row, so an access opens one full row and there is no column multiplexer. The read port of
+every cell is a two-transistor stack onto a single-ended read bitline, sensed by a skewed inverter
+and captured by a flop on the rising edge of the sense enable SE.
+
+The sense timing is calibrated at every wake. A replica read column, whose four forced-zero cells
+discharge six columns' worth of bitline, races a current-starved delay line whose starving bank
+is set by a 4-bit code. A latch arbiter decides which edge came first, and a SystemVerilog
+controller runs a successive-approximation search on the code, lowers the result by one guard
+step and only then raises READY. The replica, the columns and the delay line's final stage are
+made of the same devices, so the calibrated timing follows process, supply and the local
+temperature that the power stage sets.
+
+## Block diagram
+
+```
+  CLK CE WE A[3:0]                          D[15:0]
+        |                                     |
+  +-----v-------------+               +-------v-----------+
+  | predecoder        |--RWL[15:0]--->| write drivers x16 |
+  | wordline drivers  |--WWL[15:0]--->+-------+-----------+
+  | timing wordline   |--TWL--+               | WBL, WBLB
+  +-------------------+       |       +-------v-----------+-------------+
+                              |       | 8T array 16 x 16  | replica     |
+                              |       |                   | column      |
+                              |       +-------+-----------+------+------+
+                              |               | RBL x16          | RBLR
+                              |       +-------v-----------+ +----v------+
+                              |       | precharge, sense, | | replica   |
+                              |       | SE flop, Q x16    | | sense     |
+                              |       +-------^-----------+ +----+------+
+                              |               | SE               | TRIP
+                       +------v------+        |            +-----v-----+
+            CODE[3:0]->| delay line  |--------+----------->| arbiter   |--EARLY-->
+                       | + starving  |                     +-----------+
+                       | bank        |         controller (SystemVerilog):
+                       +-------------+         WAKE, EARLY -> CODE, CAL, FIRE, READY, FAULT
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| CLK | input | up to 50 MHz; the high phase accesses, the low phase precharges; stopped low in sleep |
+| WAKE | input | asynchronous; low resets the controller and puts the macro to sleep; its rising edge starts calibration; low through power-up |
+| READY | output | high once calibration has finished; accesses before it are ignored |
+| FAULT | output | the search found no code with a guard step below it |
+| CE, WE | input | access enable and write enable, stable through the high phase |
+| A[3:0] | input | word address, stable through the high phase |
+| D[15:0] | input | write data, stable through the high phase |
+| Q[15:0] | output | read data, held from one read's SE to the next, across calibration and sleep |
+| CODE[3:0] | output | calibrated delay code, for test and for the model |
+
+Setup and hold of CE, WE, A and D are 1 ns before the rising and after the falling clock edge.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| netlist/ | one subcircuit a block; levwake_column, levwake_macro and levwake_slice are typed out by scripts/gen_netlists.py |
+| rtl/ | the controller and its cosimulation top |
+| bench/ | ngspice decks, the controller bridge, the bench harness and the generated stimulus |
+| levwake/ | the Python package: stimulus generator and the access-time, pattern, margin and energy extractors |
+| scripts/ | sizing sweeps over the kit's models, the netlist generator and the controller's kit-cell mapping |
+| tables/ | sizing tables written by scripts/table_*.py |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design notes, the design review table and the notes on design failures |
+
+## Use
+
+Two commands serve for daily work. The first runs the main job, the whole macro on transistors
+with the cosimulated controller at the typical corner:
+
+    make macro-tt
+
+The second runs the tests: the extractor tests, then the whole sign-off run.
+
+    make check
+
+`signoff` is a tool the project needs; it must be on PATH. It judges every row of
+signoff/levwake.limits.toml over the corners and prints a verdict as its last line. Only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+signoff/pending, which is the list of what is not met or not built yet.
+
+The build needs ngspice 45 with d_cosim, Verilator, Yosys with the sky130_fd_sc_hd Liberty, and
+the sky130A kit under $PDK_ROOT. The Python package needs numpy; the tests need pytest.
