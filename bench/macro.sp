@@ -23,7 +23,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save clk wake ready fault cal code0 code1 code2 code3 xh.xmacro.se q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-tran 0.1n 2812n
+tran 0.5n 2812n
 let se = xh.xmacro.se
 wrdata macro_wave.txt clk wake ready fault cal code0 code1 code2 code3 se q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 .endc
