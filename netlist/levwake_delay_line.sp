@@ -55,7 +55,7 @@ xc3n2 en3 cb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xpre ramp twl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * starving bank
-* ten base units keep one code step within 5% of the delay from code 4 up, 3.5% at code 8
+* ten base units keep one code step within 5% of the delay from code 2 up at every corner
 xbase0 ramp twl vdd vdd vss levwake_delay_unit
 xbase1 ramp twl vdd vdd vss levwake_delay_unit
 xbase2 ramp twl vdd vdd vss levwake_delay_unit
@@ -84,13 +84,12 @@ xw3_6 ramp twl en3 vdd vss levwake_delay_unit
 xw3_7 ramp twl en3 vdd vss levwake_delay_unit
 
 * ramp load
-* six columns' load puts the calibrated code at 8 to 11 over the corners
+* four columns' load centres the calibrated code over the corners once se is judged after a copy
+* of the column's sense-enable gate (tables/delay_line.csv)
 xload0 ramp vdd vss levwake_delay_load
 xload1 ramp vdd vss levwake_delay_load
 xload2 ramp vdd vss levwake_delay_load
 xload3 ramp vdd vss levwake_delay_load
-xload4 ramp vdd vss levwake_delay_load
-xload5 ramp vdd vss levwake_delay_load
 
 * skewed inverter, as in levwake_sense
 xsp sx ramp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,7 +1,8 @@
 """Delay-line delay against code, replica trip delay and calibrated code at the five corners.
 
-Delays run from the timing wordline's 50% point to the 50% point of se and trip. Wire
-capacitances are nominal at every corner.
+Delays run from the timing wordline's 50% point to the 50% point of se and trip. The timing
+wordline comes from a row's own driver. The calibrated code is the arbiter's, which judges se
+after a copy of the column's sense-enable gate. Wire capacitances are nominal at every corner.
 
 Writes tables/delay_line.csv. Run: python3 scripts/table_delay_line.py
 """
@@ -15,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).parent))
 import kit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-NETLISTS = ["levwake_bitcell", "levwake_replica", "levwake_delay_line", "levwake_arbiter"]
+NETLISTS = ["levwake_bitcell", "levwake_replica", "levwake_delay_line", "levwake_arbiter", "levwake_wl_driver"]
 CODES = range(16)
 COLUMNS = 16
 
@@ -25,12 +26,10 @@ def body(vdd):
     lines += ["vdd vdd 0 {vdd}",
               "vpcb pcb 0 pwl(0 0 0.5n 0 0.6n {vdd})",
               "vrst rst 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)",
-              "vin twl_in 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)"]
+              "vin twl_in 0 pwl(0 0 1n 0 1.1n {vdd})"]
 
-    # timing wordline driver, as a read wordline's
-    lines += [kit.device("twp", "pfet", "twl", "twl_in", "vdd", "vdd", 3, 0.18),
-              kit.device("twn", "nfet", "twl", "twl_in", "0", "0", 1.5, 0.15),
-              "ctwl twl 0 12f"]
+    # timing wordline from a row's own driver and wire
+    lines += ["xtwl twl_in 0 vdd twl wwl vdd 0 levwake_wl_driver", "ctwl twl 0 12f"]
 
     # replica with six column wires
     lines += ["xreplica twl pcb rblr trip vdd 0 levwake_replica", "crblr rblr 0 48f"]
@@ -74,13 +73,12 @@ def sweep(corner):
     trip = [values[f"trip{code}"] for code in CODES]
     early = [values[f"early{code}"] > vdd / 2 for code in CODES]
 
-    # search rule: largest code whose se comes after trip, less one guard step
-    late = [code for code in CODES if se[code] > trip[code]]
+    # search rule, as the arbiter decides it with se taken after a copy of the column's gate:
+    # largest code that is not early, less one guard step
+    late = [code for code in CODES if not early[code]]
     if not late or max(late) == 0:
         raise RuntimeError(f"{corner}: no code leaves a guard step with se after trip")
     calibrated = max(late) - 1
-    late_arbiter = [code for code in CODES if not early[code]]
-    arbiter = max(late_arbiter) - 1 if late_arbiter and max(late_arbiter) > 0 else ""
 
     row = {"corner": corner, "trip_ps": round(trip[calibrated] * 1e12, 1)}
     for code in CODES:
@@ -88,7 +86,6 @@ def sweep(corner):
     row["monotonic"] = int(all(se[code] > se[code + 1] for code in CODES[:-1]))
     row["cal_code"] = calibrated
     row["cal_step_pct"] = round((se[calibrated] - se[calibrated + 1]) / se[calibrated] * 100, 2)
-    row["arbiter_cal_code"] = arbiter
     row["early_by_code"] = "".join("1" if bit else "0" for bit in early)
     return row
 
