@@ -105,8 +105,12 @@ def slice_():
     return "\n".join(lines) + "\n"
 
 
+def texts():
+    return {"levwake_column": column(), "levwake_macro": macro(), "levwake_slice": slice_()}
+
+
 def main():
-    for name, text in (("levwake_column", column()), ("levwake_macro", macro()), ("levwake_slice", slice_())):
+    for name, text in texts().items():
         (ROOT / "netlist" / f"{name}.sp").write_text(text)
         print(f"wrote netlist/{name}.sp")
 
