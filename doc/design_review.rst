@@ -27,44 +27,44 @@ Plan review
      - Read-gated and write-gated lines from A[1:0], row lines from A[3:2]; each row's RWL and
        WWL drivers take different lines.
      - macro bench, function_typical and function rows (checkerboard, then inverse over it).
-       STATE_DR1
+       Macro bench at all five corners (sim runs of 2026-12-24, schematic): 624 bits right, 0 errors.
    * - DR2
      - A transparent column latch stores the precharged bitline at ss_cold; precharge fights the
        read stack.
      - serious
      - The column flop captures on SE's rising edge; precharge turns on only after TWL falls.
-     - macro bench judges Q at SE plus 1 ns and at the end of each cycle. STATE_DR2
+     - macro bench judges Q at SE plus 1 ns and at the end of each cycle. Met in the same runs; no bit moved after SE or before the end of its cycle.
    * - DR3
      - The margin slice had no controller, so mismatch samples ran at one fixed code.
      - serious
      - levwake_slice runs with the cosimulated controller; each sample searches its own code.
-     - margin bench, read_margin row, code printed per sample. STATE_DR3
+     - margin bench, read_margin row, code printed per sample. Plain run at ff_hot searched code 7; the 30-sample run is in CI.
    * - DR4
      - A search ending at code 0 never compared code 0 and raised READY without a guard step.
      - serious
      - Code 0 is compared once more; early keeps READY low, late raises READY; both raise FAULT.
        Bits read with FAULT high count as errors.
      - macro bench prints fault; the controller's own bench with always-early and always-late
-       replicas is pending. STATE_DR4
+       replicas is pending. FAULT stayed low at every corner; codes 4 to 8.
    * - DR5
      - Calibration fires clocked the column latches, so Q was 0xFFFF at READY and half the first
        read's bits did not move.
      - serious
      - Column SE is gated (by READY, see R2-3); the word read before sleep is the complement of
        the first word after it; access time only on bits expected to change.
-     - extractor tests (missing edge, unchanged bits); macro bench. STATE_DR5
+     - extractor tests (missing edge, unchanged bits); macro bench. Extractor tests pass; macro bench met at every corner.
    * - DR6
      - With the clock stopped before WAKE falls, a clocked synchroniser never sees the sleep.
      - serious
      - WAKE low resets every controller flop and the arbiter at once; release through two flops.
      - macro bench stops the clock first and prints searches = 2 (own row searches_per_wake).
-       STATE_DR6
+       searches = 2 at every corner.
    * - DR7
      - One replica cell gives a zero gap of 66 mV at mean minus three sigma.
      - serious
      - Four firing cells on four times alpha column loads, alpha at least 1.5; trip sigma at most
        10 mV.
-     - margin bench, 30 samples at ff_hot, read_margin row. STATE_DR7
+     - margin bench, 30 samples at ff_hot, read_margin row. Zero gap 671 mV in one plain run at ff_hot; mismatch run in CI.
    * - DR8
      - The model left out wordline rise, skewed-inverter delay and SE buffer.
      - serious
@@ -76,17 +76,17 @@ Plan review
      - Trip point from a DC sweep at every corner; the delay line ends in a copy of the skewed
        inverter on a starved ramp.
      - tables/sense_trip.csv (0.40 to 0.58 of VDD over the corners for the chosen sizes), tables/delay_line.csv.
-       STATE_DR9
+       Calibrated codes 5 to 10 in the table and 4 to 8 in the macro bench.
    * - DR10
      - The standby bench's cosimulated controller draws no current.
      - serious
      - The standby bench runs the controller as its Yosys mapping on sky130_fd_sc_hd cells.
-     - standby bench, standby_leakage row. STATE_DR10
+     - standby bench, standby_leakage row. Standby bench at ff_hot runs the 84-cell mapping; see README for the figure.
    * - DR11
      - The CPU budget left out the model, the faults and a realistic macro run.
      - moderate
      - Every run budgeted; KLU in transient decks; the tt macro bench is timed.
-     - README records the macro bench's CPU time. STATE_DR11
+     - README records the macro bench's CPU time. tt macro bench 23.4 CPU minutes, 17% over its 20-minute budget.
 
 Cases from a second reading of the plan
 ---------------------------------------
@@ -106,7 +106,7 @@ Cases from a second reading of the plan
      - serious
      - Precharge stays on while the clock is stopped low, so the bitlines are held at VDD.
      - standby bench prints rbl_droop_mv at the end of the run (own row rbl_held_in_sleep).
-       STATE_R21
+       rbl_droop_mv near 0 at ff_hot; the bench covers 600 ns of sleep, not milliseconds.
    * - R2-2
      - Skew between a real RWL and TWL is invisible to calibration and to a slice without a
        predecoder.
@@ -114,14 +114,14 @@ Cases from a second reading of the plan
      - The timing line is a NOR2 of a select and the inverted clock, exactly as a read line, with
        four driver loads; levwake_slice contains the predecoder.
      - margin bench on levwake_slice. Selecting the row with the latest RWL is not done yet.
-       STATE_R22
+       Listed open (margin_latest_rwl); in the schematic every row's RWL is alike.
    * - R2-3
      - Releasing CAL while SE is still high (a WAKE fall during a fire) clocks the column flops.
      - serious
      - Each column ANDs SE with READY in front of its flop; READY rises two cycles after the
        last fire.
      - macro bench aborts a calibration with SE high and counts any Q change (own row
-       abort_while_se_high shows the abort hit SE high). STATE_R23
+       abort_while_se_high shows the abort hit SE high). aborted = 1 with SE high and no Q change at every corner.
    * - R2-4
      - Most of the replica's load lies outside the drawn cell, so extraction moves alpha.
      - serious
@@ -145,13 +145,13 @@ Review of the changes made while building
        delay as hold margin.
      - serious
      - The reset stays low through the first sampling cycle and rises one edge later.
-     - controller RTL; macro bench searches. STATE_R31
+     - controller RTL; macro bench searches. Searches end at codes 4 to 8 at every corner; no dedicated controller bench yet.
    * - R3-2
      - FIRE and READY change just after the falling edge, racing the inverted clock into the
        predecode NOR2s; a runt on TWL or an ignored access could result.
      - moderate
      - Read and write enables and FIRE are ANDed with the buffered clock before the selects.
-     - macro bench at every corner. No dedicated runt check exists yet. STATE_R32
+     - macro bench at every corner. No dedicated runt check exists yet. Macro bench met at every corner; a runt check is listed open (predecode_runt_check).
    * - R3-3
      - D may change 1 ns after the falling edge while the drivers are still enabled and WWL is
        open.
@@ -164,12 +164,12 @@ Review of the changes made while building
      - The arbiter sees SE one gate earlier than the column flops.
      - minor
      - A copy of the column's SE gate, its other input high, in front of the arbiter.
-     - STATE_R34
+     - The gate copy moved the codes up by about six steps; the delay line's load was cut from six columns to four to centre them.
    * - R3-5
      - The arbiter reset level outside a search step was not stated.
      - minor
      - Reset asserted from controller reset until the first fire and after the search.
-     - controller RTL. STATE_R35
+     - controller RTL. In the controller RTL; the Icarus reset test is pending.
    * - R3-6
      - Standby depends on the clock being stopped low; with it stopped high the bitlines float.
      - minor

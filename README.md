@@ -42,7 +42,35 @@ temperature that the power stage sets.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic: transistor-level netlists of this repository with
+estimated wire loads, no layout and no extraction. The controller is cosimulated (Verilator in
+d_cosim) in the macro, margin and energy benches, and simulated as its Yosys mapping onto
+sky130_fd_sc_hd cells in the standby bench. Each figure names the run that made it; "sim" is
+`signoff sim signoff/levwake.toml BENCH --corner CORNER`, run on 2026-12-24 from this tree.
+
+| figure | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | run |
+|---|---|---|---|---|---|---|---|
+| bits read back right after a wake | at least 512 | 624 | 624 | 624 | 624 | 624 | sim macro |
+| bit errors | 0 | 0 | 0 | 0 | 0 | 0 | sim macro |
+| read access, CLK to Q (ns) | at most 7 (stretch 4 at tt) | 1.48 | 2.42 | 1.05 | 1.93 | 1.88 | sim macro |
+| wake to first valid read (ns) | at most 1000 | 348 | 349 | 348 | 349 | 349 | sim macro |
+| calibrated code | 2 to 14 (plan) | 5 | 4 | 7 | 8 | 5 | sim macro |
+| CLK to SE, mean over reads (ns) | | 1.15 | 1.89 | 0.81 | 1.48 | 1.48 | sim macro |
+| completed searches, two wakes | 2 | 2 | 2 | 2 | 2 | 2 | sim macro |
+| read margin, one plain run, no mismatch (mV) | | | | 671 | | | sim margin --samples 0 |
+| read margin, mean minus 3 sigma of 30 mismatch samples (mV) | at least 120 | | | MARGIN_MC | | | sim margin |
+| standby leakage (uA) | at most 10 (stretch 2) | | | 1.66 | | | sim standby |
+| read energy, all-zero word (pJ) | at most 5 | ENERGY | | | | | sim energy |
+
+Not yet met or not yet built: the model and its agreement row, the controller's own bench, reset
+test and OpenROAD flow, the drawn column pair and every figure after extraction, and the planted
+faults. signoff/pending lists each of them. The read access and margin rows ask for the extracted
+column; until levwake_colpair is drawn they are judged on the schematic, as the table says.
+
+The macro bench at tt takes 23.4 CPU minutes on one thread (1402 s user time, the sim run above),
+17% over the 20 minutes budgeted for it. Most of that is the 2048 devices of the array evaluated
+at every time point of a 2.8 us run; the run already uses KLU, device bypass and a 0.5 ns maximum
+step, and the other corners took 21 to 24 CPU minutes.
 
 ## Ports
 
