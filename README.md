@@ -72,6 +72,9 @@ The macro bench at tt takes 23.4 CPU minutes on one thread (1402 s user time, th
 at every time point of a 2.8 us run; the run already uses KLU, device bypass and a 0.5 ns maximum
 step, and the other corners took 21 to 24 CPU minutes.
 
+The macro has no feedback amplifier and no self-biased block. The starving bank is switched by
+CODE and nothing is biased by a loop, so no stability or start-up row applies.
+
 ## Ports
 
 | port | direction | function |
