@@ -38,7 +38,7 @@ Plan review
      - The margin slice had no controller, so mismatch samples ran at one fixed code.
      - serious
      - levwake_slice runs with the cosimulated controller; each sample searches its own code.
-     - margin bench, read_margin row, code printed per sample. Plain run at ff_hot searched code 7; the 30-sample run is in CI.
+     - margin bench, read_margin row, code printed per sample. Each of 30 samples at ff_hot searched its own code, 5 to 10.
    * - DR4
      - A search ending at code 0 never compared code 0 and raised READY without a guard step.
      - serious
@@ -64,7 +64,7 @@ Plan review
      - serious
      - Four firing cells on four times alpha column loads, alpha at least 1.5; trip sigma at most
        10 mV.
-     - margin bench, 30 samples at ff_hot, read_margin row. Zero gap 671 mV in one plain run at ff_hot; mismatch run in CI.
+     - margin bench, 30 samples at ff_hot, read_margin row. 30 samples at ff_hot (sim margin, schematic): zero gap mean minus three sigma 453 mV. Its sigma is 67 mV, above the plan's 35 mV, because each sample searches its own code (5 to 10), but the mean of 654 mV carries it. Trip-point sigma 5.2 mV.
    * - DR8
      - The model left out wordline rise, skewed-inverter delay and SE buffer.
      - serious

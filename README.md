@@ -58,9 +58,9 @@ sky130_fd_sc_hd cells in the standby bench. Each figure names the run that made 
 | CLK to SE, mean over reads (ns) | | 1.15 | 1.89 | 0.81 | 1.48 | 1.48 | sim macro |
 | completed searches, two wakes | 2 | 2 | 2 | 2 | 2 | 2 | sim macro |
 | read margin, one plain run, no mismatch (mV) | | | | 671 | | | sim margin --samples 0 |
-| read margin, mean minus 3 sigma of 30 mismatch samples (mV) | at least 120 | | | MARGIN_MC | | | sim margin |
+| read margin, mean minus 3 sigma of 30 mismatch samples (mV) | at least 120 | | | 453 | | | sim margin |
 | standby leakage (uA) | at most 10 (stretch 2) | | | 1.66 | | | sim standby |
-| read energy, all-zero word (pJ) | at most 5 | ENERGY | | | | | sim energy |
+| read energy, all-zero word (pJ) | at most 5 | 4.20 | | | | | sim energy |
 
 Not yet met or not yet built: the model and its agreement row, the controller's own bench, reset
 test and OpenROAD flow, the drawn column pair and every figure after extraction, and the planted
