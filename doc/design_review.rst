@@ -64,7 +64,7 @@ Plan review
      - serious
      - Four firing cells on four times alpha column loads, alpha at least 1.5; trip sigma at most
        10 mV.
-     - margin bench, 30 samples at ff_hot, read_margin row. 30 samples at ff_hot (sim margin, schematic): zero gap mean minus three sigma 453 mV. Its sigma is 67 mV, above the plan's 35 mV, because each sample searches its own code (5 to 10), but the mean of 654 mV carries it. Trip-point sigma 5.2 mV.
+     - margin bench, 30 samples at ff_hot, read_margin row. 30 samples at ff_hot (sim margin, schematic): zero gap mean minus three sigma 453 mV. Its sigma is 67 mV, above the plan's 35 mV budget, and the mean of 654 mV carries it; the samples searched codes 5 to 10, and the spread has not yet been split into its parts. Trip-point sigma 5.2 mV.
    * - DR8
      - The model left out wordline rise, skewed-inverter delay and SE buffer.
      - serious
