@@ -174,4 +174,5 @@ Review of the changes made while building
      - Standby depends on the clock being stopped low; with it stopped high the bitlines float.
      - minor
      - None in this design: the port table requires the clock stopped low in sleep.
-     - datasheet states it. Not simulated with the clock stopped high.
+     - The port table of README.md states it; the datasheet is not written yet. Not simulated
+       with the clock stopped high.
