@@ -27,7 +27,8 @@ Sense enable and the held word
 ------------------------------
 
 SE from the delay line drives every column ungated. Each column ANDs it with READY in front of its
-own flop, so the arbiter sees exactly the SE edge and load that the columns see. A calibration
+own flop. The arbiter judges SE after a copy of that gate with its READY input tied high, so it
+sees the edge that clocks the column flops. A calibration
 fire and a WAKE fall that drops READY while SE is high give the column flops no rising edge, so
 Q holds through calibration, sleep and an aborted calibration. READY only rises two cycles after
 the last fire, when SE has long fallen.
@@ -42,14 +43,18 @@ READY and FIRE change just after the falling edge, and the clock has closed the 
 so a late inverted clock cannot let them through as a runt. The timing line's select is a read or
 a FIRE. TWL comes from a copy of a row's read driver with the same wire as a row. It carries the
 replica's four firing gates and the delay line's 25 starving-unit gates and precharge gate, more
-than a row's 16 access gates, so TWL lags a real RWL by a few tens of picoseconds. That lag
-starts the replica and the delay line late against the real bitline, which widens the zero gap.
+than a row's 16 access gates, so TWL is expected to lag a real RWL. No run has measured that lag
+yet, and the margin bench does not yet read the row with the latest RWL (margin_latest_rwl in
+signoff/pending). A lag starts the replica and the delay line late against the real bitline,
+which widens the zero gap.
 
 Precharge and write enable
 --------------------------
 
 The precharge is on while the clock is low and TWL is low, so it never fights a read stack and
 it holds every read bitline at VDD through sleep. Sleep therefore requires the clock stopped low.
-The write drivers follow the clock-qualified write enable. They turn off within about 0.5 ns of
-the falling edge, before D may change 1 ns after it, and the write bitlines float at the written
+The write drivers follow the clock-qualified write enable. They turn off before D may change 1 ns
+after the falling edge: in a scratch run of the macro at tt (schematic), WEN fell 0.79 ns after
+the edge and WWL closed 0.62 ns after it. The margin is 0.21 ns at tt; no bench changes D at the
+hold time yet (write_hold_bench in signoff/pending). The write bitlines float at the written
 levels while WWL closes. They are tri-stated in sleep.

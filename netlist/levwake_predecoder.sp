@@ -79,8 +79,10 @@ xpc1 ckt twl pcn vdd vss levwake_pd_nor2
 xpc2 pcn pcb vdd vss levwake_pd_inv8
 
 * write enable
-* follows the clock-qualified write enable, so the drivers turn off within 0.5 ns of the falling
-* edge, before d may change; the bitlines then float at the written levels while wwl closes
+* follows the clock-qualified write enable, so the drivers turn off before d may change 1 ns
+* after the falling edge (0.79 ns after it at tt in a scratch run of the macro, schematic);
+* the bitlines then float at the written levels while wwl closes
+* inv4 then two inv8: wen and wenb each reach two gates in each of the 16 write drivers
 xwe3 wrenb wenp vdd vss levwake_pd_inv4
 xwe4 wenp wenb vdd vss levwake_pd_inv8
 xwe5 wenb wen vdd vss levwake_pd_inv8
@@ -112,6 +114,8 @@ xn2 y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 .ends levwake_pd_inv8
 
 .subckt levwake_pd_nand2 a b y vdd vss
+* drives one gate pair in every use: 0.84 um pfets match the inverter's, the two-nfet stack is
+* doubled to pull down like one 0.42 um nfet
 xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xna y a x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.12
@@ -119,6 +123,8 @@ xnb x b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2436 pd=1.1
 .ends levwake_pd_nand2
 
 .subckt levwake_pd_nand3 a b c y vdd vss
+* drives one nor2 input; the three-nfet stack at three times the minimum pulls down like
+* one 0.42 um nfet
 xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

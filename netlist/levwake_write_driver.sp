@@ -4,6 +4,7 @@
 .subckt levwake_write_driver d wen wenb wbl wblb vdd vss
 
 * data inverter
+* drives only the two gates of the wbl stack; d is driven from outside the macro
 xdp db d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdn db d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -8,5 +8,6 @@ one plain margin run at ff_hot, schematic). The calibration no longer had a step
 a hotter macro.
 
 Fix: the ramp now carries four columns' load instead of six. The calibrated code is 5 to 10 over
-the five corners in the table and 4 to 8 in the macro bench, and one code step stays within 5% of
+the five corners in tables/delay_line.csv and 4 to 8 in `signoff sim` runs of the macro bench
+(both schematic), and one code step stays within 5% of
 the delay from code 2 up at every corner.
