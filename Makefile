@@ -1,12 +1,13 @@
 PYTHON ?= python3
 
-.PHONY: all build netlists stimulus tables test signoff check macro-tt clean
+.PHONY: all build netlists stimulus tables test signoff check macro-tt crossings clean
 
 all: build
 
 include mk/ctrl.mk
+include mk/layout.mk
 
-build: cosim ctrl-cells
+build: cosim ctrl-cells layout
 
 netlists:
 	$(PYTHON) scripts/gen_netlists.py
@@ -22,13 +23,26 @@ tables:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# the drawn column pair first: its run is short and its LVS gates the extraction the macro uses.
+# Five runs at a time, because a whole-macro run holds 3.2 to 3.8 GB and the machine has 23 GB
 signoff: build
-	signoff run signoff/levwake.toml
+	signoff run signoff/colpair.toml
+	signoff run -j 5 signoff/levwake.toml
 
 check: build test signoff
 
 macro-tt: build
 	signoff sim signoff/levwake.toml macro --corner tt
+
+# outside CI: each block's shortest bench at the crossings of bench/crossings.toml, one run at a time
+CROSSINGS := ss_hot_low ff_hot_low ss_cold_rc_low ff_hot_rc_high
+CROSSING_BENCHES := margin write_hold standby_high
+crossings: build
+	for corner in $(CROSSINGS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			signoff sim bench/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
+		done; \
+	done
 
 clean:
 	rm -rf build

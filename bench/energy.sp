@@ -1,6 +1,5 @@
 Levwake energy bench: wake, calibrate, then steady reads of a word whose 16 bits are 0
 .include ../netlist/levwake_column.sp
-.include ../netlist/levwake_replica.sp
 .include ../netlist/levwake_macro.sp
 .include ctrl_cosim.inc
 .include macro_harness.inc

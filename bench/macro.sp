@@ -1,6 +1,5 @@
 Levwake macro bench: wake, calibrate, checkerboard, inverse, sleep, aborted wake, second wake
 .include ../netlist/levwake_column.sp
-.include ../netlist/levwake_replica.sp
 .include ../netlist/levwake_macro.sp
 .include ctrl_cosim.inc
 .include macro_harness.inc
@@ -22,9 +21,11 @@ xh vdd vdrv clk_src wake_src ce_src we_src a0_src a1_src a2_src a3_src
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save clk wake ready fault cal code0 code1 code2 code3 xh.xmacro.se q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+save clk wake ready fault cal code0 code1 code2 code3 xh.xmacro.se xh.fire xh.early q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 tran 0.5n 2812n
 let se = xh.xmacro.se
-wrdata macro_wave.txt clk wake ready fault cal code0 code1 code2 code3 se q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+let fire = xh.fire
+let early = xh.early
+wrdata macro_wave.txt clk wake ready fault cal code0 code1 code2 code3 se fire early q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 .endc
 .end

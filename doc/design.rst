@@ -5,6 +5,84 @@ Levwake is a 16-word by 16-bit 8T SRAM macro in SKY130 with a sense timing that 
 every wake. This page records where the built design differs from, or adds to, the plan it was
 drawn from. Everything else follows that plan.
 
+Column pair
+-----------
+
+Column 0 and the replica column are one drawn cell, levwake_colpair, which the macro and the slice
+instantiate in place of column 0's cells and sense front and of the replica. It is typed out flat
+in devices by scripts/gen_colpair.py, which copies every device from levwake_bitcell and
+levwake_sense, so the sizes have one home. scripts/draw_colpair.py draws it from the same plan
+constants (rows, firing rows, load and trim columns), so a change of the plan moves schematic
+and layout together.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - part
+     - contents
+   * - column 0
+     - 16 cells on wbl, wblb and rbl, a dummy cell at each end with both wordlines on vss, the
+       precharge pfet and the skewed inverter (output so)
+   * - replica column
+     - 18 cells on rblr, every one forced to hold 0 through its write port (wbl on vss, wblb on
+       vdd, wwl on vdd); the cells of rows 0, 5, 10 and 15 fire on twl, the others have their read
+       gate on vss; its precharge and skewed inverter (output trip)
+   * - load columns
+     - five, each with 16 read ports on rblr (a cell's read-access nfet, gate and source on vss), an
+       off precharge pfet and a copy of the sense inverter whose output is a net of its own
+       (ld0 to ld4), so that LVS compares it and the simulation sees its gate as a column's
+   * - trim column
+     - 16 more read ports on rblr
+
+The column sense is split in two leaf cells. levwake_sense is the precharge pfet and the skewed
+inverter, which the column pair draws. levwake_sense_flop is the sense-enable gate, the flop and
+the Q driver, which stay schematic beside the drawn cell. The other 15 columns instantiate both.
+
+The bit cell is 4.46 by 2.25 um under the kit's ordinary logic rules: three vertical diffusions
+(write access and pull-down of q with the read stack, the two pull-ups in the nwell, pull-down and
+write access of qb), horizontal gates, vss on metal1 at both side edges, vdd on metal1 over the
+pfets and the bitlines on metal2. The replica lies against column 0 in the same orientation and
+pitch. The load and trim columns have a 1.6 um pitch and carry their own rblr wire over the full
+height of the array, so the replica bitline carries the wire of eight columns. A row of well ties
+crosses every column below the bottom dummy, between rows 7 and 8, and above the top dummy. The
+senses sit below the array under a metal3 strap that joins the rblr wires. The cell is
+1012.7 um2 (signoff run signoff/colpair.toml, drc, lvs and pex).
+
+Once the layout key is set, the benches simulate the capacitance-only extraction of the cell, and
+scripts/gen_netlists.py no longer puts wire estimates on rbl0, wbl0, wblb0 and rblr at the level
+above. The drawn nets' capacitances, from build/extracted/levwake_colpair.spice, against the
+estimates they replace:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - extracted wire (fF)
+     - schematic estimate (fF)
+   * - rbl
+     - 10.6
+     - 8
+   * - wbl
+     - 12.2
+     - 8
+   * - wblb
+     - 6.9
+     - 8
+   * - rblr
+     - 49.4
+     - 48 (six columns)
+   * - twl
+     - 10.0
+     - 12, at the level above, kept
+   * - rwl0 to rwl15
+     - 0.31 each
+     - 12 each, at the level above, kept
+
+These are the sums of Magic's capacitors on each net, coupling included (`signoff extract
+signoff/colpair.toml levwake_colpair`). The wordlines cross only column 0 inside the cell, so
+their estimates for the whole row stay at the level above.
+
 Controller timing
 -----------------
 
@@ -43,18 +121,40 @@ READY and FIRE change just after the falling edge, and the clock has closed the 
 so a late inverted clock cannot let them through as a runt. The timing line's select is a read or
 a FIRE. TWL comes from a copy of a row's read driver with the same wire as a row. It carries the
 replica's four firing gates and the delay line's 25 starving-unit gates and precharge gate, more
-than a row's 16 access gates, so TWL is expected to lag a real RWL. No run has measured that lag
-yet, and the margin bench does not yet read the row with the latest RWL (margin_latest_rwl in
-signoff/pending). A lag starts the replica and the delay line late against the real bitline,
-which widens the zero gap.
+than a row's 16 access gates, so TWL rises after a real RWL. In the write_hold bench on the
+extracted column pair, every row's RWL reached 50% before TWL did: by 13.6 to 16.4 ps at ff_hot
+and by 23.5 to 29.3 ps at ss_cold (the worst of two reads of each row). The spread between rows
+is under 3 ps at ff_hot, less than the 3 to 10 ps by which the previous cycle (a read or a write)
+moves the lag. Rows 6 and 14 rose latest at ff_hot, on the extracted and the schematic column
+pair alike, so the margin bench reads its selected zero on row 6 and its selected one on row 14.
+A later TWL starts the replica and the delay line late against the real bitline, which widens
+the zero gap. On the schematic column pair, which has no wire on its bitlines once the layout key
+is set, TWL led by 12 to 46 ps instead, so the sign of the lag is a property of the extraction.
+
+The write_hold bench also gives the predecode lines' runts: no RWL, WWL or TWL rose above 2.4% of
+VDD in a low phase after its fall, at ss_cold or ff_hot, while FIRE and READY moved at the
+controller's edge (own row predecode_runt, 10% at ss_cold).
 
 Precharge and write enable
 --------------------------
 
-The precharge is on while the clock is low and TWL is low, so it never fights a read stack and
-it holds every read bitline at VDD through sleep. Sleep therefore requires the clock stopped low.
-The write drivers follow the clock-qualified write enable. They turn off before D may change 1 ns
-after the falling edge: in a scratch run of the macro at tt (schematic), WEN fell 0.79 ns after
-the edge and WWL closed 0.62 ns after it. The margin is 0.21 ns at tt; no bench changes D at the
-hold time yet (write_hold_bench in signoff/pending). The write bitlines float at the written
-levels while WWL closes. They are tri-stated in sleep.
+The precharge turns off in the high phase only while READY or FIRE is high, and stays off until
+TWL has fallen, so it never fights a read stack (pcb is an AOI21 of the buffered clock, a NAND2
+of the inverted READY and FIRE, and TWL). The controller holds READY and FIRE low from WAKE's
+fall, so in sleep every read bitline is held at VDD whichever level the clock stopped at. With
+the clock stopped high and the precharge off, as the first design had it, the bitlines at ss_cold
+and sf_cold drifted through the sense trip point after a few tenths of a second of sleep, and the
+supply current peaked at 16 uA at sf_cold while they crossed (doc/notes/precharge-clock-high.md).
+The standby_high bench sleeps for 2 s with the clock stopped high at every corner. Its decks and
+the clock-low standby bench set gmin to 1e-15 S, because the default 1 pS on each access drain
+carries more current than the devices leak at the cold corners.
+
+The write drivers follow the clock-qualified write enable, and the write bitlines float at the
+written levels while WWL closes. They are tri-stated in sleep. The write_hold bench writes every
+row with CE, WE, A and D moving 1 ns after the falling edge that ends the write, to the complement
+data, and reads every word back (own row write_hold_errors at ss_cold and sf_cold). At the
+macro's pins the inputs move 0.93 ns after the clock at ss_cold, because the bench's clock buffer
+is slower than its data buffers, and the written WWL falls below 10% of VDD 0.84 ns after the
+clock at ss_cold and 0.47 ns at ff_hot (extracted column pair). All 512 bits read back right at
+ss_cold and ff_hot, and also at ss_cold with the inputs moving 0.43 ns after the clock, so the
+hold time has at least 0.5 ns of margin there.

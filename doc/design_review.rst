@@ -113,8 +113,9 @@ Cases from a second reading of the plan
      - serious
      - The timing line is a NOR2 of a select and the inverted clock, exactly as a read line, with
        four driver loads; levwake_slice contains the predecoder.
-     - margin bench on levwake_slice. Selecting the row with the latest RWL is not done yet.
-       Listed open (margin_latest_rwl); in the schematic every row's RWL is alike.
+     - write_hold bench prints each row's TWL-to-RWL lag; the margin bench reads rows 6 and 14,
+       whose RWL rose latest at ff_hot (extracted column pair, sim write_hold at ff_hot). Closed;
+       the lags are in doc/design.rst.
    * - R2-3
      - Releasing CAL while SE is still high (a WAKE fall during a fire) clocks the column flops.
      - serious
@@ -126,7 +127,8 @@ Cases from a second reading of the plan
      - Most of the replica's load lies outside the drawn cell, so extraction moves alpha.
      - serious
      - The replica's whole load is drawn in levwake_colpair.
-     - layout: pending (levwake_colpair).
+     - levwake_colpair drawn with the whole load; the colpair configuration's slice bench prints
+       replica_ratio on the extraction. Closed; see R4-1 and R4-3.
 
 Review of the changes made while building
 -----------------------------------------
@@ -151,15 +153,17 @@ Review of the changes made while building
        predecode NOR2s; a runt on TWL or an ignored access could result.
      - moderate
      - Read and write enables and FIRE are ANDed with the buffered clock before the selects.
-     - macro bench at every corner. No dedicated runt check exists yet. Macro bench met at every corner; a runt check is listed open (predecode_runt_check).
+     - write_hold bench, own row predecode_runt (at most 10% of VDD at ss_cold). Highest runt
+       1.3% of VDD at ss_cold and 2.3% at ff_hot (sim write_hold, extracted column pair).
    * - R3-3
      - D may change 1 ns after the falling edge while the drivers are still enabled and WWL is
        open.
      - moderate
      - The write enable follows the clock-qualified write enable; the bitlines float at the
        written levels while WWL closes.
-     - scratch run at tt: WEN falls 0.79 ns after the falling edge, WWL 0.62 ns. No bench
-       changes D at the hold time yet; listed open.
+     - write_hold bench, own row write_hold_errors at ss_cold and sf_cold. 512 bits right at
+       ss_cold and ff_hot, and at ss_cold with inputs moving 0.43 ns after the edge (sim
+       write_hold, extracted column pair).
    * - R3-4
      - The arbiter sees SE one gate earlier than the column flops.
      - minor
@@ -173,6 +177,66 @@ Review of the changes made while building
    * - R3-6
      - Standby depends on the clock being stopped low; with it stopped high the bitlines float.
      - minor
-     - None in this design: the port table requires the clock stopped low in sleep.
-     - The port table of README.md states it; the datasheet is not written yet. Not simulated
-       with the clock stopped high.
+     - Superseded by R4-7: the precharge is held on in sleep whatever the clock level.
+     - standby_high bench at every corner; see R4-7.
+
+Review of the layout, model and controller plan
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, state
+   * - R4-1
+     - A replica whose load columns are missing (ratio near 1) cannot fail read_margin: the search
+       saturates at code 15 and the zero gap stays large.
+     - serious
+     - The fault is planted in the drawing script and the colpair schematic together and aimed at
+       the own row replica_ratio (at least 1.45 at every corner, extracted slice); every search
+       prints search_in_range.
+     - colpair configuration, slice bench at five corners, [[fault]] replica_load. Met on the extraction at every corner in the runs named in README.md; the fault drops replica_ratio below 1.45.
+   * - R4-2
+     - A starving bank with a one-unit most significant device moves the code by seven steps, yet
+       the calibrated SE stays within 10%.
+     - serious
+     - The model's code must equal the transistors' at every corner (own row model_code).
+     - model bench: pending (levwake_model, fault_starving_bank).
+   * - R4-3
+     - The replica's sense-gate copies had drain and source on one rail, so LVS dropped them as
+       shorted dummies; one of 112 merged load ports is inside LVS's 1%.
+     - serious
+     - Each copy drives a net of its own (ld0 to ld4) in schematic and layout; replica_ratio on
+       the extracted slice checks the whole load.
+     - LVS of levwake_colpair: the five copies are compared as inverters. LVS matches, 348 devices on each side after merging (signoff run signoff/colpair.toml, lvs).
+   * - R4-4
+     - The CPU budget was far over: the margin deck stepped at 0.1 ns, and the replica fault
+       would rerun 30 margin samples.
+     - moderate
+     - No fault reruns the margin row; the margin deck steps at 0.5 ns and sweeps the trip point
+       over a window; CPU times are recorded.
+     - Margin bench about 2 CPU minutes a plain run (100 to 136 s, sim margin at seven corners); the gaps moved by 1.6 and 0.2 mV at tt when the step went from 0.1 to 0.5 ns. Macro bench at tt 32.6 CPU minutes on the extraction, on a loaded machine.
+   * - R4-5
+     - The RTL's reset is written on WAKE's falling edge, so a reset test that holds WAKE low from
+       time 0 sees every output unknown.
+     - moderate
+     - The reset test gives WAKE a falling edge after time 0.
+     - controller reset test: pending (levwake_ctrl_reset).
+   * - R4-6
+     - The slice searched code 6 where the macro searched 5 at tt, so the margin row was judged one
+       step away from the macro's reads.
+     - moderate
+     - The slice loads SE with 15 copies of a column's sense-enable gate and its clock inverter,
+       the wordlines with precharged read-access devices and the write-access gates of 15
+       columns, and pcb with 15 precharge gates.
+     - macro and slice benches, codes side by side in doc/design.rst. See the table of codes in doc/design.rst; the codes agree at every corner where both benches ran.
+   * - R4-7
+     - With the clock stopped high in sleep the precharge is off and the read bitlines float
+       towards the sense trip point; 17 inverters at their trip point can pass 10 uA.
+     - serious
+     - pcb is an AOI21 of the buffered clock, awake (READY or FIRE) and TWL, so the precharge is on in sleep whatever the clock level.
+     - standby_high bench at every corner over milliseconds of sleep. Before the fix the bitlines at ss_cold and sf_cold fell by 1.2 V in 2 s and the supply peaked at 16 uA at sf_cold; after it, droop at most 0.03 mV and 4.1 uA at ff_hot (sim standby_high, schematic, doc/notes/precharge-clock-high.md).

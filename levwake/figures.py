@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from levwake.schedule import ScheduleError, default_path, read_schedule
-from levwake.waves import WaveError, read_waves, rising, sample
+from levwake.waves import WaveError, falling, read_waves, rising, sample
 
 NS = 1e-9
 EDGE_TOLERANCE_NS = 3.0
@@ -82,6 +82,25 @@ def searches(wave, threshold, after):
     times = rising(wave.time, wave["ready"], threshold)
     times = times[times > after]
     return times, [code_at(wave, t, threshold) for t in times]
+
+
+def search_trials(wave, threshold, start, stop):
+    """The arbiter's decision at the end of every FIRE between start and stop, 1 for an early SE."""
+    ends = falling(wave.time, wave["fire"], threshold)
+    ends = ends[(ends > start) & (ends < stop)]
+    return [int(sample(wave.time, wave["early"], t, wave.path) > threshold) for t in ends]
+
+
+def add_search_range(report, searches_trials):
+    """search_in_range is 1 only if every search saw an early and a late trial."""
+    for trials in searches_trials:
+        if len(trials) < CODE_BITS:
+            report.missing("search_in_range", f"a search with {len(trials)} FIRE pulses, expected at least {CODE_BITS}")
+            return
+    if not searches_trials:
+        report.missing("search_in_range", "no search")
+        return
+    report.add("search_in_range", int(all(0 in trials and 1 in trials for trials in searches_trials)))
 
 
 def format_value(value):

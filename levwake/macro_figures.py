@@ -4,7 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from levwake.figures import NS, InputError, Report, check_span, load, match_edges, run, searches
+from levwake.figures import (NS, InputError, Report, add_search_range, check_span, load, match_edges, run,
+                             search_trials, searches)
 from levwake.schedule import WORD_BITS
 from levwake.waves import crossings, rising, sample, window_max
 
@@ -12,7 +13,7 @@ WAVE_FILE = "macro_wave.txt"
 COLUMNS = (
     ["clk", "wake", "ready", "fault", "cal"]
     + [f"code{bit}" for bit in range(4)]
-    + ["se"]
+    + ["se", "fire", "early"]
     + [f"q{bit}" for bit in range(WORD_BITS)]
 )
 SE_SETTLE_NS = 1.0
@@ -53,10 +54,10 @@ class MacroWave:
             if direction != (1 if entry.op == "wake_up" else -1):
                 raise InputError(f"{wave.path}: WAKE moves the wrong way at {entry.t_ns:.3f} ns")
         self.wake_falls = self.wake_times[directions < 0]
-        rises = self.wake_times[directions > 0]
-        if not len(rises):
+        self.wake_rises = self.wake_times[directions > 0]
+        if not len(self.wake_rises):
             raise InputError(f"{wave.path}: WAKE never rises")
-        self.first_wake = rises[0]
+        self.first_wake = self.wake_rises[0]
 
         self.q_crossings = [crossings(self.time, wave[f"q{bit}"], self.threshold) for bit in range(WORD_BITS)]
         self.se_rises = rising(self.time, wave["se"], self.threshold)
@@ -165,18 +166,23 @@ class MacroWave:
         return self.wake_times[self.wake_events.index(found[0])]
 
 
+def count_bits(macro, report):
+    """Adds bits_correct and bit_errors and returns the judged reads."""
+    judged, refused = macro.reads()
+    stray = macro.stray_moves(judged)
+    report.add("bits_correct", sum(read.correct for read in judged))
+    report.add("bit_errors", sum(read.errors for read in judged) + refused + stray)
+    return judged
+
+
 def measure(signoff_dir, schedule, vdd):
     wave = load(Path(signoff_dir) / WAVE_FILE, COLUMNS)
     check_span(wave, schedule)
     macro = MacroWave(wave, schedule, vdd)
     wake = macro.read_at_once_wake()
-    judged, refused = macro.reads()
-    stray = macro.stray_moves(judged)
     report = Report()
     report.notes = macro.notes
-
-    report.add("bits_correct", sum(read.correct for read in judged))
-    report.add("bit_errors", sum(read.errors for read in judged) + refused + stray)
+    judged = count_bits(macro, report)
 
     access = [t - read.start for read in judged for t in read.change_times]
     if access:
@@ -199,6 +205,9 @@ def measure(signoff_dir, schedule, vdd):
     for code in codes:
         report.add("code", code)
     report.add("searches", len(ready_rises))
+    trials = [search_trials(wave, macro.threshold, macro.wake_rises[macro.wake_rises < ready][-1], ready)
+              for ready in ready_rises]
+    add_search_range(report, trials)
 
     aborts = [t for t in macro.wake_falls if macro.high("cal", t)]
     report.add("aborted", len(aborts))

@@ -1,13 +1,14 @@
 import sys
 from pathlib import Path
 
-from levwake.figures import NS, InputError, Report, check_span, load, run, searches
-from levwake.waves import crossings, read_waves, rising, sample
+from levwake.figures import NS, InputError, Report, add_search_range, check_span, load, run, search_trials, searches
+from levwake.waves import crossings, falling, read_waves, rising, sample
 
 WAVE_FILE = "margin_wave.txt"
 TRIP_FILE = "margin_trip.txt"
-COLUMNS = ["se", "rbl", "ready"] + [f"code{bit}" for bit in range(4)]
+COLUMNS = ["se", "rbl", "ready"] + [f"code{bit}" for bit in range(4)] + ["clk", "q", "twl", "trip", "so", "fire", "early"]
 MV = 1e3
+READ_PHASES = (("selected_zero", 0), ("selected_one", 1))
 
 
 def trip_point(sweep, vdd):
@@ -18,11 +19,15 @@ def trip_point(sweep, vdd):
     return float(times[0])
 
 
-def bitline_at_sense(wave, schedule, phase, threshold):
+def only_read(schedule, phase):
     reads = schedule.reads(phase)
     if len(reads) != 1:
         raise InputError(f"{schedule.path}: {len(reads)} reads in phase {phase}, expected 1")
-    start = reads[0].t_ns * NS
+    return reads[0]
+
+
+def bitline_at_sense(wave, schedule, phase, threshold):
+    start = only_read(schedule, phase).t_ns * NS
     stop = start + schedule.period_ns * NS
     if sample(wave.time, wave["ready"], start, wave.path) <= threshold:
         raise ValueError(f"READY low at the {phase} read")
@@ -31,6 +36,40 @@ def bitline_at_sense(wave, schedule, phase, threshold):
     if not len(edges):
         raise ValueError(f"no SE rise in the {phase} read")
     return sample(wave.time, wave["rbl"], edges[0], wave.path)
+
+
+def first_after(times, start, stop, what):
+    inside = times[(times >= start) & (times < stop)]
+    if not len(inside):
+        raise ValueError(f"no {what}")
+    return float(inside[0])
+
+
+def read_cycle(wave, schedule, phase, threshold):
+    start = only_read(schedule, phase).t_ns * NS - schedule.period_ns * NS / 4
+    clock = first_after(rising(wave.time, wave["clk"], threshold), start, start + schedule.period_ns * NS / 2,
+                        f"CLK rise at the {phase} read")
+    return clock, clock + schedule.period_ns * NS
+
+
+def access_time(wave, schedule, phase, level, threshold):
+    """CLK to Q of a read whose Q must change; None where Q already held the expected level."""
+    clock, stop = read_cycle(wave, schedule, phase, threshold)
+    before = sample(wave.time, wave["q"], clock, wave.path) > threshold
+    if before == bool(level):
+        return None
+    edges = rising(wave.time, wave["q"], threshold) if level else falling(wave.time, wave["q"], threshold)
+    return first_after(edges, clock, stop, f"Q change in the {phase} read") - clock
+
+
+def replica_ratio(wave, schedule, threshold):
+    """TRIP time over column 0's crossing time, both from TWL, in the selected-zero read."""
+    clock, stop = read_cycle(wave, schedule, "selected_zero", threshold)
+    twl = first_after(rising(wave.time, wave["twl"], threshold), clock, stop, "TWL rise in the selected_zero read")
+    trip = first_after(rising(wave.time, wave["trip"], threshold), twl, stop, "TRIP rise in the selected_zero read")
+    column = first_after(rising(wave.time, wave["so"], threshold), twl, stop,
+                         "column sense output rise in the selected_zero read")
+    return (trip - twl) / (column - twl)
 
 
 def measure(signoff_dir, schedule, vdd):
@@ -73,6 +112,29 @@ def measure(signoff_dir, schedule, vdd):
     _, codes = searches(wave, threshold, wakes[0] * NS)
     for code in codes:
         report.add("code", code)
+
+    # a search that never saw both answers ran out of the delay line's range
+    add_search_range(report, [search_trials(wave, threshold, wakes[0] * NS, wave.time[-1])])
+
+    times = []
+    for phase, level in READ_PHASES:
+        try:
+            access = access_time(wave, schedule, phase, level, threshold)
+        except ValueError as error:
+            report.missing("access_ns", str(error))
+            break
+        if access is not None:
+            times.append(access)
+    else:
+        if times:
+            report.add("access_ns", max(times) / NS)
+        else:
+            report.missing("access_ns", "Q changed in no read")
+
+    try:
+        report.add("replica_ratio", replica_ratio(wave, schedule, threshold))
+    except ValueError as error:
+        report.missing("replica_ratio", str(error))
     return report
 
 

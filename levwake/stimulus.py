@@ -21,6 +21,12 @@ ABORT_LOW_CYCLES = 3
 WARM_UP_READS = 24
 END_CYCLES = 2
 ENERGY_READS = 8
+HOLD_NS = 1.0  # the datasheet's hold time after the falling edge
+
+# rows whose RWL rose latest against TWL in the write_hold bench at ff_hot, the zero on the latest;
+# the margin deck's .ic lines must store its one on MARGIN_ONE_ROW
+MARGIN_ZERO_ROW = 6
+MARGIN_ONE_ROW = 14
 
 CHECKERBOARD = (0x5555, 0xAAAA)
 WORD_MASK = (1 << WORD_BITS) - 1
@@ -32,9 +38,10 @@ MARGIN_PINS = CONTROL_PINS
 
 
 class Sequence:
-    def __init__(self, memory=None):
+    def __init__(self, memory=None, hold_ns=None):
         self.entries = []
         self.memory = dict(memory or {})
+        self.hold_ns = hold_ns
         self.next_rise = FIRST_RISE_NS
         self.running = True
         self.count = 0
@@ -71,7 +78,7 @@ class Sequence:
         self.event("clock_start", self.next_rise, phase)
 
     def schedule(self):
-        schedule = Schedule(list(self.entries), PERIOD_NS, self.next_rise)
+        schedule = Schedule(list(self.entries), PERIOD_NS, self.next_rise, hold_ns=self.hold_ns)
         check(schedule)
         return schedule
 
@@ -137,10 +144,34 @@ def energy_schedule():
 
 
 def margin_schedule():
-    sequence = Sequence(memory={0: 0x0000, 1: WORD_MASK})
+    sequence = Sequence(memory={MARGIN_ZERO_ROW: 0x0000, MARGIN_ONE_ROW: WORD_MASK})
     wake_and_calibrate(sequence)
-    sequence.cycle("read", "selected_zero", 0)
-    sequence.cycle("read", "selected_one", 1)
+    sequence.cycle("read", "selected_zero", MARGIN_ZERO_ROW)
+    sequence.cycle("read", "selected_one", MARGIN_ONE_ROW)
+    return finish(sequence)
+
+
+def hold_order():
+    """Rows in pairs r, 15 - r: every address bit and, with checkerboard data, every data bit moves."""
+    return [row for pair in range(0, ROWS, 2) for row in (pair, ROWS - 1 - pair)]
+
+
+def write_hold_schedule(hold_ns=HOLD_NS):
+    sequence = Sequence(hold_ns=hold_ns)
+    wake_and_calibrate(sequence)
+    order = hold_order()
+
+    # back-to-back writes: A and D move at the hold time
+    for row in order:
+        sequence.cycle("write", "hold_write", row, CHECKERBOARD[row % 2])
+
+    # each row read, then written inverted; the next read drops WE at the hold time
+    for row in order:
+        sequence.cycle("read", "hold_read", row)
+        sequence.cycle("write", "hold_inverse_write", row, CHECKERBOARD[row % 2] ^ WORD_MASK)
+
+    for row in order:
+        sequence.cycle("read", "inverse_read", row)
     return finish(sequence)
 
 
@@ -154,8 +185,11 @@ def input_changes(schedule, pins):
             levels[pin] = level
             changes[pin].append((t_ns, level))
 
+    hold = schedule.hold_ns is not None
+    settle = schedule.hold_ns if hold else SETTLE_NS
     address = 0
     data = 0
+    written = False
     timed = []
     for entry in schedule.entries:
         if entry.op == "wake_up":
@@ -163,11 +197,14 @@ def input_changes(schedule, pins):
         elif entry.op == "wake_down":
             timed.append((entry.t_ns, "wake", 0))
         elif entry.is_cycle:
-            setup = entry.t_ns - PERIOD_NS / 2 + SETTLE_NS
+            setup = entry.t_ns - PERIOD_NS / 2 + settle
             if entry.address is not None:
                 address = entry.address
             if entry.op == "write":
                 data = entry.data
+            elif hold and written:
+                data ^= WORD_MASK
+            written = entry.op == "write"
             timed.append((setup, "ce", int(entry.op in ("read", "write"))))
             timed.append((setup, "we", int(entry.op == "write")))
             timed += [(setup, f"a{bit}", (address >> bit) & 1) for bit in range(ADDRESS_BITS)]
@@ -209,6 +246,7 @@ BENCHES = {
     "macro": (macro_schedule, MACRO_PINS),
     "energy": (energy_schedule, MACRO_PINS),
     "margin": (margin_schedule, MARGIN_PINS),
+    "write_hold": (write_hold_schedule, MACRO_PINS),
 }
 
 

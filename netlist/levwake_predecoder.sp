@@ -73,9 +73,11 @@ xrr2 rob2 row2 vdd vss levwake_pd_inv4
 xrr3 rob3 row3 vdd vss levwake_pd_inv4
 
 * precharge control
-* pcb stays high until the timing wordline has fallen, so precharge never fights a read stack;
-* with the clock stopped low it is low, so the read bitlines are held high through sleep
-xpc1 ckt twl pcn vdd vss levwake_pd_nor2
+* the precharge turns off in the high phase only while ready or fire is high, and pcb stays high
+* until the timing wordline has fallen, so it never fights a read stack; asleep, ready and fire
+* are low and the read bitlines are held at vdd whichever level the clock stopped at
+xpaw ryb fib awake vdd vss levwake_pd_nand2
+xpc1 ckt awake twl pcn vdd vss levwake_pd_aoi21
 xpc2 pcn pcb vdd vss levwake_pd_inv8
 
 * write enable
@@ -114,8 +116,8 @@ xn2 y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 .ends levwake_pd_inv8
 
 .subckt levwake_pd_nand2 a b y vdd vss
-* drives one gate pair in every use: 0.84 um pfets match the inverter's, the two-nfet stack is
-* doubled to pull down like one 0.42 um nfet
+* drives one gate pair, or 3 um of aoi21 gate on awake, which has half a cycle to settle: 0.84 um
+* pfets match the inverter's, the two-nfet stack is doubled to pull down like one 0.42 um nfet
 xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xna y a x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.12
@@ -144,6 +146,18 @@ xnb x1 b x2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.2352 as=0.2352 pd=1.9
 xnc x2 c x3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.2352 as=0.2352 pd=1.96 ps=1.96
 xnd x3 d vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.2352 as=0.4872 pd=1.96 ps=3.94
 .ends levwake_pd_nand4
+
+.subckt levwake_pd_aoi21 a1 a2 b y vdd vss
+* a1 and b pfets match the nor2's two 4 um devices in series, so pcb falls after twl as before
+xpa1 x a1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb y b x vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* a2 pulls up only after a wake abort and holds y in sleep, untimed, so 1 um serves
+xpa2 x a2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the a1-a2 pair at twice the b nfet pulls down like it, so pcb rises as early as with the nor2
+xna1 y a1 n1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.28 pd=4.58 ps=2.28
+xna2 n1 a2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.28 as=0.58 pd=2.28 ps=4.58
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends levwake_pd_aoi21
 
 .subckt levwake_pd_nor2 a b y vdd vss
 * line driver: four wordline-driver inputs and 10 fF of wire rise within 0.25 ns at ss_cold

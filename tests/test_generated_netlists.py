@@ -4,8 +4,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def load_generator():
-    spec = importlib.util.spec_from_file_location("gen_netlists", ROOT / "scripts" / "gen_netlists.py")
+def load_generator(name="gen_netlists"):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
@@ -14,6 +14,28 @@ def load_generator():
 def test_committed_netlists_match_their_generator():
     for name, text in load_generator().texts().items():
         assert (ROOT / "netlist" / f"{name}.sp").read_text() == text, f"netlist/{name}.sp differs from scripts/gen_netlists.py"
+
+
+def test_column_pair_matches_its_generator():
+    text = load_generator("gen_colpair").colpair()
+    assert (ROOT / "netlist" / "levwake_colpair.sp").read_text() == text, \
+        "netlist/levwake_colpair.sp differs from scripts/gen_colpair.py"
+
+
+def test_column_pair_holds_the_planned_devices():
+    generator = load_generator("gen_colpair")
+    devices = [line.split() for line in generator.colpair().splitlines() if line.startswith("x")]
+    cells = 2 * (generator.ROWS + 2)
+    ports = (generator.LOAD_COLUMNS + generator.TRIM_COLUMNS) * generator.ROWS
+    assert len(devices) == 8 * cells + ports + 3 * (2 + generator.LOAD_COLUMNS)
+    firing = [fields for fields in devices if fields[0].endswith("_ra") and fields[2] == "twl"]
+    assert len(firing) == len(generator.FIRING_ROWS) == 4
+    assert all(fields[1] == "rblr" for fields in firing)
+    # the replica's inverter drives trip and each sense-gate copy a net of its own, so LVS cannot
+    # drop a copy as a shorted device
+    inverters = [fields for fields in devices if fields[2] == "rblr" and fields[0].endswith(("_sp", "_sn"))]
+    outputs = sorted(fields[1] for fields in inverters)
+    assert outputs == sorted(2 * (["trip"] + [f"ld{k}" for k in range(generator.LOAD_COLUMNS)]))
 
 
 def test_no_multiplier_on_own_subcircuits():

@@ -46,6 +46,7 @@ class FakeMacro:
     level: float = VDD
     clock_shift_ns: float = 0.0
     invert_clock: bool = False
+    decisions: tuple = (1, 0, 0, 1)
 
     def build(self):
         d = DRIVER_NS
@@ -78,6 +79,13 @@ class FakeMacro:
             if (down is None or down > ready) and (self.wake2_ready or not second):
                 put("cal", start, 1)
                 put_code(start, 8)
+                for step, decision in enumerate(self.decisions):
+                    fire = start + 2.8 + 60 * step
+                    put("fire", fire, 1)
+                    put("fire", fire + 20, 0)
+                    if decision:
+                        put("early", fire + 14, 1)
+                        put("early", fire + 40, 0)
                 put_code(ready - 20, CODES[completed])
                 put("cal", ready, 0)
                 put("ready", ready, 1)
@@ -203,14 +211,31 @@ def test_clean_run(tmp_path):
     assert figures["wake_to_read_ns"][0] == pytest.approx(READS[FIRST_AFTER_WAKE2].t_ns + DRIVER_NS + 2.15 - WAKE2_RISE_NS, abs=1e-3)
     assert figures["code"] == CODES
     assert figures["searches"] == [2]
+    assert figures["search_in_range"] == [1]
     assert figures["aborted"] == [1]
     assert figures["se_at_abort"] == [0]
     assert figures["fault"] == [0]
     assert figures["se_ns"][0] == pytest.approx(SE_NS, abs=1e-3)
     assert list(figures) == [
         "bits_correct", "bit_errors", "access_ns", "wake_to_read_ns", "code",
-        "searches", "aborted", "se_at_abort", "fault", "se_ns",
+        "searches", "search_in_range", "aborted", "se_at_abort", "fault", "se_ns",
     ]
+
+
+@pytest.mark.parametrize("decisions, in_range", [((0, 0, 0, 0), 0), ((1, 1, 1, 1), 0), ((0, 1, 1, 1), 1)])
+def test_search_in_range(tmp_path, decisions, in_range):
+    FakeMacro(decisions=decisions).build().write(tmp_path)
+    status, figures, stderr = run(tmp_path)
+    assert status == 0, stderr
+    assert figures["search_in_range"] == [in_range]
+
+
+def test_search_with_too_few_fires(tmp_path):
+    FakeMacro(decisions=(1, 0, 0)).build().write(tmp_path)
+    status, figures, stderr = run(tmp_path)
+    assert status == 1
+    assert "search_in_range" not in figures
+    assert "a search with 3 FIRE pulses" in stderr
 
 
 def test_first_read_after_second_wake_follows_ready():

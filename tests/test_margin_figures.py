@@ -22,7 +22,12 @@ def ramp(points, t_ns, old, new, width=0.1):
     points += [(t_ns - width / 2, old), (t_ns + width / 2, new)]
 
 
-def write_wave(folder, zero_at_se=0.675, one_at_se=1.785, ready_ns=440.5, se_in_one=True, code=7):
+TWL_NS = 1.2
+FIRES = (150.0, 210.0, 270.0, 330.0)
+
+
+def write_wave(folder, zero_at_se=0.675, one_at_se=1.785, ready_ns=440.5, se_in_one=True, code=7,
+               trip_ns=2.3, column_ns=1.7, q_ns=(3.1, 2.9), q_start=VDD, decisions=(1, 0, 0, 1), fires=FIRES):
     traces = {name: [(0.0, 0.0)] for name in margin_figures.COLUMNS}
     ramp(traces["ready"], ready_ns, 0, VDD)
     for bit in range(4):
@@ -35,6 +40,35 @@ def write_wave(folder, zero_at_se=0.675, one_at_se=1.785, ready_ns=440.5, se_in_
     traces["rbl"] = [(0.0, VDD)]
     for t_ns, at_se in ((ZERO, zero_at_se), (ONE, one_at_se)):
         traces["rbl"] += [(t_ns + 1.0, VDD), (t_ns + SE_NS, at_se), (t_ns + 10.5, at_se), (t_ns + 11.0, VDD)]
+
+    # clock from 50 ns, 20 ns period
+    for rise in np.arange(50.0, SCHEDULE.duration_ns - 10, 20.0):
+        ramp(traces["clk"], rise, 0, VDD)
+        ramp(traces["clk"], rise + 10, VDD, 0)
+
+    # every fire and read raises twl; trip and the column's output follow in the zero read
+    for t_ns in list(fires) + [ZERO, ONE]:
+        ramp(traces["twl"], t_ns + TWL_NS, 0, VDD)
+        ramp(traces["twl"], t_ns + 10.6, VDD, 0)
+        ramp(traces["trip"], t_ns + TWL_NS + trip_ns, 0, VDD)
+        ramp(traces["trip"], t_ns + 11.2, VDD, 0)
+    ramp(traces["so"], ZERO + TWL_NS + column_ns, 0, VDD)
+    ramp(traces["so"], ZERO + 11.2, VDD, 0)
+
+    # q starts at q_start, reads 0 then 1
+    traces["q"] = [(0.0, q_start)]
+    if q_start > VDD / 2:
+        ramp(traces["q"], ZERO + q_ns[0], VDD, 0)
+    ramp(traces["q"], ONE + q_ns[1], 0, VDD)
+
+    # each fire's decision is held on early until the next fire
+    for t_ns, decision in zip(fires, decisions):
+        ramp(traces["fire"], t_ns - 7, 0, VDD)
+        ramp(traces["fire"], t_ns + 13, VDD, 0)
+        if decision:
+            ramp(traces["early"], t_ns + 4, 0, VDD)
+            ramp(traces["early"], t_ns + 16, VDD, 0)
+
     end = SCHEDULE.duration_ns
     grid = np.unique(np.concatenate([[t for t, _ in points] + [end] for points in traces.values()]))
     columns = []
@@ -88,7 +122,8 @@ def test_gaps(tmp_path, zero_at_se, one_at_se, trip, zero_gap, one_gap, margin):
     assert figures["one_gap_mv"][0] == pytest.approx(one_gap, abs=0.01)
     assert figures["margin_mv"][0] == pytest.approx(margin, abs=0.01)
     assert figures["code"] == [7]
-    assert list(figures) == ["trip_mv", "zero_gap_mv", "one_gap_mv", "margin_mv", "code"]
+    assert list(figures) == ["trip_mv", "zero_gap_mv", "one_gap_mv", "margin_mv", "code", "search_in_range",
+                             "access_ns", "replica_ratio"]
 
 
 def test_trip_point_interpolates(tmp_path):
@@ -107,7 +142,7 @@ def test_trip_point_not_found(tmp_path, outputs, message):
     write_trip(tmp_path, 0.8, outputs)
     status, figures, stderr = run(tmp_path)
     assert status == 1
-    assert list(figures) == ["code"]
+    assert list(figures) == ["code", "search_in_range", "access_ns", "replica_ratio"]
     assert message in stderr and "margin_mv not measured" in stderr
 
 
@@ -176,3 +211,57 @@ def test_command_line(tmp_path):
     )
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines()[3] == "margin_mv = 125.0000"
+
+
+@pytest.mark.parametrize("q_ns, access", [((3.1, 2.9), 3.1), ((2.7, 3.8), 3.8)])
+def test_access_is_the_slower_read(tmp_path, q_ns, access):
+    write_wave(tmp_path, q_ns=q_ns)
+    write_trip(tmp_path)
+    status, figures, stderr = run(tmp_path)
+    assert status == 0, stderr
+    assert figures["access_ns"][0] == pytest.approx(access, abs=0.01)
+
+
+def test_access_skips_a_read_that_q_already_held(tmp_path):
+    write_wave(tmp_path, q_ns=(5.0, 2.9), q_start=0.0)
+    write_trip(tmp_path)
+    status, figures, stderr = run(tmp_path)
+    assert status == 0, stderr
+    assert figures["access_ns"][0] == pytest.approx(2.9, abs=0.01)
+
+
+def test_missing_q_change_fails(tmp_path):
+    write_wave(tmp_path, q_ns=(3.1, 30.0))
+    write_trip(tmp_path)
+    status, figures, stderr = run(tmp_path)
+    assert status == 1
+    assert "access_ns" not in figures
+    assert "no Q change in the selected_one read" in stderr
+
+
+@pytest.mark.parametrize("trip_ns, column_ns, ratio", [(2.3, 1.5, 2.3 / 1.5), (1.9, 2.5, 1.9 / 2.5)])
+def test_replica_ratio(tmp_path, trip_ns, column_ns, ratio):
+    write_wave(tmp_path, trip_ns=trip_ns, column_ns=column_ns)
+    write_trip(tmp_path)
+    status, figures, stderr = run(tmp_path)
+    assert status == 0, stderr
+    assert figures["replica_ratio"][0] == pytest.approx(ratio, rel=1e-3)
+
+
+@pytest.mark.parametrize("decisions, in_range", [((1, 0, 0, 1), 1), ((0, 0, 0, 0), 0), ((1, 1, 1, 1), 0),
+                                                 ((0, 1, 1, 1), 1)])
+def test_search_in_range(tmp_path, decisions, in_range):
+    write_wave(tmp_path, decisions=decisions)
+    write_trip(tmp_path)
+    status, figures, stderr = run(tmp_path)
+    assert status == 0, stderr
+    assert figures["search_in_range"] == [in_range]
+
+
+def test_too_few_fires(tmp_path):
+    write_wave(tmp_path, fires=FIRES[:3])
+    write_trip(tmp_path)
+    status, figures, stderr = run(tmp_path)
+    assert status == 1
+    assert "search_in_range" not in figures
+    assert "a search with 3 FIRE pulses" in stderr

@@ -14,6 +14,7 @@ BUILDERS = {
     "macro": stimulus.macro_schedule,
     "energy": stimulus.energy_schedule,
     "margin": stimulus.margin_schedule,
+    "write_hold": stimulus.write_hold_schedule,
 }
 
 
@@ -83,9 +84,11 @@ def test_stimulus_agrees_with_schedule(name):
     assert np.allclose(wake_times, [entry.t_ns for entry in wakes], atol=1e-9)
     assert list(wake_directions) == [1 if entry.op == "wake_up" else -1 for entry in wakes]
 
-    # inputs stable 1 ns before the rising edge and 1 ns after the falling edge
+    # inputs stable 1 ns before the rising edge and 1 ns after the falling edge, or up to the
+    # start of their ramp where they move at the hold time itself
+    hold = 1.0 if schedule.hold_ns is None else schedule.hold_ns - stimulus.EDGE_NS
     for entry in schedule.cycles:
-        for t_ns in (entry.t_ns - 1.0, entry.t_ns + half + 1.0):
+        for t_ns in (entry.t_ns - 1.0, entry.t_ns + half + hold):
             assert level(sources, "ce", t_ns) == int(entry.op in ("read", "write"))
             assert level(sources, "we", t_ns) == int(entry.op == "write")
             if entry.address is not None:
@@ -175,8 +178,8 @@ def test_energy_and_margin_sequences():
     assert [entry.phase for entry in energy.reads()] == ["energy_read"] * 8
     margin = stimulus.margin_schedule()
     assert [(entry.phase, entry.address, entry.data) for entry in margin.reads()] == [
-        ("selected_zero", 0, 0x0000),
-        ("selected_one", 1, 0xFFFF),
+        ("selected_zero", 6, 0x0000),
+        ("selected_one", 14, 0xFFFF),
     ]
     for schedule in (energy, margin):
         assert schedule.events[0].t_ns == 103.0
@@ -189,6 +192,77 @@ def test_schedule_round_trip(name):
     again = read_schedule_text(schedule.text("test"))
     assert [replace(entry, line=0) for entry in again.entries] == schedule.entries
     assert (again.period_ns, again.duration_ns) == (schedule.period_ns, schedule.duration_ns)
+    assert again.hold_ns == schedule.hold_ns
+
+
+def word_at(sources, pins, t_ns):
+    return sum(level(sources, pin, t_ns) << bit for bit, pin in enumerate(pins))
+
+
+@pytest.mark.parametrize("hold_ns", [1.0, 0.6])
+def test_write_hold_moves_inputs_at_the_hold_time(hold_ns):
+    schedule = stimulus.write_hold_schedule(hold_ns)
+    sources = parse_pwl(stimulus.stimulus_text(schedule, stimulus.MACRO_PINS))
+    half = schedule.period_ns / 2
+    data_pins = [f"d{bit}" for bit in range(16)]
+    address_pins = [f"a{bit}" for bit in range(4)]
+    moving = set(data_pins + address_pins + ["ce", "we"])
+
+    # every pin that moves does so hold_ns after a falling edge
+    falls = np.array([entry.t_ns + half for entry in schedule.cycles])
+    for pin in moving:
+        times, directions = crossings(*sources[pin], 0.5)
+        assert np.allclose(np.min(np.abs(times[:, None] - falls[None, :] - hold_ns), axis=1), 0, atol=1e-9), pin
+
+    # after each write, D moves to the complement, and WE or A moves too
+    cycles = schedule.cycles
+    writes = [index for index, entry in enumerate(cycles) if entry.op == "write"]
+    assert len(writes) == 32
+    for index in writes:
+        entry, after = cycles[index], cycles[index + 1]
+        fall = entry.t_ns + half
+        before_t, after_t = fall + hold_ns - stimulus.EDGE_NS, fall + hold_ns + stimulus.EDGE_NS
+        assert word_at(sources, data_pins, before_t) == entry.data
+        assert word_at(sources, data_pins, after_t) == entry.data ^ 0xFFFF
+        moved_we = level(sources, "we", after_t) != level(sources, "we", before_t)
+        moved_a = word_at(sources, address_pins, after_t) != word_at(sources, address_pins, before_t)
+        assert moved_we == (after.op != "write")
+        assert moved_a == (after.address != entry.address)
+        assert moved_we or moved_a
+
+
+def test_write_hold_sequence():
+    schedule = stimulus.write_hold_schedule()
+    assert schedule.hold_ns == 1.0
+    assert schedule.events[0].t_ns == 103.0
+    assert len([entry for entry in schedule.cycles if entry.op == "idle" and entry.phase == "wake1"]) == 24
+    assert schedule.duration_ns < 2000.0
+
+    # every written word read back before it is written again, and all 16 rows read
+    memory = {}
+    pending = {}
+    for entry in schedule.cycles:
+        if entry.op == "write":
+            assert entry.address not in pending, entry
+            memory[entry.address] = entry.data
+            pending[entry.address] = entry.data
+        elif entry.op == "read":
+            assert memory[entry.address] == entry.data
+            pending.pop(entry.address, None)
+    assert pending == {}
+    assert sorted({entry.address for entry in schedule.reads()}) == list(range(16))
+
+    # back-to-back writes move every address bit within a pair and every data bit
+    writes = [entry for entry in schedule.cycles if entry.phase == "hold_write"]
+    assert [entry.address for entry in writes[:4]] == [0, 15, 2, 13]
+    for before, after in zip(writes, writes[1:]):
+        assert after.data == before.data ^ 0xFFFF
+    assert {entry.data for entry in writes} == {0x5555, 0xAAAA}
+
+
+def test_hold_outside_the_low_phase():
+    with pytest.raises(ScheduleError, match="hold_ns must lie inside the low phase"):
+        stimulus.write_hold_schedule(12.0)
 
 
 @pytest.mark.parametrize(
@@ -217,6 +291,18 @@ def test_garbled_schedule(tmp_path, old, new, message):
     path = tmp_path / "schedule.csv"
     path.write_text(text.replace(old, new, 1))
     with pytest.raises(ScheduleError, match=message):
+        read_schedule(path)
+
+
+def test_garbled_hold_line(tmp_path):
+    text = stimulus.write_hold_schedule().text("test")
+    assert "# hold_ns = 1\n" in text
+    path = tmp_path / "schedule.csv"
+    path.write_text(text.replace("# hold_ns = 1\n", "# hold_ns = 1ns\n"))
+    with pytest.raises(ScheduleError, match="bad value"):
+        read_schedule(path)
+    path.write_text(text.replace("# hold_ns = 1\n", "# hold_ns = -1\n"))
+    with pytest.raises(ScheduleError, match="inside the low phase"):
         read_schedule(path)
 
 

@@ -80,7 +80,7 @@ CODE and nothing is biased by a loop, so no stability or start-up row applies.
 | port | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| CLK | input | up to 50 MHz; the high phase accesses, the low phase precharges; stopped low in sleep |
+| CLK | input | up to 50 MHz; the high phase accesses, the low phase precharges; may stop at either level in sleep |
 | WAKE | input | asynchronous; low resets the controller and puts the macro to sleep; its rising edge starts calibration; low through power-up |
 | READY | output | high once calibration has finished; accesses before it are ignored |
 | FAULT | output | the search found no code with a guard step below it |
