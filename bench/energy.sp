@@ -19,7 +19,7 @@ xh vdd vdrv clk_src wake_src ce_src we_src a0_src a1_src a2_src a3_src
 
 * row 0 holds 0x0000
 .ic
-+ v(xh.xmacro.xcol0.xc0.q)=0 v(xh.xmacro.xcol0.xc0.qb)={vdd}
++ v(xh.xmacro.xcp.c0_q)=0 v(xh.xmacro.xcp.c0_qb)={vdd}
 + v(xh.xmacro.xcol1.xc0.q)=0 v(xh.xmacro.xcol1.xc0.qb)={vdd}
 + v(xh.xmacro.xcol2.xc0.q)=0 v(xh.xmacro.xcol2.xc0.qb)={vdd}
 + v(xh.xmacro.xcol3.xc0.q)=0 v(xh.xmacro.xcol3.xc0.qb)={vdd}

@@ -80,9 +80,8 @@ xload15 0 q15 0 0 vdrv vdrv qload15 sky130_fd_sc_hd__dfxtp_1
 + v(xmacro.rblr)={vdd}
 
 * every cell holds 0, so every read stack has its driver on and its access device leaking;
-* the two dummy cells of column 0 are set the same way
+* the dummy cells of column 0 hold 0 through their tie to vss
 .ic
-+ v(xmacro.xcp.cd0_q)=0 v(xmacro.xcp.cd0_qb)={vdd}
 + v(xmacro.xcp.c0_q)=0 v(xmacro.xcp.c0_qb)={vdd}
 + v(xmacro.xcp.c1_q)=0 v(xmacro.xcp.c1_qb)={vdd}
 + v(xmacro.xcp.c2_q)=0 v(xmacro.xcp.c2_qb)={vdd}
@@ -99,7 +98,6 @@ xload15 0 q15 0 0 vdrv vdrv qload15 sky130_fd_sc_hd__dfxtp_1
 + v(xmacro.xcp.c13_q)=0 v(xmacro.xcp.c13_qb)={vdd}
 + v(xmacro.xcp.c14_q)=0 v(xmacro.xcp.c14_qb)={vdd}
 + v(xmacro.xcp.c15_q)=0 v(xmacro.xcp.c15_qb)={vdd}
-+ v(xmacro.xcp.cd1_q)=0 v(xmacro.xcp.cd1_qb)={vdd}
 + v(xmacro.xcol1.xc0.q)=0 v(xmacro.xcol1.xc0.qb)={vdd}
 + v(xmacro.xcol1.xc1.q)=0 v(xmacro.xcol1.xc1.qb)={vdd}
 + v(xmacro.xcol1.xc2.q)=0 v(xmacro.xcol1.xc2.qb)={vdd}

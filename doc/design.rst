@@ -22,8 +22,8 @@ and layout together.
    * - part
      - contents
    * - column 0
-     - 16 cells on wbl, wblb and rbl, a dummy cell at each end with both wordlines on vss, the
-       precharge pfet and the skewed inverter (output so)
+     - 16 cells on wbl, wblb and rbl, a dummy cell at each end with both wordlines on vss and q
+       tied to vss, the precharge pfet and the skewed inverter (output so)
    * - replica column
      - 18 cells on rblr, every one forced to hold 0 through its write port (wbl on vss, wblb on
        vdd, wwl on vdd); the cells of rows 0, 5, 10 and 15 fire on twl, the others have their read
@@ -82,6 +82,103 @@ estimates they replace:
 These are the sums of Magic's capacitors on each net, coupling included (`signoff extract
 signoff/colpair.toml levwake_colpair`). The wordlines cross only column 0 inside the cell, so
 their estimates for the whole row stay at the level above.
+
+Calibration in the slice and the macro
+--------------------------------------
+
+The margin bench judges the read margin on levwake_slice, so the slice must search the same code
+as the macro. The slice now loads SE with 15 copies of a column's sense-enable NAND2 and its
+clock inverter, the read wordlines with the 15 absent columns' read-access devices with their
+drains at VDD as a precharged bitline holds them, the write wordlines with both write-access
+gates of those columns, and pcb with their 15 precharge gates. Before this the slice had bare
+gate copies on SE and searched code 6 at tt where the macro searched 5 (schematic). The codes of
+both benches on the extracted column pair:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - macro (both searches)
+     - 3
+     - 3
+     - 4
+     - 5
+     - 3
+   * - slice in the colpair configuration (margin deck, no mismatch)
+     - 3
+     - 3
+     - 4
+     - 5
+     - 3
+
+The figures come from the clean-clone CI run recorded in README.md. The 30 mismatch samples of
+the margin bench at ff_hot search their own codes around the nominal 4.
+
+Margin bench run time
+---------------------
+
+The margin deck steps at 0.5 ns, as the macro deck does, and sweeps its sample's trip point over
+0.25 to 0.8 of VDD in 2 mV steps, because every point of a DC sweep after the transient needs
+gmin stepping. At tt on the schematic column pair the two gaps moved by 1.6 mV (zero gap, 696.7 to
+698.3 mV) and 0.2 mV (one gap) when the step went from 0.1 to 0.5 ns (`signoff sim` margin
+--samples 0, before and after). A plain run now takes 100 to 136 s of CPU at the corners and
+crossings (`signoff sim` margin --samples 0, extracted column pair), against 261 s with the
+0.1 ns step and the full sweep.
+
+Crossings
+---------
+
+Each block's shortest bench ran once outside CI at the crossings of bench/crossings.toml (`make
+crossings` runs them all). The margin bench, on the slice, holds the predecoder, the wordline
+drivers, the column pair, the sense, the delay line and the arbiter. These runs used the
+extracted column pair with one trim column, and read rows 0 and 1, before the reads moved to
+rows 6 and 14 (`signoff sim bench/crossings.toml margin --corner CORNER --samples 0`):
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - process, VDD, temperature, res and cap
+     - code
+     - margin (mV)
+     - access (ns)
+     - replica ratio
+   * - ss_hot_low
+     - ss, 1.62 V, 125 C, typical
+     - 3
+     - 704.9
+     - 2.41
+     - 1.54
+   * - ff_hot_low
+     - ff, 1.62 V, 125 C, typical
+     - 5
+     - 724.8
+     - 1.53
+     - 1.57
+   * - ss_cold_rc_low
+     - ss, 1.62 V, -40 C, low
+     - 3
+     - 679.0
+     - 2.59
+     - 1.61
+   * - ff_hot_rc_high
+     - ff, 1.98 V, 125 C, high
+     - 4
+     - 844.7
+     - 1.13
+     - 1.58
+
+Every search stayed in range and every row held. The two res and cap crossings gave exactly the
+figures of ss_cold and ff_hot. The design uses none of the kit's resistors or capacitors, the
+wire estimates are plain capacitors, and the capacitance-only extraction does not follow the
+kit's res and cap corners, so these crossings exercise nothing that the five corners do not.
+The write driver's and the standby benches were not run at the crossings: each is a whole-macro
+run of 15 to 30 CPU minutes, and the time went to the corners that CI judges.
 
 Controller timing
 -----------------

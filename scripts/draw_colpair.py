@@ -353,7 +353,9 @@ def build():
         yr = ys[row]
         via1(top, XWBL, yr + Y["a0"], m2=False)
         if isinstance(row, str):
-            # dummy: rwl to the vss rail on metal1, wwl over metal3 to a widened left rail
+            # dummy: q tied to its vss contact on li, so the cell holds 0 from power-up
+            rect(top, LI, AM - 0.085, yr + Y["a4"], AM + 0.085, yr + Y["a2"])
+            # rwl to the vss rail on metal1, wwl over metal3 to a widened left rail
             rect(top, MET1, 0.2, yr + Y["rwl"] - 0.09, XWBL, yr + Y["rwl"] + 0.09)
             via1(top, XW, yr + Y["wwl"])
             via2(top, XW, yr + Y["wwl"])

@@ -64,11 +64,13 @@ def colpair():
     lines = [HEADER + "* levwake_colpair: column 0 with its sense, and the replica column with its whole load", "",
              ".subckt levwake_colpair " + " ".join(PORTS)]
 
-    lines += ["", "* column 0, a dummy cell at each end"]
-    lines += place(bitcell, "cd0", cell_nets("wbl", "wblb", "rbl", "vss", "vss"))
+    # a dummy's q is tied to vss, so it holds 0 from power-up and never rests at its metastable point
+    dummy = {**cell_nets("wbl", "wblb", "rbl", "vss", "vss"), "q": "vss"}
+    lines += ["", "* column 0, a dummy cell at each end with q tied to vss"]
+    lines += place(bitcell, "cd0", dummy)
     for row in range(ROWS):
         lines += place(bitcell, f"c{row}", cell_nets("wbl", "wblb", "rbl", f"wwl{row}", f"rwl{row}"))
-    lines += place(bitcell, "cd1", cell_nets("wbl", "wblb", "rbl", "vss", "vss"))
+    lines += place(bitcell, "cd1", dummy)
     lines += ["* column 0 sense"]
     lines += place(sense, "cs", {"rbl": "rbl", "pcb": "pcb", "so": "so", "vdd": "vdd", "vss": "vss"})
 

@@ -42,35 +42,55 @@ temperature that the power stage sets.
 
 ## Results
 
-Every figure below comes from the schematic: transistor-level netlists of this repository with
-estimated wire loads, no layout and no extraction. The controller is cosimulated (Verilator in
-d_cosim) in the macro, margin and energy benches, and simulated as its Yosys mapping onto
-sky130_fd_sc_hd cells in the standby bench. Each figure names the run that made it; "sim" is
-`signoff sim signoff/levwake.toml BENCH --corner CORNER`, run on 2026-12-24 from this tree.
+Column 0 and the replica column are drawn (levwake_colpair, 1012.7 um2), clean in Magic's and the
+kit's KLayout DRC and matching in netgen LVS. Every bench simulates the capacitance-only
+extraction of that cell with the rest of the macro as schematic: transistor netlists of this
+repository with estimated wire loads. The controller is cosimulated (Verilator in d_cosim) in the
+macro, margin, write_hold and energy benches, and simulated as its Yosys mapping onto
+sky130_fd_sc_hd cells in the two standby benches. Every figure below comes from the clean-clone
+CI run of 2026-12-24 (`make check`: `signoff run signoff/colpair.toml`, then `signoff run -j 5
+signoff/levwake.toml`), with "extracted" where the drawn column pair is in the run.
 
-| figure | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | run |
+| figure | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | bench, netlist |
 |---|---|---|---|---|---|---|---|
-| bits read back right after a wake | at least 512 | 624 | 624 | 624 | 624 | 624 | sim macro |
-| bit errors | 0 | 0 | 0 | 0 | 0 | 0 | sim macro |
-| read access, CLK to Q (ns) | at most 7 (stretch 4 at tt) | 1.48 | 2.42 | 1.05 | 1.93 | 1.88 | sim macro |
-| wake to first valid read (ns) | at most 1000 | 348 | 349 | 348 | 349 | 349 | sim macro |
-| calibrated code | 2 to 14 (plan) | 5 | 4 | 7 | 8 | 5 | sim macro |
-| CLK to SE, mean over reads (ns) | | 1.15 | 1.89 | 0.81 | 1.48 | 1.48 | sim macro |
-| completed searches, two wakes | 2 | 2 | 2 | 2 | 2 | 2 | sim macro |
-| read margin, one plain run, no mismatch (mV) | | | | 671 | | | sim margin --samples 0 |
-| read margin, mean minus 3 sigma of 30 mismatch samples (mV) | at least 120 | | | 453 | | | sim margin |
-| standby leakage (uA) | at most 10 (stretch 2) | | | 1.66 | | | sim standby |
-| read energy, all-zero word (pJ) | at most 5 | 4.20 | | | | | sim energy |
+| bits read back right after a wake | at least 512 | 624 | 624 | 624 | 624 | 624 | macro, extracted |
+| bit errors | 0 | 0 | 0 | 0 | 0 | 0 | macro, extracted |
+| read access, CLK to Q (ns) | at most 7 (stretch 4 at tt) | 1.59 | 2.60 | 1.13 | 2.10 | 2.02 | macro, extracted |
+| read access of the drawn column, CLK to Q (ns) | at most 7 | 1.60 | 2.60 | 1.14 | 2.10 | 2.03 | slice, extracted |
+| TRIP time over the column's crossing time | at least 1.45 | 1.57 | 1.65 | 1.58 | 1.73 | 1.52 | slice, extracted |
+| wake to first valid read (ns) | at most 1000 | 348.6 | 349.6 | 348.1 | 349.1 | 349.0 | macro, extracted |
+| calibrated code, macro and slice | 2 to 13 (plan) | 3 | 3 | 4 | 5 | 3 | macro and slice, extracted |
+| every search saw an early and a late trial | 1 | 1 | 1 | 1 | 1 | 1 | macro and slice, extracted |
+| completed searches, two wakes | 2 | 2 | 2 | 2 | 2 | 2 | macro, extracted |
+| read margin, one plain run, no mismatch (mV) | | 790 | 680 | 846 | 639 | 712 | slice, extracted |
+| read margin, mean minus 3 sigma of 30 mismatch samples (mV) | at least 120 | | | 658 | | | margin, extracted |
+| bits wrong after writes with inputs moving at the 1 ns hold time | 0 | | WH_SS | | WH_SF | | write_hold, extracted |
+| highest predecode-line runt in a low phase (% of VDD) | at most 10 | | RUNT_SS | | | | write_hold, extracted |
+| standby leakage, clock stopped low (uA) | at most 10 (stretch 2) | | | SB_FF | | | standby, extracted |
+| standby leakage, clock stopped high, mean over 2 s (uA) | at most 10 | SH_TT | SH_SS | SH_FF | SH_SF | SH_FS | standby_high, extracted |
+| same, highest (uA) | at most 10 | SP_TT | SP_SS | SP_FF | SP_SF | SP_FS | standby_high, extracted |
+| lowest read bitline below VDD after 2 s, clock high (mV) | at most 50 | SD_TT | SD_SS | SD_FF | SD_SF | SD_FS | standby_high, extracted |
+| read energy, all-zero word (pJ) | at most 5 | EN_TT | | | | | energy, extracted |
+
+Both planted faults of the column pair were caught in the same run: firing cells drawn with the
+read-stack gate on q fail LVS, and a replica whose five load columns are left out of both the
+drawing and the schematic matches in LVS but falls to a ratio of 0.75 to 0.92 and fails
+replica_ratio at every corner. The drawn nets' capacitances against the estimates they replace
+(`signoff extract signoff/colpair.toml levwake_colpair`, sums of Magic's capacitors):
+
+| net | extracted (fF) | schematic estimate (fF) |
+|---|---|---|
+| rbl | 10.6 | 8 |
+| wbl | 12.2 | 8 |
+| wblb | 6.9 | 8 |
+| rblr | 49.4 | 48 (six columns) |
 
 Not yet met or not yet built: the model and its agreement row, the controller's own bench, reset
-test and OpenROAD flow, the drawn column pair and every figure after extraction, and the planted
-faults. signoff/pending lists each of them. The read access and margin rows ask for the extracted
-column; until levwake_colpair is drawn they are judged on the schematic, as the table says.
+test and OpenROAD flow, and their two planted faults. signoff/pending lists each of them. The
+verdicts of the run: SIGNOFF PASS for signoff/colpair.toml, VERDICT_LEVWAKE for
+signoff/levwake.toml.
 
-The macro bench at tt takes 23.4 CPU minutes on one thread (1402 s user time, the sim run above),
-17% over the 20 minutes budgeted for it. Most of that is the 2048 devices of the array evaluated
-at every time point of a 2.8 us run; the run already uses KLU, device bypass and a 0.5 ns maximum
-step, and the other corners took 21 to 24 CPU minutes.
+CI_TIME
 
 The macro has no feedback amplifier and no self-biased block. The starving bank is switched by
 CODE and nothing is biased by a loop, so no stability or start-up row applies.
@@ -96,14 +116,15 @@ Setup and hold of CE, WE, A and D are 1 ns before the rising and after the falli
 
 | folder | contents |
 |---|---|
-| netlist/ | one subcircuit a block; levwake_column, levwake_macro and levwake_slice are typed out by scripts/gen_netlists.py |
+| netlist/ | one subcircuit a block; levwake_column, levwake_macro and levwake_slice are typed out by scripts/gen_netlists.py, levwake_colpair by scripts/gen_colpair.py |
 | rtl/ | the controller and its cosimulation top |
-| bench/ | ngspice decks, the controller bridge, the bench harness and the generated stimulus |
-| levwake/ | the Python package: stimulus generator and the access-time, pattern, margin and energy extractors |
-| scripts/ | sizing sweeps over the kit's models, the netlist generator and the controller's kit-cell mapping |
+| bench/ | ngspice decks, the controller bridge, the bench harness, the generated stimulus and the crossing corners |
+| levwake/ | the Python package: stimulus generator and the access-time, pattern, margin, wordline and energy extractors |
+| scripts/ | sizing sweeps over the kit's models, the netlist generators, the column pair's drawing and plot, and the controller's kit-cell mapping |
 | tables/ | sizing tables written by scripts/table_*.py |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes, the design review table and the notes on design failures |
+| signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| tests/ | extractor and generator tests, their stored cases, and the planted faults |
+| doc/ | design notes, the design review table, the notes on design failures and the layout plot |
 
 ## Use
 
@@ -112,14 +133,22 @@ with the cosimulated controller at the typical corner:
 
     make macro-tt
 
-The second runs the tests: the extractor tests, then the whole sign-off run.
+The second runs the tests: the extractor tests, then the whole sign-off run of both
+configurations, signoff/colpair.toml (the drawn column pair: DRC, LVS, extraction and the slice
+bench on the extraction at every corner) and signoff/levwake.toml (the whole macro with the
+extracted column pair).
 
     make check
 
-`signoff` is a tool the project needs; it must be on PATH. It judges every row of
-signoff/levwake.limits.toml over the corners and prints a verdict as its last line. Only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
-signoff/pending, which is the list of what is not met or not built yet.
+`make layout` draws the column pair into build/layout/, and `make layout-png` redraws
+doc/levwake_colpair_layout.png from it. `make crossings` runs the margin, write_hold and
+standby_high benches at the four crossing corners of bench/crossings.toml, outside CI.
 
-The build needs ngspice 45 with d_cosim, Verilator, Yosys with the sky130_fd_sc_hd Liberty, and
-the sky130A kit under $PDK_ROOT. The Python package needs numpy; the tests need pytest.
+`signoff` is a tool the project needs; it must be on PATH. It judges every row of the locked
+limits over the corners and prints a verdict as its last line. Only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is the list of
+what is not met or not built yet.
+
+The build needs ngspice 45 with d_cosim, Verilator, Yosys with the sky130_fd_sc_hd Liberty,
+Magic, netgen, KLayout and the sky130A kit under $PDK_ROOT. The Python package needs numpy, the
+layout script gdstk, the layout plot matplotlib, and the tests pytest; .ci/run installs all four.
