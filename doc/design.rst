@@ -44,7 +44,7 @@ The bit cell is 4.46 by 2.25 um under the kit's ordinary logic rules: three vert
 write access of qb), horizontal gates, vss on metal1 at both side edges, vdd on metal1 over the
 pfets and the bitlines on metal2. The replica lies against column 0 in the same orientation and
 pitch. The load and trim columns have a 1.6 um pitch and carry their own rblr wire over the full
-height of the array, so the replica bitline carries the wire of eight columns. A row of well ties
+height of the array, so the replica bitline carries the wire of seven columns. A row of well ties
 crosses every column below the bottom dummy, between rows 7 and 8, and above the top dummy. The
 senses sit below the array under a metal3 strap that joins the rblr wires. The cell is
 1012.7 um2 (signoff run signoff/colpair.toml, drc, lvs and pex).
@@ -117,18 +117,18 @@ both benches on the extracted column pair:
      - 3
 
 The figures come from the clean-clone CI run recorded in README.md. The 30 mismatch samples of
-the margin bench at ff_hot search their own codes around the nominal 4.
+the margin bench at ff_hot searched codes 3 to 6 in the same run.
 
 Margin bench run time
 ---------------------
 
 The margin deck steps at 0.5 ns, as the macro deck does, and sweeps its sample's trip point over
-0.25 to 0.8 of VDD in 2 mV steps, because every point of a DC sweep after the transient needs
-gmin stepping. At tt on the schematic column pair the two gaps moved by 1.6 mV (zero gap, 696.7 to
-698.3 mV) and 0.2 mV (one gap) when the step went from 0.1 to 0.5 ns (`signoff sim` margin
---samples 0, before and after). A plain run now takes 100 to 136 s of CPU at the corners and
-crossings (`signoff sim` margin --samples 0, extracted column pair), against 261 s with the
-0.1 ns step and the full sweep.
+0.25 to 0.8 of VDD in 2 mV steps, because every point of a DC sweep after the transient needs gmin
+stepping. At tt on the schematic column pair, then with two trim columns, the two gaps moved by
+1.6 mV (zero gap, 696.7 to 698.3 mV) and 0.2 mV (one gap) when the step went from 0.1 to 0.5 ns
+(`signoff sim` margin --samples 0, before and after). A plain run now takes 100 to 136 s of CPU at
+the corners and crossings (`signoff sim` margin --samples 0, extracted column pair), against 261 s
+with the 0.1 ns step and the full sweep.
 
 Crossings
 ---------
@@ -177,8 +177,14 @@ Every search stayed in range and every row held. The two res and cap crossings g
 figures of ss_cold and ff_hot. The design uses none of the kit's resistors or capacitors, the
 wire estimates are plain capacitors, and the capacitance-only extraction does not follow the
 kit's res and cap corners, so these crossings exercise nothing that the five corners do not.
-The write driver's and the standby benches were not run at the crossings: each is a whole-macro
-run of 15 to 30 CPU minutes, and the time went to the corners that CI judges.
+The standby_high bench, the sleep with the clock stopped high, ran at the two crossings that
+differ from the corners (`signoff sim bench/crossings.toml standby_high --corner CORNER`, with
+the column dummies tied): at ss_hot_low 0.114 uA and a droop of 0.004 mV, at ff_hot_low 2.56 uA
+and 0.025 mV. The write_hold bench, the write driver's shortest bench on the whole macro, ran at
+the same two (`signoff sim bench/crossings.toml write_hold --corner CORNER`): 512 bits right and
+no error at both, with the inputs moving 0.97 ns after the clock, the written WWL closed 0.85 ns
+(ss_hot_low) and 0.61 ns (ff_hot_low) after it, the highest runt 2.1% of VDD, codes 3 and 5, and
+rows 14 and 6 again the latest against TWL.
 
 Controller timing
 -----------------

@@ -47,32 +47,45 @@ kit's KLayout DRC and matching in netgen LVS. Every bench simulates the capacita
 extraction of that cell with the rest of the macro as schematic: transistor netlists of this
 repository with estimated wire loads. The controller is cosimulated (Verilator in d_cosim) in the
 macro, margin, write_hold and energy benches, and simulated as its Yosys mapping onto
-sky130_fd_sc_hd cells in the two standby benches. Every figure below comes from the clean-clone
-CI run of 2026-12-24 (`make check`: `signoff run signoff/colpair.toml`, then `signoff run -j 5
-signoff/levwake.toml`), with "extracted" where the drawn column pair is in the run.
+sky130_fd_sc_hd cells in the two standby benches. Every figure below is extracted, and names its
+run:
 
-| figure | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | bench, netlist |
+- CI: the clean-clone run of `bash .ci/run` on 2026-12-24 at the commit before the column
+  dummies were tied to vss. signoff/colpair.toml ended SIGNOFF PASS. In signoff/levwake.toml the
+  macro and margin benches finished, the energy and both standby decks stopped at their `.ic`
+  lines (doc/notes/dummy-cell-state.md), and the run was stopped before the write_hold bench
+  ended.
+- sim: `signoff sim signoff/levwake.toml BENCH --corner CORNER` on this tree, one bench at one
+  corner, after that fix.
+- sim, for write_hold: the same on the tree before the dummies were tied at ss_cold and ff_hot,
+  and on this tree at sf_cold.
+
+| figure | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | bench, run |
 |---|---|---|---|---|---|---|---|
-| bits read back right after a wake | at least 512 | 624 | 624 | 624 | 624 | 624 | macro, extracted |
-| bit errors | 0 | 0 | 0 | 0 | 0 | 0 | macro, extracted |
-| read access, CLK to Q (ns) | at most 7 (stretch 4 at tt) | 1.59 | 2.60 | 1.13 | 2.10 | 2.02 | macro, extracted |
-| read access of the drawn column, CLK to Q (ns) | at most 7 | 1.60 | 2.60 | 1.14 | 2.10 | 2.03 | slice, extracted |
-| TRIP time over the column's crossing time | at least 1.45 | 1.57 | 1.65 | 1.58 | 1.73 | 1.52 | slice, extracted |
-| wake to first valid read (ns) | at most 1000 | 348.6 | 349.6 | 348.1 | 349.1 | 349.0 | macro, extracted |
-| calibrated code, macro and slice | 2 to 13 (plan) | 3 | 3 | 4 | 5 | 3 | macro and slice, extracted |
-| every search saw an early and a late trial | 1 | 1 | 1 | 1 | 1 | 1 | macro and slice, extracted |
-| completed searches, two wakes | 2 | 2 | 2 | 2 | 2 | 2 | macro, extracted |
-| read margin, one plain run, no mismatch (mV) | | 790 | 680 | 846 | 639 | 712 | slice, extracted |
-| read margin, mean minus 3 sigma of 30 mismatch samples (mV) | at least 120 | | | 658 | | | margin, extracted |
-| bits wrong after writes with inputs moving at the 1 ns hold time | 0 | | WH_SS | | WH_SF | | write_hold, extracted |
-| highest predecode-line runt in a low phase (% of VDD) | at most 10 | | RUNT_SS | | | | write_hold, extracted |
-| standby leakage, clock stopped low (uA) | at most 10 (stretch 2) | | | SB_FF | | | standby, extracted |
-| standby leakage, clock stopped high, mean over 2 s (uA) | at most 10 | SH_TT | SH_SS | SH_FF | SH_SF | SH_FS | standby_high, extracted |
-| same, highest (uA) | at most 10 | SP_TT | SP_SS | SP_FF | SP_SF | SP_FS | standby_high, extracted |
-| lowest read bitline below VDD after 2 s, clock high (mV) | at most 50 | SD_TT | SD_SS | SD_FF | SD_SF | SD_FS | standby_high, extracted |
-| read energy, all-zero word (pJ) | at most 5 | EN_TT | | | | | energy, extracted |
+| bits read back right after a wake | at least 512 | 624 | 624 | 624 | 624 | 624 | macro, CI |
+| bit errors | 0 | 0 | 0 | 0 | 0 | 0 | macro, CI |
+| read access, CLK to Q (ns) | at most 7 (stretch 4 at tt) | 1.59 | 2.60 | 1.13 | 2.10 | 2.02 | macro, CI |
+| read access of the drawn column, CLK to Q (ns) | at most 7 | 1.60 | 2.60 | 1.14 | 2.10 | 2.03 | slice, CI |
+| TRIP time over the column's crossing time | at least 1.45 | 1.57 | 1.65 | 1.58 | 1.73 | 1.52 | slice, CI |
+| wake to first valid read (ns) | at most 1000 | 348.6 | 349.6 | 348.1 | 349.1 | 349.0 | macro, CI |
+| calibrated code, macro and slice alike | 2 to 13 (plan) | 3 | 3 | 4 | 5 | 3 | macro and slice, CI |
+| every search saw an early and a late trial | 1 | 1 | 1 | 1 | 1 | 1 | macro and slice, CI |
+| completed searches, two wakes | 2 | 2 | 2 | 2 | 2 | 2 | macro, CI |
+| read margin, one plain run, no mismatch (mV) | | 790 | 680 | 846 | 639 | 712 | slice, CI |
+| read margin, mean minus 3 sigma of 30 mismatch samples (mV) | at least 120 | | | 658 | | | margin, CI |
+| bits wrong after writes with inputs moving at the 1 ns hold time | 0 | | 0 | 0 | 0 | | write_hold, sim |
+| highest predecode-line runt in a low phase (% of VDD) | at most 10 | | 1.3 | 2.3 | | | write_hold, sim |
+| standby leakage, clock stopped low (uA) | at most 10 (stretch 2) | | | 1.87 | | | standby, sim |
+| standby leakage, clock stopped high, mean over 2 s (uA) | at most 10 | 0.003 | 0.0004 | 4.14 | 0.0003 | 1.84 | standby_high, sim |
+| same, highest (uA) | at most 10 | 0.003 | 0.0006 | 4.14 | 0.0006 | 1.84 | standby_high, sim |
+| lowest read bitline below VDD after 2 s, clock high (mV) | at most 50 | 0.00001 | 0.00005 | 0.027 | 0.00003 | 0.003 | standby_high, sim |
+| read energy, all-zero word (pJ) | at most 5 | 4.33 | | | | | energy, sim |
 
-Both planted faults of the column pair were caught in the same run: firing cells drawn with the
+The 30 mismatch samples at ff_hot searched codes 3 to 6, every search stayed in range, and the
+margin's mean was 822.5 mV with a sigma of 54.7 mV (zero gap 837.5 mV, sigma 71.1 mV; one gap
+871.9 mV, sigma 4.3 mV; trip-point sigma 3.9 mV).
+
+Both planted faults of the column pair were caught in the CI run: firing cells drawn with the
 read-stack gate on q fail LVS, and a replica whose five load columns are left out of both the
 drawing and the schematic matches in LVS but falls to a ratio of 0.75 to 0.92 and fails
 replica_ratio at every corner. The drawn nets' capacitances against the estimates they replace
@@ -86,11 +99,15 @@ replica_ratio at every corner. The drawn nets' capacitances against the estimate
 | rblr | 49.4 | 48 (six columns) |
 
 Not yet met or not yet built: the model and its agreement row, the controller's own bench, reset
-test and OpenROAD flow, and their two planted faults. signoff/pending lists each of them. The
-verdicts of the run: SIGNOFF PASS for signoff/colpair.toml, VERDICT_LEVWAKE for
-signoff/levwake.toml.
+test and OpenROAD flow, and their two planted faults. signoff/pending lists each of them.
 
-CI_TIME
+CI ran for about 60 minutes before it was stopped: about 8 minutes of build, tests and
+signoff/colpair.toml, and 52 minutes of signoff/levwake.toml, which runs five simulations at a time
+because a whole-macro run holds 3.2 to 3.8 GB of the machine's 23 GB. A whole run is expected near
+80 minutes, over the 35 minutes of the plan's budget: the five macro runs take 33 CPU minutes
+each side by side, and the two write_hold runs of about 27 CPU minutes start only after them. The
+macro bench at tt took 32.6 CPU minutes on the extracted column pair on a loaded machine (1954 s,
+sim macro at tt), and one margin sample takes about 2 CPU minutes (100 to 136 s).
 
 The macro has no feedback amplifier and no self-biased block. The starving bank is switched by
 CODE and nothing is biased by a loop, so no stability or start-up row applies.
