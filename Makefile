@@ -6,6 +6,9 @@ all: build
 
 include mk/ctrl.mk
 include mk/layout.mk
+include mk/ctrl_checks.mk
+include mk/ctrl_flow.mk
+include mk/datasheet.mk
 
 build: cosim ctrl-cells layout
 

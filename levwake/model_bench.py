@@ -1,0 +1,576 @@
+"""Block simulations for the timing model, and one transistor calibration of the slice to compare.
+
+Run by signoff as a command bench at each corner, from the project's root."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from levwake import model
+from levwake.figures import InputError, format_value
+from levwake.waves import WaveError, crossings, falling, read_waves, rising
+
+ROOT = Path(__file__).resolve().parent.parent
+HD_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+# the thermal terms span the specification's junction range
+THERMAL_TEMPS = (-40, 25, 125)
+LEAF_CELLS = (
+    "levwake_bitcell", "levwake_sense", "levwake_sense_flop", "levwake_write_driver", "levwake_predecoder",
+    "levwake_wl_driver", "levwake_delay_line", "levwake_arbiter", "levwake_colpair",
+)
+CAP_BIASES = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0)
+AC_HZ = 1e6
+TRAN_STOP_NS = 5.5
+RL_RISE_NS = 1.5
+ROWS = 16
+SED_FILE = "model_sed.txt"
+PS = 1e-12
+NS = 1e-9
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(environ):
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER")
+    missing = [name for name in names if not environ.get(name)]
+    if missing:
+        raise InputError(f"not set: {', '.join(missing)}")
+    settings = {name: environ[name] for name in names}
+    for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        try:
+            settings[name] = float(settings[name])
+        except ValueError:
+            raise InputError(f"{name} is not a number: '{environ[name]}'") from None
+    if not environ.get("PDK_ROOT"):
+        raise InputError("PDK_ROOT is not set")
+    settings["PDK_ROOT"] = environ["PDK_ROOT"]
+    return settings
+
+
+def run_ngspice(deck, folder):
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    log = folder / (deck.stem + ".log")
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    failed = re.search(r"^\s*Error|simulation\(s\) aborted|cannot open|failed to load", text,
+                       re.MULTILINE | re.IGNORECASE)
+    if result.returncode != 0 or failed:
+        tail = "\n".join(text.splitlines()[-15:])
+        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}):\n{tail}")
+    return text
+
+
+def header_lines(settings):
+    return [
+        f".include {settings['SIGNOFF_HEADER']}",
+        f".include {settings['SIGNOFF_NETLIST']}",
+    ]
+
+
+def tag(temperature):
+    return f"m{-int(temperature)}" if temperature < 0 else f"p{int(temperature)}"
+
+
+# dc and ac deck: trip point, cell and unit currents, bitline capacitances
+
+def dc_deck(settings, temperatures):
+    vdd = settings["SIGNOFF_VDD"]
+    zeros = " ".join(["0"] * ROWS)
+    lines = ["* levwake model: dc and ac block simulations"] + header_lines(settings) + [
+        "vvdd vdd 0 {vdd}",
+        "* sense inverter, precharge off",
+        "vsw swin 0 0",
+        "xsense swin vdd sout vdd 0 levwake_sense",
+        "* one cell's read port, state forced through the write port",
+        "vbl cbl 0 {vdd}",
+        "vwbl cwbl 0 0",
+        "vwblb cwblb 0 {vdd}",
+        "vwwl cwwl 0 {vdd}",
+        "vrwl crwl 0 {vdd}",
+        "xcell cwbl cwblb cbl cwwl crwl vdd 0 levwake_bitcell",
+        "* one starving unit, on",
+        "vut utop 0 {vdd}",
+        "xunit utop vdd vdd vdd 0 levwake_delay_unit",
+        "* the drawn column pair, precharge and wordlines off, for the bitline capacitances",
+        "vca acrbl 0 dc {vdd} ac 0",
+        "vcr acrblr 0 dc {vdd} ac 0",
+        f"xca vdd vdd acrbl acso {zeros} {zeros} 0 vdd acrblr actrip vdd 0 levwake_colpair",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=12",
+    ]
+    for temperature in temperatures:
+        name = tag(temperature)
+        lines += [
+            f"option temp={temperature}",
+            f"dc vsw {0.2 * vdd:.4f} {0.85 * vdd:.4f} 2m",
+            f"wrdata trip_{name}.txt v(sout)",
+            "alter vwbl dc=0",
+            f"alter vwblb dc={vdd}",
+            f"alter vrwl dc={vdd}",
+            f"dc vbl 0 {vdd} 10m",
+            f"wrdata cell_on_{name}.txt i(vbl)",
+            "alter vrwl dc=0",
+            f"dc vbl 0 {vdd} 10m",
+            f"wrdata cell_leak0_{name}.txt i(vbl)",
+            f"alter vwbl dc={vdd}",
+            "alter vwblb dc=0",
+            f"dc vbl 0 {vdd} 10m",
+            f"wrdata cell_leak1_{name}.txt i(vbl)",
+            f"dc vut 0 {vdd} 10m",
+            f"wrdata unit_{name}.txt i(vut)",
+        ]
+        for index, share in enumerate(CAP_BIASES):
+            for source, net in (("vca", "rbl"), ("vcr", "rblr")):
+                other = "vcr" if source == "vca" else "vca"
+                lines += [
+                    f"alter {source} dc={share * vdd:.4f}",
+                    f"alter {other} dc={share * vdd:.4f}",
+                    f"alter @{source}[acmag]=1",
+                    f"alter @{other}[acmag]=0",
+                    f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+                    f"let cap_{net}_{name}_{index} = abs(imag(i({source}))) / (2 * pi * {AC_HZ:g})",
+                    f"print cap_{net}_{name}_{index}",
+                ]
+        lines += ["alter vwbl dc=0", f"alter vwblb dc={vdd}", f"alter vrwl dc={vdd}",
+                  f"alter vca dc={vdd}", f"alter vcr dc={vdd}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# transient deck: the timing wordline, the replica, column 0 and the delay line at each code
+
+def tran_deck(settings, plan):
+    """The predecoder, the timing line's and row 0's drivers, the drawn column pair, the delay line
+    and the arbiter, with the slice's loads, for one read of row 0."""
+    rise = RL_RISE_NS
+    rwl = " ".join(["rwl0"] + ["0"] * (ROWS - 1))
+    wwl = " ".join(["0"] * ROWS)
+    lines = ["* levwake model: timing path block simulations"] + header_lines(settings) + [
+        f".include {Path(settings['PDK_ROOT']) / HD_SPICE}",
+        "vvdd vdd 0 {vdd}",
+        "* one read of row 0; precharge and the wordlines follow the clock as in the macro",
+        f"vclk clksrc 0 pwl(0 0 {rise}n 0 {rise + 0.1}n {{vdd}})",
+        "xdrv_clk clksrc 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2",
+        "xpre clk vdd 0 0 0 0 0 vdd 0 twl rl0 rl1 rl2 rl3 tl wl0 wl1 wl2 wl3 row0 row1 row2 row3 pcb wen wenb rdy"
+        " vdd 0 levwake_predecoder",
+        "* timing line and row 0 drivers, with the other drivers on their lines",
+        "xwlt tl 0 vdd twl wwlt vdd 0 levwake_wl_driver",
+        "xwld0 tl 0 0 twld0 wwld0 vdd 0 levwake_wl_driver",
+        "xwld1 tl 0 0 twld1 wwld1 vdd 0 levwake_wl_driver",
+        "xwld2 tl 0 0 twld2 wwld2 vdd 0 levwake_wl_driver",
+        "xwl0 rl0 wl0 row0 rwl0 wwl0 vdd 0 levwake_wl_driver",
+        "xwl4 rl0 wl0 row1 rwl4 wwl4 vdd 0 levwake_wl_driver",
+        "xwl8 rl0 wl0 row2 rwl8 wwl8 vdd 0 levwake_wl_driver",
+        "xwl12 rl0 wl0 row3 rwl12 wwl12 vdd 0 levwake_wl_driver",
+        "xwl1 rl1 wl1 row0 rwl1 wwl1 vdd 0 levwake_wl_driver",
+        "xwl2 rl2 wl2 row0 rwl2 wwl2 vdd 0 levwake_wl_driver",
+        "xwl3 rl3 wl3 row0 rwl3 wwl3 vdd 0 levwake_wl_driver",
+        "* wire estimates as in the slice",
+        "ctl tl 0 10f",
+        "crl0 rl0 0 10f",
+        "crow0 row0 0 10f",
+        "cwt twl 0 12f",
+        "cwr0 rwl0 0 12f",
+        "cpc pcb 0 15f",
+        "cse se 0 12f",
+        "crdy rdy 0 12f",
+        "* read-access gates of the 15 other columns on rwl0, drains precharged",
+    ]
+    lines += [f"xrg{column} vdd rwl0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
+              for column in range(1, ROWS)]
+    lines += ["* precharge gates of the 15 other columns on pcb"]
+    lines += [f"xpg{column} vdd pcb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"
+              for column in range(1, ROWS)]
+    lines += [
+        f"xcp vdd vdd rbl so {rwl} {wwl} twl pcb rblr trip vdd 0 levwake_colpair",
+        "* code held by sources, altered between runs",
+        "vc0 c0 0 0",
+        "vc1 c1 0 0",
+        "vc2 c2 0 0",
+        "vc3 c3 0 0",
+        "xdl twl c0 c1 c2 c3 se vdd 0 levwake_delay_line",
+        "* se clocks column 0's flop, the 15 other columns' sense-enable gates and the arbiter",
+    ]
+    lines += ["xsf0 so se rdy q0 vdd 0 levwake_sense_flop"] + sense_gate_copies("rdy")
+    lines += [
+        f"varb arbrst 0 pwl(0 {{vdd}} {rise - 0.3}n {{vdd}} {rise - 0.2}n 0)",
+        "xarb se trip arbrst early vdd 0 levwake_arbiter",
+        "* row 0 holds the selected zero and every other row the leakiest data, 0",
+    ]
+    lines += [f".ic v(xcp.c{row}_q)=0 v(xcp.c{row}_qb)={{vdd}}" for row in range(ROWS)]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+              "save twl xdl.ramp se xarb.sed rblr trip xarb.tripd rbl so early"]
+    vdd = settings["SIGNOFF_VDD"]
+    for temperature, codes in plan:
+        lines.append(f"option temp={temperature}")
+        for code in codes:
+            for bit in range(4):
+                level = vdd if code >> bit & 1 else 0
+                lines.append(f"alter vc{bit} dc={level}")
+            lines += [
+                f"tran 2p {TRAN_STOP_NS}n 0 10p",
+                f"wrdata tran_{tag(temperature)}_{code}.txt twl xdl.ramp se xarb.sed rblr trip xarb.tripd rbl so early",
+            ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sense_gate_copies(ready):
+    """The 15 other columns' sense-enable gates with their clock inverters, as se sees them."""
+    lines = []
+    for column in range(1, ROWS):
+        gate, stack, clock = f"sgb{column}", f"sgx{column}", f"sg{column}"
+        lines += [
+            f"xsg{column}p1 {gate} se vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.18 ad=0.1595 as=0.1595 pd=1.68 ps=1.68",
+            f"xsg{column}p2 {gate} {ready} vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.18 ad=0.1595 as=0.1595 pd=1.68 ps=1.68",
+            f"xsg{column}n1 {gate} se {stack} 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.12",
+            f"xsg{column}n2 {stack} {ready} 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2436 pd=1.12 ps=2.26",
+            f"xsg{column}cp {clock} {gate} vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+            f"xsg{column}cn {clock} {gate} 0 0 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68",
+        ]
+    return lines
+
+
+# line deck: the delay line alone at every code, with its own TWL driver and the same se load
+
+def line_deck(settings, temperature):
+    rise = RL_RISE_NS
+    lines = ["* levwake model: delay line at every code"] + header_lines(settings) + [
+        "vvdd vdd 0 {vdd}",
+        f"vrl rlsrc 0 pwl(0 0 {rise}n 0 {rise + 0.1}n {{vdd}})",
+        "xi1 rlsrc rlb vdd 0 levwake_pd_inv",
+        "xi2 rlb tl vdd 0 levwake_pd_inv4",
+        "ctl tl 0 10f",
+        "xwlt tl 0 vdd twl wwlt vdd 0 levwake_wl_driver",
+        "cwt twl 0 12f",
+        "* the replica's four firing read gates on twl",
+    ] + [f"xfire{cell} vdd 0 vdd 0 twl vdd 0 levwake_bitcell" for cell in range(4)] + [
+        "vc0 c0 0 0",
+        "vc1 c1 0 0",
+        "vc2 c2 0 0",
+        "vc3 c3 0 0",
+        "xdl twl c0 c1 c2 c3 se vdd 0 levwake_delay_line",
+        "cse se 0 12f",
+        "vrdy rdy 0 0",
+        "vtrip trip 0 0",
+        "xsf0 vdd se rdy q0 vdd 0 levwake_sense_flop",
+    ] + sense_gate_copies("rdy") + [
+        "xarb se trip vdd early vdd 0 levwake_arbiter",
+        ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+        "save twl se xarb.sed",
+        f"option temp={temperature}",
+    ]
+    vdd = settings["SIGNOFF_VDD"]
+    for code in range(model.CODES):
+        for bit in range(4):
+            lines.append(f"alter vc{bit} dc={vdd if code >> bit & 1 else 0}")
+        lines += [f"tran 2p {TRAN_STOP_NS}n 0 10p", f"wrdata line_{code}.txt twl xarb.sed"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def line_delay(path, vdd):
+    wave = read_waves(path)
+    wave.require(["twl", "xarb.sed"])
+    half = vdd / 2
+    twl = first_after(rising(wave.time, wave["twl"], half), RL_RISE_NS * NS, "TWL rise", path)
+    return first_after(rising(wave.time, wave["xarb.sed"], half), twl, "SE rise at the arbiter", path) - twl
+
+
+# readers
+
+def printed_values(text):
+    values = {}
+    for match in re.finditer(r"^(cap_\w+)\s*=\s*(\S+)", text, re.MULTILINE):
+        values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def trip_point(path, vdd):
+    sweep = read_waves(path)
+    times, _ = crossings(sweep.scale, sweep.data[:, 1], vdd / 2)
+    if len(times) != 1:
+        raise BenchError(f"{path}: sense output crosses vdd/2 {len(times)} times, expected once")
+    return float(times[0])
+
+
+def effective_current(path, low, high):
+    """Current that discharges a fixed capacitance from high to low in the same time,
+    (high - low) / integral of dV / I(V)."""
+    sweep = read_waves(path)
+    volts = sweep.scale
+    amps = np.abs(sweep.data[:, 1])
+    inside = (volts >= low) & (volts <= high)
+    if inside.sum() < 5:
+        raise BenchError(f"{path}: fewer than five points between {low:.3f} and {high:.3f} V")
+    if np.any(amps[inside] <= 0):
+        raise BenchError(f"{path}: no current at some bias")
+    return (high - low) / np.trapezoid(1 / amps[inside], volts[inside])
+
+
+def current_at(path, volts):
+    sweep = read_waves(path)
+    return float(np.interp(volts, sweep.scale, np.abs(sweep.data[:, 1])))
+
+
+def mean_capacitance(values, net, name):
+    caps = []
+    for index in range(len(CAP_BIASES)):
+        key = f"cap_{net}_{name}_{index}"
+        if key not in values:
+            raise BenchError(f"no printed {key}")
+        caps.append(values[key])
+    return float(np.mean(caps))
+
+
+def first_after(times, start, what, path):
+    later = times[times > start]
+    if not len(later):
+        raise BenchError(f"{path}: no {what}")
+    return float(later[0])
+
+
+def path_times(path, vdd, v_trip):
+    """Crossing times of one transient of the timing path, from TWL at half VDD. SE and TRIP are
+    taken where the arbiter's latches see them, after its matched input inverters."""
+    wave = read_waves(path)
+    wave.require(["twl", "xdl.ramp", "se", "xarb.sed", "rblr", "trip", "xarb.tripd", "rbl", "so", "early"])
+    time = wave.time
+    if time[-1] < TRAN_STOP_NS * NS * (1 - 1e-6):
+        raise BenchError(f"{path}: ends at {time[-1]:.3e} s, run cut short")
+    half = vdd / 2
+    twl = first_after(rising(time, wave["twl"], half), RL_RISE_NS * NS, "TWL rise", path)
+    ramp = first_after(falling(time, wave["xdl.ramp"], v_trip), twl, "ramp crossing", path)
+    se = first_after(rising(time, wave["xarb.sed"], half), twl, "SE rise at the arbiter", path)
+    replica = first_after(falling(time, wave["rblr"], v_trip), twl, "replica bitline crossing", path)
+    trip = first_after(rising(time, wave["xarb.tripd"], half), twl, "TRIP rise at the arbiter", path)
+    column = first_after(falling(time, wave["rbl"], v_trip), twl, "column bitline crossing", path)
+    early = wave["early"][-1] > half
+    return {
+        "ramp": ramp - twl, "se": se - twl, "replica": replica - twl, "trip": trip - twl,
+        "column": column - twl, "early": bool(early),
+    }
+
+
+def block_figures(folder, values, temperature, vdd):
+    name = tag(temperature)
+    folder = Path(folder)
+    v_trip = trip_point(folder / f"trip_{name}.txt", vdd)
+    code0 = path_times(folder / f"tran_{name}_0.txt", vdd, v_trip)
+    code15 = path_times(folder / f"tran_{name}_15.txt", vdd, v_trip)
+    leak = max(current_at(folder / f"cell_leak0_{name}.txt", vdd), current_at(folder / f"cell_leak1_{name}.txt", vdd))
+    return model.BlockFigures(
+        vdd=vdd,
+        v_trip=v_trip,
+        i_cell=effective_current(folder / f"cell_on_{name}.txt", v_trip, vdd),
+        i_leak=leak,
+        i_unit=effective_current(folder / f"unit_{name}.txt", v_trip, vdd),
+        c_rbl=mean_capacitance(values, "rbl", name),
+        c_replica=mean_capacitance(values, "rblr", name),
+        ramp_code0=code0["ramp"],
+        ramp_code15=code15["ramp"],
+        buffer_code0=code0["se"] - code0["ramp"],
+        buffer_code15=code15["se"] - code15["ramp"],
+        replica_cross=code0["replica"],
+        replica_cross15=code15["replica"],
+        column_cross=code0["column"],
+        t_inv=code0["trip"] - code0["replica"],
+        t_inv15=code15["trip"] - code15["replica"],
+    ), v_trip
+
+
+# transistor calibration of the slice
+
+def slice_deck(settings, folder, temperature=None, held_code=None):
+    """The margin bench's deck on this corner's netlists, calibrating with the controller, or with
+    the controller's outputs held (code fixed, READY high) where held_code is given."""
+    source = (ROOT / "bench" / "margin.sp").read_text().splitlines()
+    lines = [source[0]]
+    lines += header_lines(settings)
+    lines.append(f".include {Path(settings['PDK_ROOT']) / HD_SPICE}")
+    for line in source[1:]:
+        words = line.split()
+        if words[:1] == [".include"]:
+            target = (ROOT / "bench" / words[1]).resolve()
+            if target.stem in LEAF_CELLS:
+                continue
+            if "$ROOT" in target.read_text():
+                copy = folder / target.name
+                copy.write_text(target.read_text().replace("$ROOT", str(ROOT)))
+                target = copy
+            line = f".include {target}"
+        elif words[:1] == [".param"] and words[1].startswith("vdd="):
+            continue
+        elif held_code is not None and words[:1] == ["xctrl"]:
+            line = held_controller(held_code)
+        elif line.strip().startswith(".control") and temperature is not None:
+            line = f".control\noption temp={temperature}"
+        elif words[:1] == ["save"]:
+            line += " xs.xarb.sed"
+        elif words[:2] == ["wrdata", "margin_wave.txt"]:
+            line += f"\nwrdata {SED_FILE} xs.xarb.sed"
+        lines.append(line.replace("$ROOT", str(ROOT)))
+    text = "\n".join(lines)
+    if not re.search(r"^xs ", text, re.MULTILINE) or SED_FILE not in text:
+        raise BenchError("bench/margin.sp has no slice instance or no wrdata of margin_wave.txt")
+    return "\n".join(lines) + "\n"
+
+
+def held_controller(code):
+    """Controller outputs from held levels through the same bridge delays and edges."""
+    levels = {f"code{bit}": code >> bit & 1 for bit in range(4)}
+    levels.update(cal=0, fire=0, ready=1, fault=0, arb_rst=1)
+    lines = ["* controller outputs held, code fixed"]
+    for net, level in levels.items():
+        lines.append(f"vh_{net} {net} 0 {{{level} * vdd}}")
+    lines.append("ch_early early 0 2f")
+    return "\n".join(lines)
+
+
+def slice_times(folder, vdd):
+    """Code searched by the slice and its TWL-to-SE delay, SE as the arbiter sees it, in the
+    selected-zero read."""
+    from levwake.figures import searches
+    from levwake.margin_figures import COLUMNS, WAVE_FILE, read_cycle
+    from levwake.schedule import default_path, read_schedule
+
+    schedule = read_schedule(default_path("margin"))
+    wave = read_waves(Path(folder) / WAVE_FILE)
+    wave.require(COLUMNS)
+    sed = read_waves(Path(folder) / SED_FILE)
+    sed.require(["xs.xarb.sed"])
+    if len(sed.time) != len(wave.time) or np.any(sed.time != wave.time):
+        raise BenchError(f"{SED_FILE} and {WAVE_FILE} have different time points")
+    half = vdd / 2
+    wakes = [entry.t_ns for entry in schedule.events if entry.op == "wake_up"]
+    _, codes = searches(wave, half, wakes[0] * NS)
+    if len(codes) != 1:
+        raise BenchError(f"the slice searched {len(codes)} times, expected once")
+    clock, stop = read_cycle(wave, schedule, "selected_zero", half)
+    twl = rising(wave.time, wave["twl"], half)
+    twl = twl[(twl > clock) & (twl < stop)]
+    if not len(twl):
+        raise BenchError("no TWL rise in the selected-zero read")
+    se = rising(sed.time, sed["xs.xarb.sed"], half)
+    se = se[(se > twl[0]) & (se < stop)]
+    if not len(se):
+        raise BenchError("no SE rise at the arbiter in the selected-zero read")
+    return codes[0], se[0] - twl[0]
+
+
+# bench
+
+def simulate_blocks(settings, folder):
+    """Block figures at every thermal temperature, and the delay line alone at every code at the
+    corner's own temperature."""
+    vdd = settings["SIGNOFF_VDD"]
+    corner_temp = settings["SIGNOFF_TEMP"]
+    temperatures = sorted(set(THERMAL_TEMPS) | {corner_temp})
+
+    dc = folder / "model_blocks_dc.sp"
+    dc.write_text(dc_deck(settings, temperatures))
+    values = printed_values(run_ngspice(dc, folder))
+
+    tran = folder / "model_blocks_tran.sp"
+    tran.write_text(tran_deck(settings, [(temperature, (0, model.CODES - 1)) for temperature in temperatures]))
+    run_ngspice(tran, folder)
+    blocks = {temperature: block_figures(folder, values, temperature, vdd)[0] for temperature in temperatures}
+
+    line = folder / "model_line.sp"
+    line.write_text(line_deck(settings, corner_temp))
+    run_ngspice(line, folder)
+    delays = [line_delay(folder / f"line_{code}.txt", vdd) for code in range(model.CODES)]
+    return temperatures, blocks, delays
+
+
+def line_interpolation_error(delays):
+    """Largest gap between the line's delays and t_0 + K / (I_base + c I_unit) through its end codes."""
+    i_unit = 1.0
+    i_base = model.BASE_UNITS * i_unit
+    k = (delays[0] - delays[-1]) / (1 / i_base - 1 / (i_base + (model.CODES - 1) * i_unit))
+    t_0 = delays[0] - k / i_base
+    return max(abs(t_0 + k / (i_base + code * i_unit) - delay) / delay for code, delay in enumerate(delays))
+
+
+def measure(settings, stdout):
+    folder = Path(settings["SIGNOFF_DIR"])
+    vdd = settings["SIGNOFF_VDD"]
+    corner_temp = settings["SIGNOFF_TEMP"]
+    temperatures, blocks, delays = simulate_blocks(settings, folder)
+    ordered = [blocks[temperature] for temperature in temperatures]
+    timing = model.timing(blocks[corner_temp])
+    monotonic = int(all(later < earlier for earlier, later in zip(delays, delays[1:])))
+
+    slice_dir = folder / "slice"
+    slice_dir.mkdir(exist_ok=True)
+    deck = slice_dir / "slice.sp"
+    deck.write_text(slice_deck(settings, slice_dir))
+    run_ngspice(deck, slice_dir)
+    transistor_code, transistor_se = slice_times(slice_dir, vdd)
+
+    model_code = model.calibrated_code(timing)
+    model_se = timing.line(model_code)
+    error = abs(model_se - transistor_se) / transistor_se * 100
+
+    out = [
+        ("se_error_pct", error),
+        ("model_code", model_code),
+        ("transistor_code", transistor_code),
+        ("code_difference", model_code - transistor_code),
+        ("model_se_ps", model_se / PS),
+        ("transistor_se_ps", transistor_se / PS),
+        ("replica_ps", timing.replica(model_code) / PS),
+        ("crossing_code", model.crossing_code(timing)),
+        ("monotonic", monotonic),
+        ("line_interpolation_error_pct", line_interpolation_error(delays) * 100),
+        ("alpha", timing.alpha),
+        ("c_rbl_ff", timing.c_rbl / 1e-15),
+        ("i_cell_ua", timing.i_cell / 1e-6),
+        ("i_leak_na", timing.i_leak / 1e-9),
+        ("v_trip_mv", timing.v_trip * 1e3),
+        ("t_wl_ps", timing.t_wl / PS),
+        ("t_0_ps", timing.t_0 / PS),
+        ("droop_mv", timing.droop(model_se) * 1e3),
+        ("drift_codes_per_k", model.drift_per_kelvin(temperatures, ordered, corner_temp)),
+    ]
+    for direction, name in ((1, "covered_rise_k"), (-1, "covered_fall_k")):
+        covered = model.covered_change(temperatures, ordered, corner_temp, direction)
+        # a change that the simulated range does not exhaust is printed as that whole range
+        out.append((name, covered if covered is not None else max(temperatures) - min(temperatures)))
+    for code, delay in enumerate(delays):
+        out.append((f"line_{code}_ps", delay / PS))
+    for temperature in temperatures:
+        out.append((f"model_right_{tag(temperature)}", model.right_code(model.timing(blocks[temperature]))))
+        out.append((f"crossing_{tag(temperature)}", model.crossing_code(model.timing(blocks[temperature]))))
+    for name, value in out:
+        print(f"{name} = {format_value(value)}", file=stdout)
+
+
+def main(argv=None, environ=None, stdout=None, stderr=None):
+    stdout = stdout or sys.stdout
+    stderr = stderr or sys.stderr
+    environ = os.environ if environ is None else environ
+    argparse.ArgumentParser(prog="levwake.model_bench").parse_args(argv)
+    try:
+        settings = environment(environ)
+        measure(settings, stdout)
+    except (InputError, BenchError, WaveError, model.ModelError) as error:
+        print(f"levwake.model_bench: error: {error}", file=stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,94 @@
+"""Calibrated cold, read hot: the slice's code held across the junction range, against the model.
+
+Run by signoff as a command bench at the margin corner, from the project's root."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from levwake import model
+from levwake.figures import InputError, format_value
+from levwake.margin_figures import TRIP_FILE, WAVE_FILE, bitline_at_sense, trip_point
+from levwake.model_bench import (BenchError, environment, run_ngspice, simulate_blocks, slice_deck, slice_times,
+                                 tag)
+from levwake.schedule import ScheduleError, default_path, read_schedule
+from levwake.waves import WaveError, read_waves
+
+CALIBRATION_TEMP = -40
+MV = 1e3
+
+
+def read_gaps(folder, vdd):
+    """Selected-zero and leaking-one gaps of a slice run, as the margin bench takes them."""
+    schedule = read_schedule(default_path("margin"))
+    wave = read_waves(Path(folder) / WAVE_FILE)
+    trip = trip_point(read_waves(Path(folder) / TRIP_FILE), vdd)
+    zero = trip - bitline_at_sense(wave, schedule, "selected_zero", vdd / 2)
+    one = bitline_at_sense(wave, schedule, "selected_one", vdd / 2) - trip
+    return zero, one
+
+
+def run_slice(settings, folder, temperature=None, held_code=None):
+    folder.mkdir(exist_ok=True)
+    deck = folder / "slice.sp"
+    deck.write_text(slice_deck(settings, folder, temperature=temperature, held_code=held_code))
+    run_ngspice(deck, folder)
+
+
+def measure(settings, stdout):
+    folder = Path(settings["SIGNOFF_DIR"])
+    vdd = settings["SIGNOFF_VDD"]
+    read_temp = settings["SIGNOFF_TEMP"]
+    if read_temp <= CALIBRATION_TEMP:
+        raise InputError(f"the corner's {read_temp} C is not hotter than the calibration at {CALIBRATION_TEMP} C")
+
+    _, blocks, _ = simulate_blocks(settings, folder)
+    cold = model.timing(blocks[CALIBRATION_TEMP])
+    hot = model.timing(blocks[read_temp])
+    model_code, model_se, model_zero, model_one = model.held_code_read(cold, hot)
+
+    # transistors: the slice searches cold, then reads hot with that code held
+    cold_dir = folder / f"slice_{tag(CALIBRATION_TEMP)}"
+    run_slice(settings, cold_dir, temperature=CALIBRATION_TEMP)
+    code, _ = slice_times(cold_dir, vdd)
+    hot_dir = folder / f"slice_{tag(read_temp)}_held"
+    run_slice(settings, hot_dir, held_code=code)
+    zero, one = read_gaps(hot_dir, vdd)
+
+    passed = int(min(zero, one) >= model.MARGIN_LIMIT)
+    predicted = int(min(model_zero, model_one) >= model.MARGIN_LIMIT)
+    out = [
+        ("cold_code", code),
+        ("model_cold_code", model_code),
+        ("zero_gap_mv", zero * MV),
+        ("one_gap_mv", one * MV),
+        ("model_zero_gap_mv", model_zero * MV),
+        ("model_one_gap_mv", model_one * MV),
+        ("zero_gap_error_mv", (model_zero - zero) * MV),
+        ("one_gap_error_mv", (model_one - one) * MV),
+        ("passed", passed),
+        ("model_passed", predicted),
+        ("prediction_agrees", int(passed == predicted)),
+        ("model_se_ps", model_se / 1e-12),
+    ]
+    for name, value in out:
+        print(f"{name} = {format_value(value)}", file=stdout)
+
+
+def main(argv=None, environ=None, stdout=None, stderr=None):
+    stdout = stdout or sys.stdout
+    stderr = stderr or sys.stderr
+    environ = os.environ if environ is None else environ
+    argparse.ArgumentParser(prog="levwake.thermal_bench").parse_args(argv)
+    try:
+        settings = environment(environ)
+        measure(settings, stdout)
+    except (InputError, BenchError, WaveError, ScheduleError, ValueError, model.ModelError) as error:
+        print(f"levwake.thermal_bench: error: {error}", file=stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,4 @@
+.PHONY: ctrl-flow
+
+ctrl-flow:
+	scripts/ctrl_flow.sh

@@ -1,0 +1,268 @@
+import math
+
+import numpy as np
+import pytest
+
+from levwake import model, model_bench
+
+PS = 1e-12
+UA = 1e-6
+FF = 1e-15
+
+
+def figures(**changes):
+    """Block figures whose line is t_0 + K / (I_base + c I_unit) + t_buf exactly, with
+    t_0 = 50 ps, K / I_base = 400 ps, I_unit = I_base / 10 and t_buf = 100 ps."""
+    i_unit = 10 * UA
+    i_base = model.BASE_UNITS * i_unit
+    k = 400 * PS * i_base
+    values = dict(
+        vdd=1.8, v_trip=0.9, i_cell=100 * UA, i_leak=0.1e-9, i_unit=i_unit,
+        c_rbl=25 * FF, c_replica=4 * 1.5 * 25 * FF,
+        ramp_code0=50 * PS + k / i_base, ramp_code15=50 * PS + k / (i_base + 15 * i_unit),
+        buffer_code0=100 * PS, buffer_code15=100 * PS,
+        replica_cross=100 * PS + 1.5 * 25 * FF * 0.9 / (100 * UA), column_cross=400 * PS, t_inv=60 * PS,
+    )
+    values["replica_cross15"] = values["replica_cross"]
+    values["t_inv15"] = values["t_inv"]
+    values.update(changes)
+    return model.BlockFigures(**values)
+
+
+def line(code):
+    return 50 * PS + 400 * PS * 10 / (10 + code) + 100 * PS
+
+
+def with_trip(time, **changes):
+    """Figures whose replica time t_R is exactly `time`, by the replica's onset."""
+    base = figures(**changes)
+    shift = time - model.timing(base).replica()
+    return figures(replica_cross=base.replica_cross + shift, replica_cross15=base.replica_cross15 + shift, **changes)
+
+
+def test_line_follows_its_equation():
+    timing = model.timing(figures())
+    for code in range(model.CODES):
+        assert timing.line(code) == pytest.approx(line(code), rel=1e-12)
+    assert timing.t_0 == pytest.approx(50 * PS)
+    assert timing.k / timing.i_base == pytest.approx(400 * PS)
+
+
+def test_replica_follows_its_equation():
+    timing = model.timing(figures())
+    assert timing.alpha == pytest.approx(1.5)
+    assert timing.t_wl == pytest.approx(100 * PS)
+    assert timing.replica() == pytest.approx(100 * PS + 1.5 * 25 * FF * 0.9 / (100 * UA) + 60 * PS)
+
+
+def test_code_comes_out_exactly():
+    # TRIP halfway between codes 6 and 7: code 6 is the last late one, less the guard step
+    timing = model.timing(with_trip((line(6) + line(7)) / 2))
+    assert model.right_code(timing) == 6
+    assert model.calibrated_code(timing) == 5
+    assert 6 < model.crossing_code(timing) < 7
+
+
+@pytest.mark.parametrize("trip, right", [(line(0) + PS, -1), (line(15) - PS, 15), (line(3) - PS, 3)])
+def test_code_at_the_ends(trip, right):
+    timing = model.timing(with_trip(trip))
+    assert model.right_code(timing) == right
+    assert model.calibrated_code(timing) == max(right - model.GUARD_STEPS, 0)
+
+
+def test_later_replica_lowers_the_code():
+    # a factor of 2 on the replica's crossing or a swapped sign of the inverter term must move the code
+    base = with_trip((line(8) + line(9)) / 2)
+    later = model.BlockFigures(**{**base.__dict__, "replica_cross": 2 * base.replica_cross,
+                                  "replica_cross15": 2 * base.replica_cross15})
+    slower_inverter = model.BlockFigures(**{**base.__dict__, "t_inv": 2 * base.t_inv, "t_inv15": 2 * base.t_inv15})
+    assert model.right_code(model.timing(later)) < model.right_code(model.timing(base))
+    assert model.right_code(model.timing(slower_inverter)) < model.right_code(model.timing(base))
+
+
+def test_replica_follows_the_code_between_its_end_codes():
+    # TRIP 20 ps later at code 15 than at code 0, and in between as the ramp's time
+    base = figures()
+    loaded = model.timing(figures(replica_cross15=base.replica_cross + 20 * PS))
+    assert loaded.replica(15) - loaded.replica(0) == pytest.approx(20 * PS)
+    share = (line(7) - line(0)) / (line(15) - line(0))
+    assert loaded.replica(7) - loaded.replica(0) == pytest.approx(share * 20 * PS)
+    # a TRIP that moves later with the code lowers the right code
+    trip = (line(8) + line(9)) / 2
+    flat = model.timing(with_trip(trip))
+    moving = with_trip(trip)
+    moving = model.timing(model.BlockFigures(**{**moving.__dict__, "replica_cross15": moving.replica_cross15 + 40 * PS}))
+    assert model.right_code(moving) < model.right_code(flat)
+
+
+def test_replica_onset_takes_what_the_discharge_leaves():
+    # the onset is the replica's measured crossing less its discharge, so a heavier load measured
+    # at the same crossing leaves TRIP where it was
+    base = with_trip((line(8) + line(9)) / 2)
+    heavy = model.BlockFigures(**{**base.__dict__, "c_replica": 2 * base.c_replica})
+    assert model.timing(heavy).alpha == pytest.approx(2 * model.timing(base).alpha)
+    assert model.timing(heavy).replica() == pytest.approx(model.timing(base).replica())
+
+
+def test_droop_and_gaps():
+    timing = model.timing(figures())
+    t = 500 * PS
+    assert timing.droop(t) == pytest.approx(15 * 0.1e-9 * t / (25 * FF))
+    zero, one = timing.gaps(t)
+    assert one == pytest.approx(1.8 - timing.droop(t) - 0.9)
+    bitline = 1.8 - 100 * UA * (t - timing.t_wl_column) / (25 * FF)
+    assert zero == pytest.approx(0.9 - bitline)
+
+
+def test_buffer_follows_the_ramp():
+    timing = model.timing(figures(buffer_code15=60 * PS))
+    assert timing.buffer(0) == pytest.approx(100 * PS)
+    assert timing.buffer(15) == pytest.approx(60 * PS)
+    assert 60 * PS < timing.buffer(7) < 100 * PS
+
+
+@pytest.mark.parametrize("field, value", [
+    ("i_cell", float("nan")), ("c_rbl", "25f"), ("i_unit", -1e-6), ("vdd", None), ("c_replica", 0.0),
+])
+def test_garbled_figures_fail(field, value):
+    with pytest.raises(model.ModelError):
+        figures(**{field: value})
+
+
+def test_trip_point_outside_supply_fails():
+    with pytest.raises(model.ModelError):
+        figures(v_trip=1.9)
+
+
+def test_line_that_does_not_starve_fails():
+    with pytest.raises(model.ModelError):
+        figures(ramp_code15=figures().ramp_code0)
+
+
+def test_missing_figure_fails():
+    values = dict(figures().__dict__)
+    del values["t_inv"]
+    with pytest.raises(TypeError):
+        model.BlockFigures(**values)
+
+
+def thermal_pair(codes_per_kelvin):
+    """Figures at 0 and 100 C whose crossing code moves linearly with temperature."""
+    cold = with_trip((line(8) + line(9)) / 2)
+    start = model.crossing_code(model.timing(cold))
+    target = start + 100 * codes_per_kelvin
+    hot = with_trip(model.timing(cold).line(target))
+    return [0.0, 100.0], [cold, hot]
+
+
+def test_interpolation_is_linear_in_temperature():
+    temps, blocks = thermal_pair(-0.02)
+    middle = model.interpolate(temps, blocks, 25.0)
+    assert middle.replica_cross == pytest.approx(0.75 * blocks[0].replica_cross + 0.25 * blocks[1].replica_cross)
+
+
+def test_interpolation_outside_range_fails():
+    temps, blocks = thermal_pair(-0.02)
+    with pytest.raises(model.ModelError):
+        model.interpolate(temps, blocks, 101.0)
+    with pytest.raises(model.ModelError):
+        model.interpolate([0.0, 0.0], blocks, 0.0)
+
+
+def test_local_rise():
+    assert model.local_rise(30.0, 0.5) == pytest.approx(15.0)
+    with pytest.raises(model.ModelError):
+        model.local_rise("thirty", 0.5)
+
+
+def test_drift_and_covered_rise():
+    # the crossing code falls by 0.02 a kelvin, so one guard step covers about 50 K of heating
+    temps, blocks = thermal_pair(-0.02)
+    drift = model.drift_per_kelvin(temps, blocks, 50.0)
+    assert drift < 0
+    rise = model.covered_change(temps, blocks, 0.0, direction=1)
+    assert rise is not None and 35 < rise < 65
+    assert model.covered_change(temps, blocks, 100.0, direction=-1) is None
+
+
+def test_rising_code_leaves_heating_covered():
+    temps, blocks = thermal_pair(0.02)
+    assert model.covered_change(temps, blocks, 0.0, direction=1) is None
+    fall = model.covered_change(temps, blocks, 100.0, direction=-1)
+    assert fall is not None and 35 < fall < 65
+
+
+def test_drift_between_wakes_follows_stage_power():
+    temps, blocks = thermal_pair(-0.02)
+    drift = model.drift_between_wakes(temps, blocks, 20.0, r_th=40.0, p_before=0.1, p_after=0.6)
+    # 20 K of extra heating
+    assert drift == pytest.approx(20 * model.drift_per_kelvin(temps, blocks, 40.0), rel=0.1)
+    assert drift < 0
+
+
+def test_held_code_read():
+    temps, blocks = thermal_pair(-0.02)
+    cold, hot = model.timing(blocks[0]), model.timing(blocks[1])
+    held, t_se, zero, one = model.held_code_read(cold, hot)
+    assert held == model.calibrated_code(cold)
+    assert t_se == pytest.approx(hot.line(held))
+    assert (zero, one) == pytest.approx(hot.gaps(t_se))
+
+
+# readers of the block simulations
+
+def write_sweep(path, volts, values, name="i(vbl)"):
+    lines = [f" v-sweep {name}"] + [f" {v:.9e} {a:.9e}" for v, a in zip(volts, values)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_effective_current_of_a_resistor(tmp_path):
+    volts = np.linspace(0, 1.8, 181)
+    conductance = 1e-4
+    write_sweep(tmp_path / "cell.txt", volts, -conductance * volts)
+    current = model_bench.effective_current(tmp_path / "cell.txt", 0.9, 1.8)
+    assert current == pytest.approx(conductance * 0.9 / math.log(2), rel=1e-3)
+
+
+def test_effective_current_of_a_constant_source(tmp_path):
+    volts = np.linspace(0, 1.8, 181)
+    write_sweep(tmp_path / "unit.txt", volts, np.full_like(volts, 3e-5))
+    assert model_bench.effective_current(tmp_path / "unit.txt", 0.5, 1.5) == pytest.approx(3e-5)
+
+
+def test_effective_current_without_points_fails(tmp_path):
+    write_sweep(tmp_path / "short.txt", [0.0, 0.1, 0.2], [1e-5, 1e-5, 1e-5])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.effective_current(tmp_path / "short.txt", 0.9, 1.8)
+
+
+def test_trip_point_of_a_transfer_curve(tmp_path):
+    volts = np.linspace(0.3, 1.5, 601)
+    write_sweep(tmp_path / "trip.txt", volts, 1.8 / (1 + np.exp((volts - 0.85) / 0.02)), name="v(sout)")
+    assert model_bench.trip_point(tmp_path / "trip.txt", 1.8) == pytest.approx(0.85, abs=1e-3)
+
+
+def test_garbled_sweep_fails(tmp_path):
+    (tmp_path / "trip.txt").write_text(" v-sweep v(sout)\n 0.1 1.8\n 0.2 x\n")
+    with pytest.raises(Exception):
+        model_bench.trip_point(tmp_path / "trip.txt", 1.8)
+
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(Exception):
+        model_bench.trip_point(tmp_path / "absent.txt", 1.8)
+
+
+def test_printed_capacitances():
+    text = "noise\ncap_rbl_p25_0 = 2.5e-14\ncap_rblr_p25_0 = 1.4e-13\n"
+    values = model_bench.printed_values(text)
+    assert values == {"cap_rbl_p25_0": 2.5e-14, "cap_rblr_p25_0": 1.4e-13}
+    with pytest.raises(model_bench.BenchError):
+        model_bench.mean_capacitance(values, "rbl", "p25")
+
+
+def test_interpolation_error_of_an_exact_line():
+    delays = [line(code) for code in range(model.CODES)]
+    assert model_bench.line_interpolation_error(delays) == pytest.approx(0, abs=1e-12)
+    delays[8] *= 1.05
+    assert model_bench.line_interpolation_error(delays) == pytest.approx(0.05 / 1.05, rel=1e-6)
