@@ -204,6 +204,114 @@ arbiter, and high through the second sampling cycle, from controller reset until
 and after the search. READY rises on the 17th falling edge after WAKE rises (code 0 path: 19th).
 CAL is high for the whole search.
 
+Timing model
+------------
+
+levwake/model.py computes the calibrated sense-enable delay and code from block simulations at
+the same corner. SE and TRIP are taken where the arbiter's latches see them: SE after the
+arbiter's copy of a column's sense-enable gate and its two input inverters, TRIP after the two
+matched inverters on its side. Times run from TWL at half VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - equation or source
+   * - delay line
+     - t_DL(c) = t_0 + K / (I_base + c I_unit) + t_buf(c)
+   * - I_unit, I_base
+     - one starving unit's current, averaged as (VDD - V_trip) over the integral of dV / I(V)
+       from a DC sweep; I_base is ten units, as the bank is drawn
+   * - K, t_0
+     - from the ramp's crossing of V_trip at codes 0 and 15
+   * - t_buf(c)
+     - ramp crossing to SE at codes 0 and 15, linear in the ramp's time between them
+   * - replica
+     - t_R(c) = t_WL(c) + alpha C_RBL (VDD - V_trip) / I_cell + t_inv(c)
+   * - C_RBL, alpha
+     - small-signal capacitance of rbl and rblr on the extracted column pair, averaged over 0.5
+       to 1.0 of VDD; alpha is C_RBLR over four C_RBL
+   * - I_cell
+     - one cell's read current, averaged as I_unit is
+   * - t_WL(c), t_inv(c)
+     - what the replica's measured crossing leaves after the discharge term, and the crossing to
+       TRIP, at codes 0 and 15
+   * - leaking one
+     - droop = 15 I_leak t / C_RBL, with I_leak the larger of a cell's two read-stack leakages at
+       VDD
+   * - local rise
+     - Delta T = R_th P_stage
+
+The calibrated code is the largest code whose SE still comes after TRIP, less the guard step. The
+replica depends on the code because the line's starving stacks hang on TWL: at code 15 TWL
+settles lower while the replica discharges and TRIP comes 22.6 ps later than at code 0 at tt (model
+bench, block runs). The first version took TRIP at code 0 alone and gave a code one step above
+the slice's at tt, ss_cold and ff_hot and two at sf_cold; with the replica's terms at both end
+codes the codes agree at every corner. The model's terms are interpolated linearly in
+temperature between block runs at -40, 25 and 125 C and the corner's own temperature.
+
+The model bench (levwake/model_bench.py, a command bench) runs three decks at each corner through
+the corner's header and netlists, with the column pair's extraction: DC and AC sweeps of the
+sense inverter, a cell, a starving unit and the column pair; the timing path (the predecoder on a
+read of row 0, the timing line's and row 0's drivers with their neighbours, the column pair, the
+delay line and the arbiter, loaded as in the slice) at codes 0 and 15 at each temperature; and the
+delay line alone at all 16 codes for its monotonicity and the delay-against-code curve. It then
+runs the margin deck without mismatch, controller and all, for the transistors' code and SE
+delay. The line alone has a lighter TWL than the timing path, so its delays are 40 to 50 ps
+shorter and serve only for the curve's shape and the check of the line's equation against all 16
+codes.
+
+The thermal bench (levwake/thermal_bench.py, at ff_hot) calibrates the slice at -40 C, then reads
+the selected zero and the selected one at 125 C with the controller's outputs held at that code,
+and compares the gaps with the model's prediction from its -40 C and 125 C terms. A DC operating
+point after the transient does not converge at -40 C on the fast corner, so the calibrating run
+leaves out the trip-point sweep, which only the gaps need.
+
+Controller checks
+-----------------
+
+The controller's own testbench (bench/ctrl/levwake_ctrl_tb.sv, Icarus) drives the RTL with a
+behavioural replica race. A trial at code c is early when c is above the right code R, the
+largest code whose SE still comes after TRIP, and the arbiter's decision is held until its reset
+rises or WAKE falls. The bench works out every expected trial, code and flag from the search rules
+and not from the RTL, and counts each check that fails:
+
+* every right code from 0 to 15, and a replica that is early or late at every code. A right code
+  R of 1 to 15 must end at R - 1 with READY high and FAULT low; R = 0 ends at code 0 with READY
+  and FAULT high; always early keeps READY low and raises FAULT; always late ends at code 14 with
+  READY high, the same as R = 15, because the search_in_range rows of the analog benches catch a
+  line out of range;
+* WAKE dropped in each state of the search (asleep, start, fire, both sampling cycles, guard,
+  done and the zero check) and raised again, after which a whole new search must give the right
+  code;
+* WAKE low pulses shorter than a clock period, with the clock running and stopped. READY, CAL,
+  FIRE and FAULT must fall and the arbiter reset rise at once, with or without a clock;
+* at most 20 clock cycles from WAKE to READY, exactly three cycles a step, and CAL high through the
+  search.
+
+`make ctrl-bench` printed 12546 checks in 121 searches and no failure; the controller with the
+guard step left out (tests/faults/ctrl_skip_guard.patch, applied to a copy) gave 1802 failures.
+Ten further hand-made mutants of the controller were caught; a controller with one flop less in
+the EARLY synchroniser was not, because the race model has no metastability.
+
+The reset test (bench/ctrl/levwake_ctrl_reset_tb.sv) starts with WAKE unknown and the clock
+stopped, lowers WAKE at 1 ns, because the RTL's reset is written on WAKE's falling edge, and counts
+every one of the nine output bits still unknown after it: 0 (`make ctrl-reset`). A clock-only reset
+gives 9 and READY left out of the reset gives 1.
+
+scripts/ctrl_flow.sh runs the stock OpenROAD flow (flow/levwake_ctrl/) on the controller with
+sky130_fd_sc_hd at 50 MHz, repaired at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+libraries, then times the routed design at each corner alone with a 5% derate and the flow's own
+parasitics. It counts the detailed router's DRC entries, the antenna violations and any slew,
+capacitance or fanout violation at either corner. The constraints are in
+flow/levwake_ctrl/constraint.sdc: outputs settle 1 ns before the rising edge, hold nothing within
+0.2 ns of the falling edge, and drive 5 fF; WAKE and EARLY are bounded only to their first flops.
+The kit's list of cells that fail its own layout rules is passed to the flow as cells not to use,
+because hold repair otherwise picks clkdlybuf4s15_1, which Magic's DRC refuses. The run of the
+flow recorded here gave no violation and worst slacks of 0.575 ns (slow, hold at the WAKE
+synchroniser) and 0.175 ns (fast, the same path), in about 100 CPU seconds (`signoff sim` ctrl_flow).
+Both corners are timed on the flow's one nominal extraction.
+
 Sense enable and the held word
 ------------------------------
 

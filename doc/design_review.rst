@@ -45,7 +45,9 @@ Plan review
      - Code 0 is compared once more; early keeps READY low, late raises READY; both raise FAULT.
        Bits read with FAULT high count as errors.
      - macro bench prints fault; the controller's own bench with always-early and always-late
-       replicas is pending. FAULT stayed low at every corner; codes 4 to 8.
+       replicas (ctrl_bench, controller_bench row). FAULT stayed low at every corner of the macro
+       bench; the controller bench's code-0, always-early and always-late cases gave no failure
+       (`make ctrl-bench`, 12546 checks).
    * - DR5
      - Calibration fires clocked the column latches, so Q was 0xFFFF at READY and half the first
        read's bits did not move.
@@ -69,7 +71,9 @@ Plan review
      - The model left out wordline rise, skewed-inverter delay and SE buffer.
      - serious
      - Model terms from block simulations at each corner.
-     - model bench and model_agreement row: pending.
+     - model bench, model_agreement row. Met at every corner in the runs named in README.md;
+       the replica's onset had to be taken at both end codes of the line (doc/design.rst, Timing
+       model).
    * - DR9
      - A skewed inverter cannot trip at 0.65 of VDD at ss_cold.
      - serious
@@ -205,7 +209,10 @@ Review of the layout, model and controller plan
        the calibrated SE stays within 10%.
      - serious
      - The model's code must equal the transistors' at every corner (own row model_code).
-     - model bench: pending (levwake_model, fault_starving_bank).
+     - model bench, own row model_code, [[fault]] starving_bank. The model's code equals the
+       slice's at every corner in the runs named in README.md. With the fault applied to a copy
+       (`signoff sim` model at tt) the model gives 7 and the slice 10, the line is no longer
+       monotonic, and the agreement row still passes at 4.8%, as the review expected.
    * - R4-3
      - The replica's sense-gate copies had drain and source on one rail, so LVS dropped them as
        shorted dummies; one of 112 merged load ports is inside LVS's 1%.
@@ -225,7 +232,9 @@ Review of the layout, model and controller plan
        time 0 sees every output unknown.
      - moderate
      - The reset test gives WAKE a falling edge after time 0.
-     - controller reset test: pending (levwake_ctrl_reset).
+     - controller reset test (ctrl_reset, controller_reset row). WAKE is unknown until 1 ns and
+       then low; no output bit is unknown after it (`make ctrl-reset`), and a clock-only reset
+       gives 9.
    * - R4-6
      - The slice searched code 6 where the macro searched 5 at tt, so the margin row was judged one
        step away from the macro's reads.

@@ -25,6 +25,9 @@ MARGIN_LIMIT = 0.120
 BASE_UNITS = 10
 
 
+CURVES = ("cell_volts", "cell_amps")
+
+
 class ModelError(Exception):
     pass
 
@@ -61,9 +64,21 @@ class BlockFigures:
     column_cross: float
     t_inv: float
     t_inv15: float
+    cell_volts: tuple
+    cell_amps: tuple
 
     def __post_init__(self):
+        volts = np.asarray(self.cell_volts, dtype=float) if self.cell_volts is not None else np.array([])
+        amps = np.asarray(self.cell_amps, dtype=float) if self.cell_amps is not None else np.array([])
+        if volts.ndim != 1 or len(volts) < 5 or volts.shape != amps.shape:
+            raise ModelError("the cell's read current needs at least five points of bitline voltage and current")
+        if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(amps))) or np.any(np.diff(volts) <= 0):
+            raise ModelError("the cell's read current curve is not finite or its voltages do not rise")
+        object.__setattr__(self, "cell_volts", tuple(volts))
+        object.__setattr__(self, "cell_amps", tuple(np.abs(amps)))
         for field in fields(self):
+            if field.name in CURVES:
+                continue
             positive = field.name not in ("i_leak",)
             value = _finite(field.name, getattr(self, field.name), positive=positive)
             if value < 0:
@@ -94,6 +109,8 @@ class Timing:
     i_leak: float
     t_inv: float
     t_inv15: float
+    cell_volts: tuple
+    cell_amps: tuple
 
     def ramp(self, code):
         """Ramp time of the delay line, t_0 + K / (I_base + c I_unit)."""
@@ -128,7 +145,21 @@ class Timing:
         return UNSELECTED_CELLS * self.i_leak * t / self.c_rbl
 
     def column_bitline(self, t):
-        return max(self.vdd - self.i_cell * max(t - self.t_wl_column, 0.0) / self.c_rbl, 0.0)
+        """Selected column's bitline, discharged from VDD by one cell's read current I(V):
+        t - t_WL = C_RBL times the integral of dV / I(V) from V to VDD."""
+        elapsed = t - self.t_wl_column
+        if elapsed <= 0:
+            return self.vdd
+        volts = np.asarray(self.cell_volts)
+        amps = np.asarray(self.cell_amps)
+        keep = (volts <= self.vdd) & (amps > 0)
+        volts, amps = volts[keep], amps[keep]
+        # time to fall from vdd to each voltage, counted from the top of the curve
+        steps = np.diff(volts) * (1 / amps[1:] + 1 / amps[:-1]) / 2
+        to_reach = self.c_rbl * np.concatenate([np.cumsum(steps[::-1])[::-1], [0.0]])
+        if elapsed >= to_reach[0]:
+            return float(volts[0])
+        return float(np.interp(elapsed, to_reach[::-1], volts[::-1]))
 
     def gaps(self, t_se):
         """Selected-zero and leaking-one gaps to the trip point at sense enable."""
@@ -158,6 +189,7 @@ def timing(block):
         buffer_code0=block.buffer_code0, buffer_code15=block.buffer_code15, t_wl=t_wl, t_wl15=t_wl15,
         t_wl_column=t_wl_column, alpha=alpha,
         c_rbl=block.c_rbl, i_cell=block.i_cell, i_leak=block.i_leak, t_inv=block.t_inv, t_inv15=block.t_inv15,
+        cell_volts=block.cell_volts, cell_amps=block.cell_amps,
     )
 
 
@@ -201,8 +233,17 @@ def interpolate(temperatures, blocks, temperature):
     ordered = [blocks[index] for index in order]
     values = {}
     for field in fields(BlockFigures):
+        if field.name in CURVES:
+            continue
         series = [getattr(block, field.name) for block in ordered]
         values[field.name] = float(np.interp(temperature, temps, series))
+    # the current curves share their voltage grid, and each point moves linearly in temperature
+    grids = [block.cell_volts for block in ordered]
+    if any(len(grid) != len(grids[0]) or not np.allclose(grid, grids[0]) for grid in grids):
+        raise ModelError("the cell's current curves were taken on different voltage grids")
+    values["cell_volts"] = grids[0]
+    curves = np.array([block.cell_amps for block in ordered])
+    values["cell_amps"] = tuple(np.interp(temperature, temps, curves[:, point]) for point in range(curves.shape[1]))
     return BlockFigures(**values)
 
 

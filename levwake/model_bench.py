@@ -14,6 +14,7 @@ import numpy as np
 
 from levwake import model
 from levwake.figures import InputError, format_value
+from levwake.schedule import ScheduleError
 from levwake.waves import WaveError, crossings, falling, read_waves, rising
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -370,6 +371,7 @@ def block_figures(folder, values, temperature, vdd):
     v_trip = trip_point(folder / f"trip_{name}.txt", vdd)
     code0 = path_times(folder / f"tran_{name}_0.txt", vdd, v_trip)
     code15 = path_times(folder / f"tran_{name}_15.txt", vdd, v_trip)
+    curve = read_waves(folder / f"cell_on_{name}.txt")
     leak = max(current_at(folder / f"cell_leak0_{name}.txt", vdd), current_at(folder / f"cell_leak1_{name}.txt", vdd))
     return model.BlockFigures(
         vdd=vdd,
@@ -388,20 +390,30 @@ def block_figures(folder, values, temperature, vdd):
         column_cross=code0["column"],
         t_inv=code0["trip"] - code0["replica"],
         t_inv15=code15["trip"] - code15["replica"],
+        cell_volts=tuple(curve.scale),
+        cell_amps=tuple(np.abs(curve.data[:, 1])),
     ), v_trip
 
 
 # transistor calibration of the slice
 
-def slice_deck(settings, folder, temperature=None, held_code=None):
+def slice_deck(settings, folder, temperature=None, held_code=None, sweep=False):
     """The margin bench's deck on this corner's netlists, calibrating with the controller, or with
-    the controller's outputs held (code fixed, READY high) where held_code is given."""
+    the controller's outputs held (code fixed, READY high) where held_code is given. The trip
+    point's sweep after the transient is left out unless asked for, because only the gaps need it
+    and at -40 C on the fast corner its operating point does not converge."""
     source = (ROOT / "bench" / "margin.sp").read_text().splitlines()
     lines = [source[0]]
     lines += header_lines(settings)
     lines.append(f".include {Path(settings['PDK_ROOT']) / HD_SPICE}")
+    skipping = False
     for line in source[1:]:
         words = line.split()
+        if not sweep and words[:2] == ["alter", "rtrip"]:
+            skipping = True
+        if skipping and words[:1] != [".endc"]:
+            continue
+        skipping = False
         if words[:1] == [".include"]:
             target = (ROOT / "bench" / words[1]).resolve()
             if target.stem in LEAF_CELLS:
@@ -554,22 +566,32 @@ def measure(settings, stdout):
     for temperature in temperatures:
         out.append((f"model_right_{tag(temperature)}", model.right_code(model.timing(blocks[temperature]))))
         out.append((f"crossing_{tag(temperature)}", model.crossing_code(model.timing(blocks[temperature]))))
-    for name, value in out:
+    print_figures(out, stdout)
+
+
+def print_figures(figures, stdout):
+    for name, value in figures:
         print(f"{name} = {format_value(value)}", file=stdout)
 
 
-def main(argv=None, environ=None, stdout=None, stderr=None):
+def run_command(prog, measure, argv=None, environ=None, stdout=None, stderr=None):
+    """A command bench's entry: settings from signoff's environment, figures on stdout, and a
+    non-zero exit on any simulation or reading that failed."""
     stdout = stdout or sys.stdout
     stderr = stderr or sys.stderr
     environ = os.environ if environ is None else environ
-    argparse.ArgumentParser(prog="levwake.model_bench").parse_args(argv)
+    argparse.ArgumentParser(prog=prog).parse_args(argv)
     try:
         settings = environment(environ)
         measure(settings, stdout)
-    except (InputError, BenchError, WaveError, model.ModelError) as error:
-        print(f"levwake.model_bench: error: {error}", file=stderr)
+    except (InputError, BenchError, WaveError, ScheduleError, ValueError, model.ModelError) as error:
+        print(f"{prog}: error: {error}", file=stderr)
         return 1
     return 0
+
+
+def main(argv=None, environ=None, stdout=None, stderr=None):
+    return run_command("levwake.model_bench", measure, argv, environ, stdout, stderr)
 
 
 if __name__ == "__main__":

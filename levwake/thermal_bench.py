@@ -2,18 +2,16 @@
 
 Run by signoff as a command bench at the margin corner, from the project's root."""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
 from levwake import model
-from levwake.figures import InputError, format_value
+from levwake.figures import InputError
 from levwake.margin_figures import TRIP_FILE, WAVE_FILE, bitline_at_sense, trip_point
-from levwake.model_bench import (BenchError, environment, run_ngspice, simulate_blocks, slice_deck, slice_times,
+from levwake.model_bench import (print_figures, run_command, run_ngspice, simulate_blocks, slice_deck, slice_times,
                                  tag)
-from levwake.schedule import ScheduleError, default_path, read_schedule
-from levwake.waves import WaveError, read_waves
+from levwake.schedule import default_path, read_schedule
+from levwake.waves import read_waves
 
 CALIBRATION_TEMP = -40
 MV = 1e3
@@ -29,10 +27,10 @@ def read_gaps(folder, vdd):
     return zero, one
 
 
-def run_slice(settings, folder, temperature=None, held_code=None):
+def run_slice(settings, folder, temperature=None, held_code=None, sweep=False):
     folder.mkdir(exist_ok=True)
     deck = folder / "slice.sp"
-    deck.write_text(slice_deck(settings, folder, temperature=temperature, held_code=held_code))
+    deck.write_text(slice_deck(settings, folder, temperature=temperature, held_code=held_code, sweep=sweep))
     run_ngspice(deck, folder)
 
 
@@ -53,7 +51,7 @@ def measure(settings, stdout):
     run_slice(settings, cold_dir, temperature=CALIBRATION_TEMP)
     code, _ = slice_times(cold_dir, vdd)
     hot_dir = folder / f"slice_{tag(read_temp)}_held"
-    run_slice(settings, hot_dir, held_code=code)
+    run_slice(settings, hot_dir, held_code=code, sweep=True)
     zero, one = read_gaps(hot_dir, vdd)
 
     passed = int(min(zero, one) >= model.MARGIN_LIMIT)
@@ -72,22 +70,11 @@ def measure(settings, stdout):
         ("prediction_agrees", int(passed == predicted)),
         ("model_se_ps", model_se / 1e-12),
     ]
-    for name, value in out:
-        print(f"{name} = {format_value(value)}", file=stdout)
+    print_figures(out, stdout)
 
 
 def main(argv=None, environ=None, stdout=None, stderr=None):
-    stdout = stdout or sys.stdout
-    stderr = stderr or sys.stderr
-    environ = os.environ if environ is None else environ
-    argparse.ArgumentParser(prog="levwake.thermal_bench").parse_args(argv)
-    try:
-        settings = environment(environ)
-        measure(settings, stdout)
-    except (InputError, BenchError, WaveError, ScheduleError, ValueError, model.ModelError) as error:
-        print(f"levwake.thermal_bench: error: {error}", file=stderr)
-        return 1
-    return 0
+    return run_command("levwake.thermal_bench", measure, argv, environ, stdout, stderr)
 
 
 if __name__ == "__main__":

@@ -23,6 +23,8 @@ def figures(**changes):
         buffer_code0=100 * PS, buffer_code15=100 * PS,
         replica_cross=100 * PS + 1.5 * 25 * FF * 0.9 / (100 * UA), column_cross=400 * PS, t_inv=60 * PS,
     )
+    values["cell_volts"] = tuple(np.linspace(0, 1.8, 181))
+    values["cell_amps"] = tuple(np.full(181, 100 * UA))
     values["replica_cross15"] = values["replica_cross"]
     values["t_inv15"] = values["t_inv"]
     values.update(changes)
@@ -266,3 +268,38 @@ def test_interpolation_error_of_an_exact_line():
     assert model_bench.line_interpolation_error(delays) == pytest.approx(0, abs=1e-12)
     delays[8] *= 1.05
     assert model_bench.line_interpolation_error(delays) == pytest.approx(0.05 / 1.05, rel=1e-6)
+
+
+def test_command_benches_fail_without_signoff(capsys):
+    from levwake import thermal_bench
+
+    assert model_bench.main([], environ={}) == 1
+    assert thermal_bench.main([], environ={}) == 1
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+def test_command_bench_fails_on_a_garbled_supply(tmp_path):
+    environ = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8V",
+               "SIGNOFF_TEMP": "25", "SIGNOFF_CORNER": "tt", "PDK_ROOT": "/nokit"}
+    assert model_bench.main([], environ=environ) == 1
+
+
+def test_bitline_follows_the_cell_curve():
+    # a cell that acts as a conductance discharges its bitline exponentially
+    volts = np.linspace(0.01, 1.8, 400)
+    conductance = 100 * UA / 1.8
+    timing = model.timing(figures(cell_volts=tuple(volts), cell_amps=tuple(conductance * volts)))
+    t = timing.t_wl_column + 300 * PS
+    expected = 1.8 * math.exp(-conductance * 300 * PS / (25 * FF))
+    assert timing.column_bitline(t) == pytest.approx(expected, rel=2e-3)
+    assert timing.column_bitline(timing.t_wl_column - PS) == 1.8
+
+
+@pytest.mark.parametrize("volts, amps", [
+    ((0.0, 0.5, 1.0), (1e-5, 1e-5, 1e-5)),
+    (tuple(np.linspace(1.8, 0, 10)), tuple(np.full(10, 1e-5))),
+    (tuple(np.linspace(0, 1.8, 10)), tuple([float("nan")] * 10)),
+])
+def test_garbled_cell_curve_fails(volts, amps):
+    with pytest.raises(model.ModelError):
+        figures(cell_volts=volts, cell_amps=amps)
