@@ -309,7 +309,8 @@ flow/levwake_ctrl/constraint.sdc: outputs settle 1 ns before the rising edge, ho
 The kit's list of cells that fail its own layout rules is passed to the flow as cells not to use,
 because hold repair otherwise picks clkdlybuf4s15_1, which Magic's DRC refuses. The run of the
 flow recorded here gave no violation and worst slacks of 0.575 ns (slow, hold at the WAKE
-synchroniser) and 0.175 ns (fast, the same path), in about 100 CPU seconds (`signoff sim` ctrl_flow).
+synchroniser) and 0.175 ns (fast, the same path), in about 100 CPU seconds (ctrl_flow in the CI
+run named in README.md, and `signoff sim` ctrl_flow before it, alike).
 Both corners are timed on the flow's one nominal extraction.
 
 Sense enable and the held word

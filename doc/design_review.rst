@@ -226,7 +226,7 @@ Review of the layout, model and controller plan
      - moderate
      - No fault reruns the margin row; the margin deck steps at 0.5 ns and sweeps the trip point
        over a window; CPU times are recorded.
-     - Margin bench about 2 CPU minutes a plain run (100 to 136 s, sim margin at seven corners); the gaps moved by 1.6 and 0.2 mV at tt when the step went from 0.1 to 0.5 ns. Macro bench at tt 32.6 CPU minutes on the extraction, on a loaded machine.
+     - Margin bench about 2 CPU minutes a plain run (100 to 136 s, sim margin at seven corners); the gaps moved by 1.6 and 0.2 mV at tt when the step went from 0.1 to 0.5 ns. Macro bench at tt 32.6 CPU minutes on the extraction, on a loaded machine. The whole CI run with the model, thermal and controller benches took 99 minutes, 64 over the budget (README.md).
    * - R4-5
      - The RTL's reset is written on WAKE's falling edge, so a reset test that holds WAKE low from
        time 0 sees every output unknown.

@@ -289,6 +289,19 @@ def covered_change(temperatures, blocks, calibration_temp, direction=1, resoluti
     return None
 
 
+def guaranteed_change(temperatures, blocks, direction=1, grid=5.0):
+    """Largest heating (direction +1) or cooling (-1) that one guard step covers from every
+    calibration temperature in the simulated range, in kelvin; None where no calibration
+    temperature runs out within the range."""
+    low, high = min(temperatures), max(temperatures)
+    limits = []
+    for start in np.arange(low, high + grid / 2, grid):
+        covered = covered_change(temperatures, blocks, float(start), direction)
+        if covered is not None:
+            limits.append(covered)
+    return min(limits) if limits else None
+
+
 def held_code_read(cold, hot, code=None):
     """Code calibrated on the cold terms and the gaps it gives on the hot terms."""
     held = calibrated_code(cold) if code is None else code

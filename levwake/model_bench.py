@@ -557,12 +557,18 @@ def measure(settings, stdout):
         ("droop_mv", timing.droop(model_se) * 1e3),
         ("drift_codes_per_k", model.drift_per_kelvin(temperatures, ordered, corner_temp)),
     ]
-    for direction, name in ((1, "covered_rise_k"), (-1, "covered_fall_k")):
-        covered = model.covered_change(temperatures, ordered, corner_temp, direction)
-        # a change that the simulated range does not exhaust is printed as that whole range
-        out.append((name, covered if covered is not None else max(temperatures) - min(temperatures)))
+    # from every calibration temperature; a change that the junction range does not exhaust is
+    # printed as that whole range, with a flag
+    for direction, name in ((1, "covered_rise"), (-1, "covered_fall")):
+        covered = model.guaranteed_change(temperatures, ordered, direction)
+        whole = covered is None
+        out.append((f"{name}_k", max(temperatures) - min(temperatures) if whole else covered))
+        out.append((f"{name}_whole_range", int(whole)))
     for code, delay in enumerate(delays):
         out.append((f"line_{code}_ps", delay / PS))
+    for code in range(model.CODES):
+        out.append((f"model_line_{code}_ps", timing.line(code) / PS))
+        out.append((f"model_trip_{code}_ps", timing.replica(code) / PS))
     for temperature in temperatures:
         out.append((f"model_right_{tag(temperature)}", model.right_code(model.timing(blocks[temperature]))))
         out.append((f"crossing_{tag(temperature)}", model.crossing_code(model.timing(blocks[temperature]))))

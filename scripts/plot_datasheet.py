@@ -25,6 +25,8 @@ CORNER_COLOURS = {"tt": "#333333", "ss_cold": "#1f77b4", "ff_hot": "#d62728", "s
 SPARE_COLOURS = ["#9467bd", "#8c564b", "#e377c2", "#17becf", "#bcbd22"]
 SAMPLE = re.compile(r"(.+)_sample_(\d+)")
 TAG = re.compile(r"([mp])(\d+)")
+GUARD_STEPS = 1
+THERMAL_CALIBRATION_TEMP = -40.0
 
 
 class PlotError(Exception):
@@ -112,10 +114,12 @@ def temperature(tag, figure, corner):
 # delay line against code
 
 def delay_code_data(figures):
+    """The model's line delay and TRIP against code on the timing path, the slice's calibrated
+    code on them."""
     data = {}
     for corner in model_corners(figures):
-        line = [figures.get("model", corner, f"line_{code}_ps") for code in range(CODES)]
-        trip = figures.get("model", corner, "replica_ps")
+        line = [figures.get("model", corner, f"model_line_{code}_ps") for code in range(CODES)]
+        trip = [figures.get("model", corner, f"model_trip_{code}_ps") for code in range(CODES)]
         code = figures.get("model", corner, "transistor_code")
         if code != int(code) or not 0 <= code < CODES:
             raise PlotError(f"{figures.path}: model.transistor_code at {corner} is {code:g}, not a code of the line")
@@ -130,14 +134,15 @@ def plot_delay_code(data):
     for corner, (line, trip, code) in data.items():
         colour = palette[corner]
         ax.plot(codes, line, color=colour, marker=".", markersize=4, linewidth=1.2, label=corner)
-        ax.axhline(trip, color=colour, linestyle="--", linewidth=0.9)
+        ax.plot(codes, trip, color=colour, linestyle="--", linewidth=0.9)
         ax.plot(code, line[code], "o", markersize=8, markerfacecolor="none", markeredgecolor=colour, markeredgewidth=1.4)
     handles, _ = ax.get_legend_handles_labels()
-    handles += [Line2D([], [], color="grey", linestyle="--", linewidth=0.9, label="TRIP, model"),
+    handles += [Line2D([], [], color="grey", linewidth=1.2, label="SE, model"),
+                Line2D([], [], color="grey", linestyle="--", linewidth=0.9, label="TRIP, model"),
                 Line2D([], [], color="grey", marker="o", markerfacecolor="none", linestyle="none",
                        label="calibrated code, slice")]
     ax.set_xlabel("delay code")
-    ax.set_ylabel("TWL to SE at the arbiter (ps)")
+    ax.set_ylabel("TWL to SE or TRIP at the arbiter (ps)")
     ax.set_xticks(codes[::3])
     ax.grid(alpha=0.3)
     ax.legend(handles=handles, fontsize=7, frameon=False)
@@ -147,7 +152,18 @@ def plot_delay_code(data):
 
 # right code against temperature
 
-def code_temperature_data(figures):
+def corner_temperatures(limits):
+    if not limits.is_file():
+        raise PlotError(f"{limits}: file not found")
+    corners = tomllib.loads(limits.read_text()).get("corner", [])
+    return {corner["name"]: float(corner["temp"]) for corner in corners if "name" in corner and "temp" in corner}
+
+
+def code_temperature_data(figures, limits):
+    """The model's right code against temperature at each corner, with the slice's right code (its
+    searched code plus the guard step) at the corner's own temperature, and the thermal bench's
+    at its calibration temperature where it ran."""
+    temperatures = corner_temperatures(limits)
     data = {}
     for corner in model_corners(figures):
         model_tags = figures.names("model", corner, "model_right_")
@@ -156,14 +172,14 @@ def code_temperature_data(figures):
                 f"{figures.path}: {len(model_tags)} figures model.model_right_<tag> at {corner}, "
                 f"a curve needs two temperatures"
             )
-        block_tags = figures.names("model", corner, "block_right_")
-        if not block_tags:
-            raise PlotError(f"{figures.path}: no figure model.block_right_<tag> at {corner}")
+        if corner not in temperatures:
+            raise PlotError(f"{limits}: no temperature for corner {corner}")
         model = sorted((temperature(tag, "model_right_", corner), figures.get("model", corner, f"model_right_{tag}"))
                        for tag in model_tags)
-        block = sorted((temperature(tag, "block_right_", corner), figures.get("model", corner, f"block_right_{tag}"))
-                       for tag in block_tags)
-        data[corner] = (model, block)
+        transistor = [(temperatures[corner], figures.get("model", corner, "transistor_code") + GUARD_STEPS)]
+        if corner in figures.wheres("thermal"):
+            transistor.append((THERMAL_CALIBRATION_TEMP, figures.get("thermal", corner, "cold_code") + GUARD_STEPS))
+        data[corner] = (model, sorted(transistor))
     return data
 
 
@@ -177,7 +193,7 @@ def plot_code_temperature(data):
     handles, _ = ax.get_legend_handles_labels()
     handles += [Line2D([], [], color="grey", linewidth=1.2, label="model"),
                 Line2D([], [], color="grey", marker="s", markerfacecolor="none", linestyle="none",
-                       label="block simulation")]
+                       label="slice, searched code plus guard")]
     ax.set_xlabel("junction temperature (C)")
     ax.set_ylabel("right delay code")
     ax.yaxis.get_major_locator().set_params(integer=True)
@@ -244,7 +260,7 @@ def main(argv=None, stderr=None):
         figures = read_figures(arguments.figures)
         plots = [
             ("delay_code.png", plot_delay_code, (delay_code_data(figures),)),
-            ("code_temperature.png", plot_code_temperature, (code_temperature_data(figures),)),
+            ("code_temperature.png", plot_code_temperature, (code_temperature_data(figures, arguments.limits),)),
             ("margin_samples.png", plot_margin, margin_data(figures, arguments.limits)),
         ]
     except PlotError as error:

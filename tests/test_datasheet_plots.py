@@ -31,11 +31,12 @@ def model_figures(corner):
     offset = {"tt": 6, "ss_cold": 3, "ff_hot": 9}[corner]
     figures = {f"line_{code}_ps": f"{scale * (300 + 6000 / (2 + code)):.4f}" for code in range(16)}
     figures["replica_ps"] = f"{scale * 900:.4f}"
+    for code in range(16):
+        figures[f"model_line_{code}_ps"] = f"{scale * (310 + 6000 / (2 + code)):.4f}"
+        figures[f"model_trip_{code}_ps"] = f"{scale * (900 + code):.4f}"
     figures["transistor_code"] = "6"
     for temperature in sorted(set(TEMPERATURES) | {CORNERS[corner]}):
         figures[f"model_right_{tag(temperature)}"] = str(offset + temperature // 40)
-        if temperature != 85:
-            figures[f"block_right_{tag(temperature)}"] = str(offset + temperature // 40 + (temperature > 100))
     return figures
 
 
@@ -133,9 +134,9 @@ def test_folder_outside_root_fails(tmp_path):
     assert code == 1 and "outside the project root" in stderr
 
 
-def plot(tmp_path, csv_path):
+def plot(tmp_path, csv_path, *options):
     stderr = io.StringIO()
-    code = plot_datasheet.main([str(csv_path), str(tmp_path / "plots")], stderr=stderr)
+    code = plot_datasheet.main([str(csv_path), str(tmp_path / "plots"), *options], stderr=stderr)
     return code, stderr.getvalue()
 
 
@@ -151,8 +152,8 @@ def test_plotter_writes_three_files(tmp_path):
 
 
 @pytest.mark.parametrize("bench, where, figure", [
-    ("model", "ss_cold", "line_7_ps"),
-    ("model", "tt", "replica_ps"),
+    ("model", "ss_cold", "model_line_7_ps"),
+    ("model", "tt", "model_trip_3_ps"),
     ("model", "ff_hot", "transistor_code"),
     ("margin", "ff_hot_sample_4", "zero_gap_mv"),
 ])
@@ -166,13 +167,13 @@ def test_missing_figure_fails_the_plotter(tmp_path, bench, where, figure):
     assert not (tmp_path / "plots").exists()
 
 
-def test_missing_temperature_points_fail_the_plotter(tmp_path):
+def test_corner_without_a_temperature_fails_the_plotter(tmp_path):
     run, _ = make_run(tmp_path)
     _, output, _ = collect(tmp_path, run)
-    lines = [line for line in output.read_text().splitlines() if ",tt,block_right_" not in line]
-    output.write_text("\n".join(lines) + "\n")
-    code, stderr = plot(tmp_path, output)
-    assert code == 1 and "no figure model.block_right_<tag> at tt" in stderr
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "tt"\ntemp = 25\n')
+    code, stderr = plot(tmp_path, output, "--limits", str(limits))
+    assert code == 1 and "no temperature for corner" in stderr
 
 
 def test_bad_temperature_tag_fails_the_plotter(tmp_path):

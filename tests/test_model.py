@@ -303,3 +303,12 @@ def test_bitline_follows_the_cell_curve():
 def test_garbled_cell_curve_fails(volts, amps):
     with pytest.raises(model.ModelError):
         figures(cell_volts=volts, cell_amps=amps)
+
+
+def test_guaranteed_rise_takes_the_worst_calibration():
+    temps, blocks = thermal_pair(-0.02)
+    # the code falls at the same rate everywhere, so every start runs out after about 50 K
+    rise = model.guaranteed_change(temps, blocks, direction=1)
+    assert rise is not None and 35 < rise < 65
+    # cooling never runs out when the code falls with heating
+    assert model.guaranteed_change(temps, blocks, direction=-1) is None

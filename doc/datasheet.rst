@@ -1,0 +1,522 @@
+Levwake datasheet
+=================
+
+Levwake is a 16-word by 16-bit 8T SRAM macro in SKY130 (sky130A, nfet_01v8 and pfet_01v8) for
+trim and sequencing words beside a buck converter's power stage. It runs from 1.62 to 1.98 V over
+a junction range of -40 to 125 C with a clock of up to 50 MHz. The read path senses a
+single-ended read bitline with a skewed inverter and captures it on the rising edge of a sense
+enable SE that a replica column times. The timing is calibrated at every wake, so the sense
+enable follows the process, the supply and the local temperature that the power stage sets.
+
+Each figure in this datasheet names the run that made it and says whether it comes from the
+model, the schematic or the extracted layout. "Extracted" means that column 0 and the replica
+column are the capacitance-only extraction of the drawn cell levwake_colpair and the rest of the
+macro is schematic with estimated wire loads. The runs are listed under Sign-off.
+
+Block diagram
+-------------
+
+::
+
+  CLK CE WE A[3:0]                          D[15:0]
+        |                                     |
+  +-----v-------------+               +-------v-----------+
+  | predecoder        |--RWL[15:0]--->| write drivers x16 |
+  | wordline drivers  |--WWL[15:0]--->+-------+-----------+
+  | timing wordline   |--TWL--+               | WBL, WBLB
+  +-------------------+       |       +-------v-----------+-------------+
+                              |       | 8T array 16 x 16  | replica     |
+                              |       |                   | column      |
+                              |       +-------+-----------+------+------+
+                              |               | RBL x16          | RBLR
+                              |       +-------v-----------+ +----v------+
+                              |       | precharge, sense, | | replica   |
+                              |       | SE flop, Q x16    | | sense     |
+                              |       +-------^-----------+ +----+------+
+                              |               | SE               | TRIP
+                       +------v------+        |            +-----v-----+
+            CODE[3:0]->| delay line  |--------+----------->| arbiter   |--EARLY-->
+                       | + starving  |                     +-----------+
+                       | bank        |         controller (SystemVerilog):
+                       +-------------+         WAKE, EARLY -> CODE, CAL, FIRE, READY, FAULT
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - port
+     - direction
+     - function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - CLK
+     - input
+     - up to 50 MHz; the high phase accesses, the low phase precharges; may stop at either level
+       in sleep
+   * - WAKE
+     - input
+     - asynchronous; low resets the controller and the arbiter and puts the macro to sleep; its
+       rising edge starts a calibration; must be low while VDD ramps
+   * - READY
+     - output
+     - high once the calibration has ended; accesses before it are ignored
+   * - FAULT
+     - output
+     - the search found no code with a guard step below it
+   * - CE, WE
+     - input
+     - access enable and write enable
+   * - A[3:0]
+     - input
+     - word address
+   * - D[15:0]
+     - input
+     - write data
+   * - Q[15:0]
+     - output
+     - read data, held from one read's SE to the next, across calibration and sleep
+   * - CODE[3:0]
+     - output
+     - calibrated delay code, for test and for the model
+
+CE, WE, A and D must be stable from 1 ns before the rising clock edge to 1 ns after the falling
+edge.
+
+Operation
+---------
+
+Wake and calibration
+~~~~~~~~~~~~~~~~~~~~
+
+WAKE rising releases the controller's reset through a two-flop synchroniser. The controller then
+runs a successive-approximation search over the 4-bit delay code, most significant bit first. In
+each step it raises FIRE for one cycle, which raises the timing wordline TWL with the clock. TWL
+starts the four firing cells of the replica column and the current-starved delay line together,
+and the arbiter decides whether the line's SE or the replica's TRIP came first. A higher code
+starves the line less, so SE comes earlier. A trial whose SE comes before TRIP (early) clears the
+bit under trial. After four steps the controller lowers the code by one guard step, so SE comes
+one step after TRIP, and raises READY. Column SE is gated off while READY is low, so calibration
+leaves Q unchanged.
+
+A search that ends at code 0 compares code 0 once more. Late raises READY and FAULT with code 0,
+early keeps READY low and raises FAULT. A replica slower than every code gives code 14 and no
+FAULT; the benches' search_in_range figure shows that case.
+
+READY rises on the 17th falling clock edge after WAKE rises, the 19th where the code-0
+comparison runs, and the first read follows in the next cycle: 348 to 350 ns after WAKE at 50 MHz
+in the macro bench.
+
+Read
+~~~~
+
+A read (CE high, WE low) raises one read wordline and TWL in the high phase. A cell holding 0
+discharges its precharged read bitline through its two-transistor read stack, the skewed inverter
+switches, and SE captures the inverter's output in the column's flop. TWL also starts the delay
+line, so SE is timed from wordline arrival at the calibrated code. The falling clock edge ends
+the access and precharge restores the bitlines once TWL has fallen.
+
+Write
+~~~~~
+
+A write (CE and WE high) raises the selected row's write wordline in the high phase while the
+16 tri-state drivers drive WBL and WBLB. The drivers stay enabled until the write wordline has
+fallen.
+
+Sleep
+~~~~~
+
+Stop the clock at either level, then lower WAKE. Every wordline is low, the write drivers are
+tri-stated, and the read bitlines stay precharged whatever level the clock stopped at. Q keeps
+the last word read. The next WAKE runs a new calibration.
+
+Timing and electrical characteristics
+-------------------------------------
+
+All figures at the five sign-off corners. Process, supply and temperature of each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - VDD (V)
+     - temperature (C)
+     - res, cap
+   * - tt
+     - tt
+     - 1.80
+     - 25
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62
+     - -40
+     - high
+   * - ff_hot
+     - ff
+     - 1.98
+     - 125
+     - low
+   * - sf_cold
+     - sf
+     - 1.62
+     - -40
+     - typical
+   * - fs_hot
+     - fs
+     - 1.62
+     - 125
+     - typical
+
+Every figure in the table below is from the clean-clone CI run of 2026-12-24 (`bash .ci/run`,
+empty HOME, at the commit that added the thermal bench's cold run without the trip sweep), on
+the extracted column pair unless the last column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 8 8 8 8 8 12
+
+   * - parameter
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+     - bench
+   * - read access, CLK to Q (ns)
+     - at most 7 (4 at tt, stretch)
+     - 1.59
+     - 2.60
+     - 1.13
+     - 2.10
+     - 2.02
+     - macro
+   * - read access of the drawn column, CLK to Q (ns)
+     - at most 7
+     - 1.60
+     - 2.60
+     - 1.14
+     - 2.10
+     - 2.03
+     - slice
+   * - TWL to SE, calibrated (ns)
+     -
+     - 1.27
+     - 2.07
+     - 0.89
+     - 1.64
+     - 1.62
+     - macro
+   * - wake to first valid read (ns)
+     - at most 1000
+     - 348.6
+     - 349.6
+     - 348.1
+     - 349.1
+     - 349.0
+     - macro
+   * - bits read back right, two wakes
+     - 512 or more, 0 errors
+     - 624, 0
+     - 624, 0
+     - 624, 0
+     - 624, 0
+     - 624, 0
+     - macro
+   * - calibrated code
+     - 2 to 13
+     - 3
+     - 3
+     - 4
+     - 5
+     - 3
+     - macro and slice
+   * - TRIP time over the column's crossing time
+     - at least 1.45
+     - 1.57
+     - 1.65
+     - 1.58
+     - 1.73
+     - 1.52
+     - slice
+   * - read margin, no mismatch (mV)
+     -
+     - 790
+     - 680
+     - 846
+     - 639
+     - 712
+     - slice
+   * - read margin, mean minus 3 sigma of 30 samples (mV)
+     - at least 120
+     -
+     -
+     - 658
+     -
+     -
+     - margin
+   * - bits wrong after writes with inputs moving at the 1 ns hold time
+     - 0
+     -
+     - 0
+     -
+     - 0
+     -
+     - write_hold
+   * - standby current, clock stopped low (uA)
+     - at most 10 (2, stretch)
+     -
+     -
+     - 1.87
+     -
+     -
+     - standby, schematic controller cells
+   * - standby current, clock stopped high, mean over 2 s (uA)
+     - at most 10
+     - 0.003
+     - 0.0004
+     - 4.14
+     - 0.0003
+     - 1.84
+     - standby_high
+   * - read energy, all-zero word (pJ)
+     - at most 5
+     - 4.33
+     -
+     -
+     -
+     -
+     - energy
+
+The standby figures are the whole macro's supply current with the controller as its mapping onto
+sky130_fd_sc_hd cells from the kit's SPICE, held asleep. With the clock stopped high the read
+bitlines stay within 0.03 mV of VDD over 2 s of sleep at every corner.
+
+Over the 30 mismatch samples at ff_hot the margin's mean is 822.4 mV and its sigma 54.8 mV (zero
+gap 837.3 mV with a sigma of 71.1 mV, leaking one 871.9 mV with 4.4 mV, sense trip point sigma
+3.9 mV), and the samples searched codes 3 to 6.
+
+The controller (stock OpenROAD flow, sky130_fd_sc_hd, 50 MHz) routes with no violation. Its worst
+slack with a 5% derate is 0.575 ns at the slow corner and 0.175 ns at the fast corner, both hold
+on the WAKE synchroniser (ctrl_flow).
+
+Calibration and thermal coverage
+--------------------------------
+
+The calibration holds SE one guard step after the replica's TRIP. The replica's four firing cells
+discharge a bitline of 1.37 to 1.39 columns' capacitance each (alpha, the small-signal capacitance
+of rblr over four times that of rbl on the extraction, model bench), under the 1.5 that the plan
+set for the load. In time the replica still runs 1.52 to 1.73 times later than a selected
+column's sense output (replica_ratio, at least 1.45). The two figures measure different things:
+alpha compares small-signal capacitances over 0.5 to 1.0 of VDD, the ratio compares crossing
+times, which also hold each side's wordline onset and inverter delay. The guard step
+adds one step of the delay line, 2 to 4% of the calibrated delay.
+
+The timing model (levwake/model.py) computes the same code from block simulations at each
+corner. Its equations and the way each term is measured are in doc/design.rst (Timing model).
+The figures below are from the model bench in the CI run (the covered heating from `signoff sim`
+model at each corner on the final tree, which adds that figure): model from the block
+simulations, transistors from the margin deck's slice with no mismatch, both on the extracted
+column pair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - calibrated code, model
+     - 3
+     - 3
+     - 4
+     - 5
+     - 3
+   * - calibrated code, transistors
+     - 3
+     - 3
+     - 4
+     - 5
+     - 3
+   * - TWL to SE at the arbiter, model (ps)
+     - 745
+     - 1225
+     - 502
+     - 864
+     - 1013
+   * - the same, transistors (ps)
+     - 748
+     - 1221
+     - 507
+     - 874
+     - 1018
+   * - model against transistors (%)
+     - 0.36
+     - 0.34
+     - 1.02
+     - 1.11
+     - 0.46
+   * - continuous right code at the corner, model
+     - 4.98
+     - 4.67
+     - 5.63
+     - 6.67
+     - 4.37
+   * - right code at -40 / 25 / 125 C, model
+     - 4 / 4 / 5
+     - 4 / 4 / 4
+     - 7 / 5 / 5
+     - 6 / 6 / 6
+     - 4 / 4 / 4
+   * - drift of the right code at the corner (codes per K), model
+     - 0.0003
+     - -0.0024
+     - 0.0009
+     - -0.0022
+     - 0.0008
+   * - heating that one guard step covers from any calibration temperature (K), model (whole
+       range: -40 to 125 C)
+     - whole range
+     - whole range
+     - 27
+     - whole range
+     - whole range
+
+The local rise of the macro is Delta T = R_th P_stage, with R_th the thermal coupling resistance
+from the power stage. Between two wakes the right code moves by the drift times R_th times the
+change of P_stage, and the code held from the earlier wake stays safe (SE after TRIP) while that
+rise stays under the covered heating above. For example, with R_th = 20 K/W a change of 1 W moves
+the code by 0.006 codes at tt, and at ff_hot the model covers 27 K, which is 1.35 W at that R_th.
+
+The model's weak point is the fast corner when cold. At ff, 1.98 V and -40 C, which is not a
+sign-off corner, the model's right code is 7 where the slice searched 5 (thermal bench), and that
+point alone sets the 27 K at ff_hot. On transistors the slice searched the same code at -40 C and
+at 125 C, and the thermal bench below reads right at 125 C with the code held from -40 C.
+
+Thermal check on transistors (thermal bench, CI run, ff process at 1.98 V): the slice calibrated
+at -40 C searched code 4, then read at 125 C with that code held.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - transistors
+     - model
+   * - code calibrated at -40 C
+     - 4
+     - 6
+   * - selected-zero gap at 125 C (mV)
+     - 874.3
+     - 968.0
+   * - leaking-one gap at 125 C (mV)
+     - 873.2
+     - 829.2
+   * - margin of 120 mV met
+     - yes
+     - yes
+
+The model predicts pass where the transistors pass. Its zero gap is 94 mV high, mostly because its
+block run reads row 0, whose read wordline rises ahead of TWL, where the slice reads row 6, the
+latest (doc/notes/model-zero-gap.md). Its one gap is 44 mV low because the slice's unselected
+bitline sits at 2.024 V at SE, 44 mV above VDD, lifted by the rising read wordline through the
+read-access devices' overlap capacitance, which the model leaves out.
+
+Layout
+------
+
+Column 0 and the replica column are drawn as one cell, levwake_colpair, by scripts/draw_colpair.py
+with the bit cell under the kit's ordinary logic rules. The cell holds column 0's 16 cells with
+a dummy cell at each end, its precharge and skewed inverter, and the replica: 18 forced cells of
+which four fire on TWL, its precharge and skewed inverter, five load columns of 16 read ports
+with an off precharge and a sense-inverter copy each, and one trim column of 16 read ports. The
+replica lies against column 0 with the same orientation, pitch and metal, and the well ties
+repeat at the same rows in every column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - levwake_colpair area
+     - 1012.7 um2
+   * - bit cell
+     - 4.46 by 2.25 um
+   * - Magic DRC, KLayout DRC
+     - clean
+   * - netgen LVS
+     - match
+
+.. image:: levwake_colpair_layout.png
+
+The other 15 columns, the periphery and the controller are not drawn. The controller goes through
+the stock OpenROAD flow on its own (about 55 by 55 um, 107 cells of sky130_fd_sc_hd) and is not
+placed beside the array.
+
+Sign-off
+--------
+
+The macro is judged by `signoff` in two configurations, run whole by `make check`, the README's
+test command, in CI:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - configuration
+     - what it judges
+     - verdict in the CI run
+   * - signoff/colpair.toml
+     - the drawn column pair: Magic and KLayout DRC, netgen LVS, extraction, and the slice bench on
+       the extraction at the five corners (read access, replica_ratio, search_in_range); two
+       planted faults
+     - SIGNOFF PASS
+   * - signoff/levwake.toml
+     - the whole macro with the extracted column pair, at the five corners: macro, margin (30
+       mismatch samples at ff_hot), write_hold, standby, standby_high, energy, model and thermal
+       benches, the controller's testbench, reset test and flow; two planted faults
+     - SIGNOFF PASS
+
+The runs behind the figures:
+
+* CI run: `bash .ci/run` in a clean clone with an empty HOME on 2026-12-24, at the commit that
+  added the thermal bench's cold run without the trip sweep. Its wall time was 99 minutes (5957 s).
+* Model runs: `signoff sim signoff/levwake.toml model --corner CORNER` at each corner on the final
+  tree, which adds the covered heating and the model's delay and TRIP at every code. Their figures
+  and the CI run's margin and thermal figures (its logs copied to build/signoff/ci_levwake) are
+  collected in doc/datasheet/figures.csv by scripts/collect_figures.py, and the plots are drawn
+  from that file by scripts/plot_datasheet.py (`make datasheet-figures`).
+
+.. image:: datasheet/delay_code.png
+
+.. image:: datasheet/code_temperature.png
+
+.. image:: datasheet/margin_samples.png
+
+What is not signed off:
+
+* Only column 0 and the replica column are drawn and extracted. The other 15 columns, the
+  predecoder, the wordline drivers, the write drivers, the delay line and the arbiter are
+  schematic with estimated wire loads, and the macro has no layout of its own.
+* The controller is routed alone by the stock flow, timed on the flow's one nominal extraction,
+  and not placed beside the array. The stock flow's own LVS is not run.
+* Mismatch is simulated only for the read margin, at ff_hot. The other rows are judged without
+  mismatch.
+* The crossing corners (ss and ff at 1.62 V and 125 C; ss_cold with res and cap low; ff_hot with
+  res and cap high) were run once outside CI (`make crossings`, doc/design.rst, Crossings) and are
+  not signed off.
+* The thermal drift is checked on transistors at one point, ff at 1.98 V from -40 C to 125 C. The
+  covered heating of the table above is the model's.
+* ngspice simulates no device noise in a transient, so the sense path's noise is not included.
+* The macro has no feedback amplifier and no self-biased block, so no stability or start-up row
+  applies.
+* No release is cut yet. signoff/pending is empty. `signoff run --release signoff/colpair.toml`
+  on the final tree ended SIGNOFF PASS. `signoff run --release signoff/levwake.toml` was not run,
+  because a whole run of that configuration takes about 100 minutes, more than was left after the
+  CI run; it is the step before a release.

@@ -42,54 +42,64 @@ temperature that the power stage sets.
 
 ## Results
 
+The datasheet is doc/datasheet.rst, with its plots in doc/datasheet/.
+
 Column 0 and the replica column are drawn (levwake_colpair, 1012.7 um2), clean in Magic's and the
 kit's KLayout DRC and matching in netgen LVS. Every bench simulates the capacitance-only
 extraction of that cell with the rest of the macro as schematic: transistor netlists of this
 repository with estimated wire loads. The controller is cosimulated (Verilator in d_cosim) in the
-macro, margin, write_hold and energy benches, and simulated as its Yosys mapping onto
-sky130_fd_sc_hd cells in the two standby benches. Every figure below is extracted, and names its
-run:
+macro, margin, write_hold, energy, model and thermal benches, and simulated as its Yosys mapping
+onto sky130_fd_sc_hd cells in the two standby benches.
 
-- CI: the clean-clone run of `bash .ci/run` on 2026-12-24 at the commit before the column
-  dummies were tied to vss. signoff/colpair.toml ended SIGNOFF PASS. In signoff/levwake.toml the
-  macro and margin benches finished, the energy and both standby decks stopped at their `.ic`
-  lines (doc/notes/dummy-cell-state.md), and the run was stopped before the write_hold bench
-  ended.
-- sim: `signoff sim signoff/levwake.toml BENCH --corner CORNER` on this tree, one bench at one
-  corner, after that fix.
-- sim, for write_hold: the same on the tree before the dummies were tied at ss_cold and ff_hot,
-  and on this tree at sf_cold.
+Every figure below is extracted and comes from one clean-clone CI run (`bash .ci/run`, empty
+HOME) on 2026-12-24 at the commit that added the thermal bench's cold run without the trip sweep,
+except the controller's flow slacks, which are from the same run's ctrl_flow bench, and the
+model's covered heating, which is from `signoff sim` model on the final tree.
 
-| figure | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | bench, run |
+| figure | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | bench |
 |---|---|---|---|---|---|---|---|
-| bits read back right after a wake | at least 512 | 624 | 624 | 624 | 624 | 624 | macro, CI |
-| bit errors | 0 | 0 | 0 | 0 | 0 | 0 | macro, CI |
-| read access, CLK to Q (ns) | at most 7 (stretch 4 at tt) | 1.59 | 2.60 | 1.13 | 2.10 | 2.02 | macro, CI |
-| read access of the drawn column, CLK to Q (ns) | at most 7 | 1.60 | 2.60 | 1.14 | 2.10 | 2.03 | slice, CI |
-| TRIP time over the column's crossing time | at least 1.45 | 1.57 | 1.65 | 1.58 | 1.73 | 1.52 | slice, CI |
-| wake to first valid read (ns) | at most 1000 | 348.6 | 349.6 | 348.1 | 349.1 | 349.0 | macro, CI |
-| calibrated code, macro and slice alike | 2 to 13 (plan) | 3 | 3 | 4 | 5 | 3 | macro and slice, CI |
-| every search saw an early and a late trial | 1 | 1 | 1 | 1 | 1 | 1 | macro and slice, CI |
-| completed searches, two wakes | 2 | 2 | 2 | 2 | 2 | 2 | macro, CI |
-| read margin, one plain run, no mismatch (mV) | | 790 | 680 | 846 | 639 | 712 | slice, CI |
-| read margin, mean minus 3 sigma of 30 mismatch samples (mV) | at least 120 | | | 658 | | | margin, CI |
-| bits wrong after writes with inputs moving at the 1 ns hold time | 0 | | 0 | 0 | 0 | | write_hold, sim |
-| highest predecode-line runt in a low phase (% of VDD) | at most 10 | | 1.3 | 2.3 | | | write_hold, sim |
-| standby leakage, clock stopped low (uA) | at most 10 (stretch 2) | | | 1.87 | | | standby, sim |
-| standby leakage, clock stopped high, mean over 2 s (uA) | at most 10 | 0.003 | 0.0004 | 4.14 | 0.0003 | 1.84 | standby_high, sim |
-| same, highest (uA) | at most 10 | 0.003 | 0.0006 | 4.14 | 0.0006 | 1.84 | standby_high, sim |
-| lowest read bitline below VDD after 2 s, clock high (mV) | at most 50 | 0.00001 | 0.00005 | 0.027 | 0.00003 | 0.003 | standby_high, sim |
-| read energy, all-zero word (pJ) | at most 5 | 4.33 | | | | | energy, sim |
+| bits read back right after a wake | at least 512 | 624 | 624 | 624 | 624 | 624 | macro |
+| bit errors | 0 | 0 | 0 | 0 | 0 | 0 | macro |
+| read access, CLK to Q (ns) | at most 7 (stretch 4 at tt) | 1.59 | 2.60 | 1.13 | 2.10 | 2.02 | macro |
+| read access of the drawn column, CLK to Q (ns) | at most 7 | 1.60 | 2.60 | 1.14 | 2.10 | 2.03 | slice (colpair) |
+| TRIP time over the column's crossing time | at least 1.45 | 1.57 | 1.65 | 1.58 | 1.73 | 1.52 | slice (colpair) |
+| wake to first valid read (ns) | at most 1000 | 348.6 | 349.6 | 348.1 | 349.1 | 349.0 | macro |
+| calibrated code, macro, slice and model alike | 2 to 13 (plan) | 3 | 3 | 4 | 5 | 3 | macro, slice, model |
+| every search saw an early and a late trial | 1 | 1 | 1 | 1 | 1 | 1 | macro, slice |
+| completed searches, two wakes | 2 | 2 | 2 | 2 | 2 | 2 | macro |
+| read margin, one plain run, no mismatch (mV) | | 790 | 680 | 846 | 639 | 712 | slice (colpair) |
+| read margin, mean minus 3 sigma of 30 mismatch samples (mV) | at least 120 | | | 658 | | | margin |
+| bits wrong after writes with inputs moving at the 1 ns hold time | 0 | | 0 | | 0 | | write_hold |
+| highest predecode-line runt in a low phase (% of VDD) | at most 10 | | 1.3 | | | | write_hold |
+| standby leakage, clock stopped low (uA) | at most 10 (stretch 2) | | | 1.87 | | | standby |
+| standby leakage, clock stopped high, mean over 2 s (uA) | at most 10 | 0.003 | 0.0004 | 4.14 | 0.0003 | 1.84 | standby_high |
+| lowest read bitline below VDD after 2 s, clock high (mV) | at most 50 | 0.00001 | 0.00005 | 0.027 | 0.00003 | 0.003 | standby_high |
+| read energy, all-zero word (pJ) | at most 5 | 4.33 | | | | | energy |
+| model against transistors, calibrated SE delay (%) | at most 10 | 0.36 | 0.34 | 1.02 | 1.11 | 0.46 | model |
+| model's code less the slice's | 0 | 0 | 0 | 0 | 0 | 0 | model |
+| delay line monotonic over the 16 codes | 1 | 1 | 1 | 1 | 1 | 1 | model |
+| heating that one guard step covers (K, model) | | whole range | whole range | 27 | whole range | whole range | model |
+| thermal: margin met at 125 C with the code held from -40 C, slice and model agree | 1 | | | 1 | | | thermal |
+| controller testbench failures | 0 | 0 | | | | | ctrl_bench |
+| controller output bits unknown after reset | 0 | 0 | | | | | ctrl_reset |
+| controller routing, DRC and antenna violations | 0 | 0 | | | | | ctrl_flow |
+| controller worst slack, slow and fast, 5% derate (ns) | at least 0 | 0.575 / 0.175 | | | | | ctrl_flow |
 
 The 30 mismatch samples at ff_hot searched codes 3 to 6, every search stayed in range, and the
-margin's mean was 822.5 mV with a sigma of 54.7 mV (zero gap 837.5 mV, sigma 71.1 mV; one gap
-871.9 mV, sigma 4.3 mV; trip-point sigma 3.9 mV).
+margin's mean was 822.4 mV with a sigma of 54.8 mV (zero gap 837.3 mV, sigma 71.1 mV; one gap
+871.9 mV, sigma 4.4 mV; trip-point sigma 3.9 mV).
 
-Both planted faults of the column pair were caught in the CI run: firing cells drawn with the
-read-stack gate on q fail LVS, and a replica whose five load columns are left out of both the
-drawing and the schematic matches in LVS but falls to a ratio of 0.75 to 0.92 and fails
-replica_ratio at every corner. The drawn nets' capacitances against the estimates they replace
-(`signoff extract signoff/colpair.toml levwake_colpair`, sums of Magic's capacitors):
+Verdicts of that run: signoff/colpair.toml SIGNOFF PASS; signoff/levwake.toml SIGNOFF PASS.
+signoff/pending is empty. `signoff run --release signoff/colpair.toml` on the final tree also
+ended SIGNOFF PASS; the release run of signoff/levwake.toml, about 100 minutes, has not been made.
+
+Four planted faults are caught in the same run: firing cells drawn with the read-stack gate on q
+fail LVS; a replica whose five load columns are left out of both the drawing and the schematic
+matches in LVS but fails replica_ratio; a starving bank whose most significant device is one unit
+fails model_code (and the line is no longer monotonic), while the SE agreement row still passes;
+a controller that skips the guard step fails its testbench. The drawn nets' capacitances against
+the estimates they replace (`signoff extract signoff/colpair.toml levwake_colpair`, sums of
+Magic's capacitors):
 
 | net | extracted (fF) | schematic estimate (fF) |
 |---|---|---|
@@ -98,16 +108,17 @@ replica_ratio at every corner. The drawn nets' capacitances against the estimate
 | wblb | 6.9 | 8 |
 | rblr | 49.4 | 48 (six columns) |
 
-Not yet met or not yet built: the model and its agreement row, the controller's own bench, reset
-test and OpenROAD flow, and their two planted faults. signoff/pending lists each of them.
-
-CI ran for about 60 minutes before it was stopped: about 8 minutes of build, tests and
-signoff/colpair.toml, and 52 minutes of signoff/levwake.toml, which runs five simulations at a time
-because a whole-macro run holds 3.2 to 3.8 GB of the machine's 23 GB. A whole run is expected near
-80 minutes, over the 35 minutes of the plan's budget: the five macro runs take 33 CPU minutes
-each side by side, and the two write_hold runs of about 27 CPU minutes start only after them. The
-macro bench at tt took 32.6 CPU minutes on the extracted column pair on a loaded machine (1954 s,
-sim macro at tt), and one margin sample takes about 2 CPU minutes (100 to 136 s).
+CI took 99 minutes (5957 s) on this 8-core machine, with other simulations of this work running
+beside it for about a quarter of that time. That is 64 minutes over the plan's budget of about 35
+minutes and inside CI's limit of two hours. The build and tests took about 2 minutes and
+signoff/colpair.toml about 7. In signoff/levwake.toml the benches took 77 minutes (4647 s): it runs
+five simulations at a time, because a whole-macro run holds 3.2 to 3.8 GB of the machine's 23 GB,
+so the five macro runs go side by side first, then the two write_hold runs of about 27 CPU
+minutes, with the 30 margin samples, the model and thermal benches, the standby runs and the
+controller's checks in the slots beside them. The planted faults took the last 14.5 minutes
+(868 s), most of it the starving bank, which reruns the model bench at five corners. The model
+bench takes about 5.5 CPU minutes a corner on an idle machine (`signoff sim` model at tt, 5 min
+21 s) and the thermal bench about 10.
 
 The macro has no feedback amplifier and no self-biased block. The starving bank is switched by
 CODE and nothing is biased by a loop, so no stability or start-up row applies.
@@ -135,13 +146,14 @@ Setup and hold of CE, WE, A and D are 1 ns before the rising and after the falli
 |---|---|
 | netlist/ | one subcircuit a block; levwake_column, levwake_macro and levwake_slice are typed out by scripts/gen_netlists.py, levwake_colpair by scripts/gen_colpair.py |
 | rtl/ | the controller and its cosimulation top |
-| bench/ | ngspice decks, the controller bridge, the bench harness, the generated stimulus and the crossing corners |
-| levwake/ | the Python package: stimulus generator and the access-time, pattern, margin, wordline and energy extractors |
-| scripts/ | sizing sweeps over the kit's models, the netlist generators, the column pair's drawing and plot, and the controller's kit-cell mapping |
+| flow/ | the controller's configuration and constraints for the stock OpenROAD flow |
+| bench/ | ngspice decks, the controller bridge, the bench harness, the generated stimulus and the crossing corners; bench/ctrl/ holds the controller's testbench and reset test |
+| levwake/ | the Python package: stimulus generator, the access-time, pattern, margin, wordline and energy extractors, the timing model and its model and thermal benches |
+| scripts/ | sizing sweeps over the kit's models, the netlist generators, the column pair's drawing and plot, the controller's kit-cell mapping and flow script, and the datasheet's figure collector and plots |
 | tables/ | sizing tables written by scripts/table_*.py |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | tests/ | extractor and generator tests, their stored cases, and the planted faults |
-| doc/ | design notes, the design review table, the notes on design failures and the layout plot |
+| doc/ | the datasheet and its plots, design notes, the design review table, the notes on design failures and the layout plot |
 
 ## Use
 
@@ -158,7 +170,10 @@ extracted column pair).
     make check
 
 `make layout` draws the column pair into build/layout/, and `make layout-png` redraws
-doc/levwake_colpair_layout.png from it. `make crossings` runs the margin, write_hold and
+doc/levwake_colpair_layout.png from it. `make ctrl-bench`, `make ctrl-reset` and `make ctrl-flow`
+run the controller's testbench, its Icarus reset test and the stock OpenROAD flow alone.
+`make datasheet-figures RUNS=build/signoff/levwake` collects the figures of a whole sign-off run
+into doc/datasheet/figures.csv and redraws the datasheet's plots from it. `make crossings` runs the margin, write_hold and
 standby_high benches at the four crossing corners of bench/crossings.toml, outside CI.
 
 `signoff` is a tool the project needs; it must be on PATH. It judges every row of the locked
@@ -166,6 +181,7 @@ limits over the corners and prints a verdict as its last line. Only SIGNOFF PASS
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is the list of
 what is not met or not built yet.
 
-The build needs ngspice 45 with d_cosim, Verilator, Yosys with the sky130_fd_sc_hd Liberty,
-Magic, netgen, KLayout and the sky130A kit under $PDK_ROOT. The Python package needs numpy, the
+The build needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys with the
+sky130_fd_sc_hd Liberty, OpenROAD with the stock flow under $FLOW_HOME, Magic, netgen, KLayout and
+the sky130A kit under $PDK_ROOT. The Python package needs numpy, the
 layout script gdstk, the layout plot matplotlib, and the tests pytest; .ci/run installs all four.
