@@ -245,9 +245,10 @@ matched inverters on its side. Times run from TWL at half VDD.
 The calibrated code is the largest code whose SE still comes after TRIP, less the guard step. The
 replica depends on the code because the line's starving stacks hang on TWL: at code 15 TWL
 settles lower while the replica discharges and TRIP comes 22.6 ps later than at code 0 at tt (model
-bench, block runs). The first version took TRIP at code 0 alone and gave a code one step above
-the slice's at tt, ss_cold and ff_hot and two at sf_cold; with the replica's terms at both end
-codes the codes agree at every corner. The model's terms are interpolated linearly in
+bench, block runs on the extracted column pair). The first version took TRIP at code 0 alone and gave a code one step above
+the slice's at tt, ss_cold and ff_hot and two at sf_cold (`signoff sim` model, extracted column
+pair); with the replica's terms at both end codes the codes agree at every corner in the CI run
+named in README.md. The model's terms are interpolated linearly in
 temperature between block runs at -40, 25 and 125 C and the corner's own temperature.
 
 The model bench (levwake/model_bench.py, a command bench) runs three decks at each corner through

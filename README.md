@@ -116,9 +116,12 @@ five simulations at a time, because a whole-macro run holds 3.2 to 3.8 GB of the
 so the five macro runs go side by side first, then the two write_hold runs of about 27 CPU
 minutes, with the 30 margin samples, the model and thermal benches, the standby runs and the
 controller's checks in the slots beside them. The planted faults took the last 14.5 minutes
-(868 s), most of it the starving bank, which reruns the model bench at five corners. The model
-bench takes about 5.5 CPU minutes a corner on an idle machine (`signoff sim` model at tt, 5 min
-21 s) and the thermal bench about 10.
+(868 s), most of it the starving bank, which reruns the model bench at five corners. The longest
+bench is the macro bench: in that run each of its five corners took 33 to 37 minutes of wall time
+side by side, the two write_hold runs 22 and 23 minutes, the model bench about 4 minutes a corner
+and the thermal bench about 5 (file times of the run folders). Alone on an idle machine the model
+bench at tt took 5 min 21 s of CPU (`signoff sim` model), and the macro bench at tt 32.6 CPU
+minutes on a loaded machine (1954 s, `signoff sim` macro, the tree of the last stop).
 
 The macro has no feedback amplifier and no self-biased block. The starving bank is switched by
 CODE and nothing is biased by a loop, so no stability or start-up row applies.

@@ -3,7 +3,8 @@
 The first model took TRIP from one block run of the timing path at code 0 and compared it with
 the line's delay at every code. Its calibrated code was one step above the slice's at tt, ss_cold
 and ff_hot and two above at sf_cold (tt: 4 against 3; sf_cold: 7 against 5; model bench, `signoff
-sim` at each corner). The SE delays agreed within 0.5 to 1.1%, so the code map was not at fault.
+sim` at each corner, extracted column pair). The SE delays agreed within 0.5 to 1.1%, so the
+code map was not at fault.
 
 The slice's TRIP came 10 to 17 ps after the block run's at tt, in fires and reads alike, and a run
 of the slice with a 0.05 ns step cap gave the same code and the same TRIP to 1 ps, so the slice's

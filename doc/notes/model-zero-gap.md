@@ -4,7 +4,7 @@ The thermal bench compares the model's gaps at 125 C, with the code calibrated a
 the slice's at ff_hot. The first model discharged the selected column's bitline at the constant
 effective current that sets its crossing time, so by SE the bitline had reached 0 V and the
 predicted zero gap was the whole trip point: 1150.8 mV against the slice's 874.3 mV (thermal
-bench, `signoff sim` at ff_hot).
+bench, `signoff sim` at ff_hot, extracted column pair).
 
 Below the trip point the read stack leaves saturation and its current falls with the bitline, so
 the line slows down. Fix: the bitline follows the cell's DC read current I(V), t - t_WL = C_RBL
