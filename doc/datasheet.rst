@@ -103,8 +103,16 @@ one step after TRIP, and raises READY. Column SE is gated off while READY is low
 leaves Q unchanged.
 
 A search that ends at code 0 compares code 0 once more. Late raises READY and FAULT with code 0,
-early keeps READY low and raises FAULT. A replica slower than every code gives code 14 and no
-FAULT; the benches' search_in_range figure shows that case.
+early keeps READY low and raises FAULT. A replica slower than the line at every code is early at
+every trial, so the search ends at code 0 and FAULT rises. A replica faster than the line at every
+code is late at every trial and gives code 14 with no FAULT, which only the benches'
+search_in_range figure shows.
+
+Reads are guaranteed only with READY high and FAULT low. With both high the code sits at 0 with
+no guard step below it, so SE can come before a selected bitline has crossed the sense trip
+point, and the words read are not guaranteed. The benches count every bit read with FAULT high
+as wrong. The system should treat FAULT as a failed wake: lower WAKE, raise it again for a new
+calibration, and leave the stored words unused until a wake ends with FAULT low.
 
 READY rises on the 17th falling clock edge after WAKE rises, the 19th where the code-0
 comparison runs, and the first read follows in the next cycle: 348 to 350 ns after WAKE at 50 MHz
@@ -204,7 +212,7 @@ the extracted column pair unless the last column says otherwise.
      - 2.10
      - 2.03
      - slice
-   * - TWL to SE, calibrated (ns)
+   * - CLK to SE, calibrated (ns)
      -
      - 1.27
      - 2.07
@@ -458,6 +466,34 @@ repeat at the same rows in every column.
 The other 15 columns, the periphery and the controller are not drawn. The controller goes through
 the stock OpenROAD flow on its own (about 55 by 55 um, 107 cells of sky130_fd_sc_hd) and is not
 placed beside the array.
+
+Views
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 40 36
+
+   * - view
+     - what exists
+     - where
+   * - SPICE netlist
+     - every block as a transistor subcircuit of nfet_01v8 and pfet_01v8, and levwake_macro as
+       the level above; wire loads of the undrawn nets are estimates
+     - netlist/
+   * - controller RTL
+     - synthesisable SystemVerilog, its cosimulation top, and its mapping onto sky130_fd_sc_hd
+       cells for the standby benches
+     - rtl/, built by `make cosim` and `make ctrl-cells`
+   * - layout of levwake_colpair
+     - GDS written by scripts/draw_colpair.py, with its capacitance-only extraction made by signoff
+     - build/layout/ (`make layout`), not committed
+   * - controller hard block
+     - the stock OpenROAD flow's routed database, GDS and SPEF, routed alone
+     - build/ctrl_flow/ (`make ctrl-flow`), not committed
+   * - macro GDS, LEF abstract, Liberty timing, behavioural Verilog model
+     - not made yet; the macro is not assembled
+     -
 
 Sign-off
 --------
