@@ -17,8 +17,9 @@ OUT = ROOT / "build" / "layout" / "levwake_colpair.gds"
 # sky130 GDS layers (libs.tech/klayout/tech/sky130A.lyp, magic/sky130A.tech cifinput)
 NWELL, DIFF, TAP, POLY, LICON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44)
 LI, MCON, MET1, VIA, MET2, VIA2, MET3 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)
+VIA3, MET4 = (70, 44), (71, 20)
 NSDM, PSDM, NPC = (93, 44), (94, 20), (95, 20)
-PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16)}
+PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
 
 
 def rect(cell, layer, x0, y0, x1, y1):
@@ -53,6 +54,12 @@ def via2(cell, x, y):
     rect(cell, MET3, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
 
 
+def via3(cell, x, y):
+    square(cell, VIA3, x, y, 0.2)
+    rect(cell, MET3, x - 0.19, y - 0.16, x + 0.19, y + 0.16)
+    rect(cell, MET4, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+
 def poly_contact(cell, x, y, wide_x=True, li=True):
     """Licon on a poly pad (0.08 enclosure along one axis), its li pad (0.08 along x) and its npc."""
     ex, ey = (0.08, 0.05) if wide_x else (0.05, 0.08)
@@ -85,7 +92,7 @@ CL = XP + 0.3
 CM, CR = CL + 0.21, CL + 0.42
 XV = CR + 0.36                 # left edge of the wwl poly that comes down to C's access gate
 NW0, NW1 = BL - 0.3, BR + 0.3  # nwell stripe of the column
-XWBL = 0.52                    # wbl pad; the replica's twl runs on metal2 over it
+XWBL = 0.52                    # wbl pad; the replica's vss shield runs on metal2 over it
 # heights of contact centres (a0 a2 a4 a8, b2 b4 b6, c4 c6 c8), gate centres (a1 a3 a5 a7, b3 b5, c5 c7)
 # and poly contacts (wwl rwl qb q); "top" is the wwl poly that crosses over B to reach C7.
 # Contact to gate: 0.085 + 0.055 + l/2; rs (between a5 and a7) has no contact, 0.25 of diffusion.
@@ -93,6 +100,12 @@ Y = {"a8": 0.28, "a7": 0.495, "a5": 0.895, "a4": 1.11, "a3": 1.325, "a2": 1.54, 
      "b2": 1.59, "b3": 1.325, "b4": 1.06, "b5": 0.795, "b6": 0.53,
      "c4": 1.11, "c5": 0.895, "c6": 0.68, "c7": 0.465, "c8": 0.25,
      "wwl": 1.95, "rwl": 0.45, "qb": 1.11, "q": 1.3, "top": 1.895}
+
+# wordline tracks on metal3, two a row, across every column; a cell reaches its rwl track through a via
+# stack at XRV, between the rbl and wblb lines, its wwl track straight above its wwl contact.
+# The replica's twl comes down from metal4 over its vdd rail at the height TWL_DROP, between the tracks.
+TRACK_RWL, TRACK_WWL, TRACK_W = 0.67, Y["wwl"], 0.3
+XRV, TWL_DROP = 1.75, 1.31
 
 
 def rails(cell, width, height, vdd=True):
@@ -197,33 +210,53 @@ def bittap(width=W, ntap=True):
         rect(c, LI, BM - 0.165, 0.365, BM + 0.165, 0.535)
         square(c, MCON, BM, 0.45, 0.17)
     rails(c, width, h, vdd=ntap)
+    if not ntap:
+        rect(c, MET1, PV - 0.15, 0, PV + 0.15, h)
     return c, h
 
 
-# read port of a load or trim column: a cell's read-access device, drain on the column's rblr wire,
-# gate and source on vss; the dummy has its drain on vss too
+# read port of a load or trim column: an idle cell's read stack, vss at the bottom, the storage gate
+# on vdd, the access gate on vss and the drain on the column's rblr wire at the top (the dummy's on
+# vss). The storage gates take vdd from a metal1 rail of the column's own over their poly contacts.
 WP = 1.6
 PL, PM, PR = 0.82, 1.03, 1.24
+PV = XWBL
+P_SOURCE, P_RD, P_RA, P_DRAIN, P_RA_CONTACT, P_RA_TIE = 0.28, 0.495, 0.895, 1.11, 1.15, 1.5
 
 
-def port(dummy):
-    c = gdstk.Cell("levwake_colpair_portdummy" if dummy else "levwake_colpair_port")
-    rect(c, DIFF, PL, 0.135, PR, 0.855)
-    rect(c, NSDM, 0, 0, WP, H)
-    gate(c, XWBL - 0.165, PR + 0.13, 0.495, 0.15)
-    poly_contact(c, XWBL, 0.45)
-    licon(c, PM, 0.28)
-    licon(c, PM, 0.71)
-    rect(c, LI, 0.03, 0.195, PM + 0.165, 0.365)                      # source and gate to the vss rail
-    rect(c, LI, 0.03, 0.195, XWBL + 0.165, 0.535)
-    square(c, MCON, 0.115, 0.28, 0.17)
-    rect(c, LI, PM - 0.165, 0.625, PM + 0.165, 0.795)
-    mcon(c, PM, 0.71)
-    if dummy:
-        rect(c, MET1, 0.1, 0.62, PM, 0.8)
-    else:
-        via1(c, PM, 0.71)
+def port(dummy=False):
+    name = "levwake_colpair_portdummy" if dummy else "levwake_colpair_port"
+    c = gdstk.Cell(name)
     rails(c, WP, H, vdd=False)
+    rect(c, MET1, PV - 0.15, 0, PV + 0.15, H)
+    rect(c, DIFF, PL, 0.135, PR, P_DRAIN + 0.145)
+    rect(c, NSDM, 0, 0, WP, H)
+
+    # storage gate on vdd, access gate on vss
+    gate(c, PV - 0.165, PR + 0.13, P_RD, 0.15)
+    poly_contact(c, PV, 0.45)
+    mcon(c, PV, 0.45)
+    gate(c, PV - 0.165, PR + 0.13, P_RA, 0.15)
+    rect(c, POLY, PV - 0.165, P_RA - 0.075, PV + 0.165, P_RA_CONTACT + 0.135)
+    poly_contact(c, PV, P_RA_CONTACT)
+    # its mcon sits above the bit cell's edge mcon that the first load column abuts
+    rect(c, LI, PV - 0.085, P_RA_CONTACT, PV + 0.085, P_RA_TIE + 0.085)
+    rect(c, LI, 0.03, P_RA_TIE - 0.085, PV + 0.085, P_RA_TIE + 0.085)
+    square(c, MCON, 0.115, P_RA_TIE, 0.17)
+
+    # source to the right vss rail
+    licon(c, PM, P_SOURCE)
+    rect(c, LI, PM - 0.165, P_SOURCE - 0.085, WP - 0.03, P_SOURCE + 0.085)
+    square(c, MCON, WP - 0.115, P_SOURCE, 0.17)
+
+    # drain
+    licon(c, PM, P_DRAIN)
+    rect(c, LI, PM - 0.165, P_DRAIN - 0.085, PM + 0.165, P_DRAIN + 0.085)
+    mcon(c, PM, P_DRAIN)
+    if dummy:
+        rect(c, MET1, PM, P_DRAIN - 0.09, WP - 0.1, P_DRAIN + 0.09)
+    else:
+        via1(c, PM, P_DRAIN)
     return c
 
 
@@ -364,22 +397,42 @@ def build():
             via1(top, -0.3, yr + Y["wwl"])
             via2(top, -0.3, yr + Y["wwl"])
         else:
-            label(top, MET1, f"wwl{row}", XW, yr + Y["wwl"])
-            label(top, MET1, f"rwl{row}", XWBL, yr + Y["rwl"])
+            # rwl on metal1 past the rbl pad to its via stack; wwl straight up
+            rect(top, MET1, XWBL - 0.145, yr + 0.58, XRV + 0.09, yr + 0.76)
+            via1(top, XRV, yr + TRACK_RWL)
+            via2(top, XRV, yr + TRACK_RWL)
+            via1(top, XW, yr + TRACK_WWL)
+            via2(top, XW, yr + TRACK_WWL)
 
-    # replica: wbl to vss and wwl to vdd in every cell; rwl to twl in the firing rows, else to vss
+    # replica: wbl to vss and wwl to vdd in every cell; rwl to twl in the firing rows, else to vss.
+    # The wbl track carries the vss shield beside rblr, and twl runs on metal4 over the vdd rail.
     xr = W
-    rect(top, MET2, xr + XWBL - 0.13, y0 + th, xr + XWBL + 0.13, ytop + 0.6)
-    label(top, MET2, "twl", xr + XWBL, ytop + 0.45)
+    xtwl = xr + BM
+    rect(top, MET2, xr + XWBL - 0.13, y0, xr + XWBL + 0.13, ytop)
     rect(top, MET2, xr + CM - 0.13, y0 - 0.8, xr + CM + 0.13, ytop)
     for row in cell_rows:
         yr = ys[row]
         rect(top, MET1, xr + 0.2, yr + Y["a0"] - 0.09, xr + XWBL, yr + Y["a0"] + 0.09)
+        via1(top, xr + XWBL, yr + Y["a0"], m2=False)
         rect(top, MET1, xr + XW, yr + Y["wwl"] - 0.09, xr + BM, yr + Y["wwl"] + 0.09)
         if row in FIRING_ROWS:
-            via1(top, xr + XWBL, yr + Y["rwl"])
+            rect(top, MET1, xr + XWBL - 0.145, yr + 0.58, xr + XRV + 0.09, yr + 0.76)
+            rect(top, MET1, xr + XRV - 0.09, yr + 0.58, xr + XRV + 0.09, yr + TWL_DROP)
+            via1(top, xr + XRV, yr + TWL_DROP)
+            via2(top, xr + XRV, yr + TWL_DROP)
+            rect(top, MET3, xr + XRV - 0.165, yr + TWL_DROP - 0.19, xtwl + 0.19, yr + TWL_DROP + 0.19)
+            via3(top, xtwl, yr + TWL_DROP)
         else:
             rect(top, MET1, xr + 0.2, yr + Y["rwl"] - 0.09, xr + XWBL, yr + Y["rwl"] + 0.09)
+    rect(top, MET4, xtwl - 0.2, ys[min(FIRING_ROWS)] + TWL_DROP - 0.2, xtwl + 0.2, ytop + 0.8)
+    label(top, MET4, "twl", xtwl, ytop + 0.55)
+
+    # wordline tracks across every column, ports at the left end
+    for row in range(ROWS):
+        for name, yt in (("rwl", TRACK_RWL), ("wwl", TRACK_WWL)):
+            y = ys[row] + yt
+            rect(top, MET3, -0.2, y - TRACK_W / 2, width + 0.2, y + TRACK_W / 2)
+            label(top, MET3, f"{name}{row}", 0.15, y)
     # replica wblb to its vdd rail, below the array
     via1(top, xr + CM, y0 - 0.65)
     rect(top, MET1, xr + BM - 0.2, y0 - 0.81, xr + CM + 0.145, y0 - 0.49)
@@ -415,11 +468,14 @@ def build():
     rect(top, MET1, xs[0] + S_PCB[0], ysense + S_PCB[1] - 0.1, xs[1] + S_PCB[0], ysense + S_PCB[1] + 0.1)
     label(top, MET1, "pcb", xs[0] + S_PCB[0] + 1.0, ysense + S_PCB[1])
     label(top, MET1, "vdd", xs[1] + 1.0, ysense + 4.6 + SN)
-    # vdd rails of column 0 and the replica down to the senses' vdd rail; the left vss rail down to theirs
+    # vdd rails of every column down to the senses' vdd rail; the left vss rail down to theirs
     for x in (0.0, W):
         rect(top, MET1, x + BM - 0.2, ysense + 4.5, x + BM + 0.2, y0)
-    # the senses' vdd rail, carried on under the replica's vdd rail however few senses there are
-    rect(top, MET1, xs[0], ysense + 4.35 + SN, max(xs[-1] + WS, W + BM + 0.2), ysense + 4.85 + SN)
+    for name, x in columns[2:]:
+        rect(top, MET1, x + PV - 0.15, ysense + 4.5, x + PV + 0.15, y0)
+    # the senses' vdd rail, carried on under every column's vdd rail however few senses there are
+    rail_end = max(xs[-1] + WS, W + BM + 0.2, columns[-1][1] + PV + 0.15)
+    rect(top, MET1, xs[0], ysense + 4.35 + SN, rail_end, ysense + 4.85 + SN)
     rect(top, MET1, -0.2, ysense, 0.23, y0)
     rect(top, MET1, -0.2, ysense, xs[0], ysense + 0.6)
     return lib

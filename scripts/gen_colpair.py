@@ -84,19 +84,27 @@ def colpair():
     lines += ["* replica sense"]
     lines += place(sense, "rs", {"rbl": "rblr", "pcb": "pcb", "so": "trip", "vdd": "vdd", "vss": "vss"})
 
-    # a load port is a cell's read-access device with its gate and source on vss
-    port = {"rbl": "rblr", "rwl": "vss", "rs": "vss", "vdd": "vdd", "vss": "vss"}
-    lines += ["", "* load columns: read ports, an off precharge and a sense-gate copy each",
-              "* each copy drives a net of its own, so that its gate load is compared and simulated"]
+    # a load port is an idle cell's read stack holding 0: access gate on vss, storage gate on vdd, as the
+    # replica's idle cells leak; its inner node keeps netgen from merging the ports into one device
+    port = {"rbl": "rblr", "rwl": "vss", "qb": "vdd", "vdd": "vdd", "vss": "vss"}
+    dummy_port = {**port, "rbl": "vss"}
+    stack = {"xra", "xrd"}
+    lines += ["", "* load columns: read stacks, an off precharge and a sense-gate copy each",
+              "* each copy drives a net of its own, so that its gate load is compared and simulated",
+              "* the end rows hold dummy stacks with their drains on vss"]
     for column in range(LOAD_COLUMNS):
+        lines += place(bitcell, f"l{column}d0", dummy_port, only=stack)
         for row in range(ROWS):
-            lines += place(bitcell, f"l{column}p{row}", port, only={"xra"})
+            lines += place(bitcell, f"l{column}p{row}", port, only=stack)
+        lines += place(bitcell, f"l{column}d1", dummy_port, only=stack)
         lines += place(sense, f"l{column}s", {"rbl": "rblr", "pcb": "vdd", "so": f"ld{column}", "vdd": "vdd",
                                              "vss": "vss"})
     lines += ["", "* trim columns"]
     for column in range(TRIM_COLUMNS):
+        lines += place(bitcell, f"t{column}d0", dummy_port, only=stack)
         for row in range(ROWS):
-            lines += place(bitcell, f"t{column}p{row}", port, only={"xra"})
+            lines += place(bitcell, f"t{column}p{row}", port, only=stack)
+        lines += place(bitcell, f"t{column}d1", dummy_port, only=stack)
 
     lines.append(".ends levwake_colpair")
     return "\n".join(lines) + "\n"

@@ -26,8 +26,8 @@ def test_column_pair_holds_the_planned_devices():
     generator = load_generator("gen_colpair")
     devices = [line.split() for line in generator.colpair().splitlines() if line.startswith("x")]
     cells = 2 * (generator.ROWS + 2)
-    ports = (generator.LOAD_COLUMNS + generator.TRIM_COLUMNS) * generator.ROWS
-    assert len(devices) == 8 * cells + ports + 3 * (2 + generator.LOAD_COLUMNS)
+    stacks = (generator.LOAD_COLUMNS + generator.TRIM_COLUMNS) * (generator.ROWS + 2)
+    assert len(devices) == 8 * cells + 2 * stacks + 3 * (2 + generator.LOAD_COLUMNS)
     firing = [fields for fields in devices if fields[0].endswith("_ra") and fields[2] == "twl"]
     assert len(firing) == len(generator.FIRING_ROWS) == 4
     assert all(fields[1] == "rblr" for fields in firing)
@@ -44,3 +44,17 @@ def test_no_multiplier_on_own_subcircuits():
             words = line.lower().split()
             if words and words[0].startswith("x") and words[-1].startswith("levwake_"):
                 assert not any(word.startswith("m=") for word in words), f"{path.name}:{number} has m="
+
+
+def test_load_ports_are_stacks_with_inner_nodes_of_their_own():
+    generator = load_generator("gen_colpair")
+    devices = [line.split() for line in generator.colpair().splitlines() if line.startswith(("xl", "xt"))]
+    access = [fields for fields in devices if fields[0].endswith("_ra")]
+    storage = {fields[1]: fields for fields in devices if fields[0].endswith("_rd")}
+    on_rblr = [fields for fields in access if fields[1] == "rblr"]
+    assert len(on_rblr) == (generator.LOAD_COLUMNS + generator.TRIM_COLUMNS) * generator.ROWS
+    inner = [fields[3] for fields in access]
+    assert len(set(inner)) == len(inner)
+    for fields in access:
+        assert fields[2] == "vss"
+        assert storage[fields[3]][2:4] == ["vdd", "vss"]
