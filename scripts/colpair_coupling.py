@@ -1,6 +1,6 @@
 """Coupling capacitances of the column pair's read bitlines, from its extracted netlist.
 
-Run: python3 scripts/colpair_coupling.py [extracted.spice] [--nets rbl rblr]
+Run: python3 scripts/colpair_coupling.py [extracted.spice] [--nets rbl rblr] [--min 0.05]
 """
 
 import argparse
@@ -88,17 +88,25 @@ def kind(net, ports):
     return "port" if net in ports else "internal"
 
 
-def report(path, victims):
+def report(path, victims, least=0.0):
+    """The coupling table; nets under least (farads) to every victim are summed per kind."""
     ports, capacitors = read_extraction(path)
     table = coupling(capacitors, victims)
-    width = max(len(net) for net in table) + 2
+    width = max([len(net) for net in table] + [len(f"{len(table)} smaller")]) + 2
     head = f"{'net':<{width}}{'kind':<10}" + "".join(f"{victim + ' (fF)':>12}" for victim in victims)
     lines = [f"coupling from {path}", head]
     order = sorted(table, key=lambda net: (["supply", "port", "internal"].index(kind(net, ports)),
                                            -max(table[net].values()), net))
+    small = {}
     for net in order:
+        if max(table[net].values()) < least:
+            small.setdefault(kind(net, ports), []).append(net)
+            continue
         values = "".join(f"{table[net][victim] * 1e15:>12.3f}" for victim in victims)
         lines.append(f"{net:<{width}}{kind(net, ports):<10}" + values)
+    for group, nets in small.items():
+        sums = "".join(f"{sum(table[net][victim] for net in nets) * 1e15:>12.3f}" for victim in victims)
+        lines.append(f"{f'{len(nets)} smaller':<{width}}{group:<10}" + sums)
     for group in ("supply", "port", "internal"):
         sums = [sum(row[victim] for net, row in table.items() if kind(net, ports) == group) for victim in victims]
         lines.append(f"{'total ' + group:<{width + 10}}" + "".join(f"{value * 1e15:>12.3f}" for value in sums))
@@ -111,6 +119,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("extraction", nargs="?", type=Path, help="extracted netlist of levwake_colpair")
     parser.add_argument("--nets", nargs="+", default=["rbl", "rblr"], help="nets whose coupling is listed")
+    parser.add_argument("--min", type=float, default=0.0, metavar="FF",
+                        help="nets under this coupling (fF) to every listed net are summed by kind")
     args = parser.parse_args(argv)
     path = args.extraction
     if path is None:
@@ -121,7 +131,7 @@ def main(argv=None):
             return 2
         path = found[0]
     try:
-        print(report(path, args.nets))
+        print(report(path, args.nets, args.min * 1e-15))
     except ExtractionError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

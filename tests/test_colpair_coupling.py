@@ -66,3 +66,13 @@ def test_absent_bitline_fails():
     _, capacitors = coupling.read_extraction(CASES / "colpair_extracted_small.spice")
     with pytest.raises(coupling.ExtractionError, match="wbl"):
         coupling.coupling(capacitors, ["rbl", "wbl"])
+
+
+def test_small_nets_summed():
+    text = coupling.report(CASES / "colpair_extracted_small.spice", ["rbl", "rblr"], least=0.2e-15)
+    lines = text.splitlines()
+    assert not any(line.split()[0] == "x0_rs" for line in lines)
+    summed = next(line for line in lines if line.split()[1:3] == ["smaller", "internal"])
+    assert [float(value) for value in summed.split()[3:]] == pytest.approx([0.0, 0.002])
+    total = next(line for line in lines if line.split()[0] == "total" and len(line.split()) == 3)
+    assert [float(value) for value in total.split()[1:]] == pytest.approx([2.25, 50.902])
