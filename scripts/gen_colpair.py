@@ -16,8 +16,9 @@ ROWS = 16
 # firing cells spread over the column, so the replica sees the column's gradient
 FIRING_ROWS = (0, 5, 10, 15)
 LOAD_COLUMNS = 5
-# one more column of 16 read ports keeps TRIP at 1.5 times a column's crossing or more after extraction
-TRIM_COLUMNS = 1
+# three columns of 16 read ports keep TRIP at 1.55 times a column's crossing or more at every corner,
+# once both bitlines carry their wordline crossings in the extraction
+TRIM_COLUMNS = 3
 
 PORTS = (["wbl", "wblb", "rbl", "so"] + [f"rwl{row}" for row in range(ROWS)] + [f"wwl{row}" for row in range(ROWS)]
          + ["twl", "pcb", "rblr", "trip", "vdd", "vss"])
