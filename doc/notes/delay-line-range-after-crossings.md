@@ -1,0 +1,29 @@
+# Calibrated code at the bottom of the delay line
+
+With the wordline crossings drawn and three trim columns on the replica, SE is early at the
+trial codes 8, 4, 2 and 1 at tt, ss_cold and fs_hot. The search ends at code 0, compares it once
+more, finds SE late there and raises READY with FAULT high, because no guard step fits. At ff_hot
+and sf_cold the largest late code is 1 and the guard step leaves 0 (slice bench at the five
+corners, extracted, no mismatch). The plan's range of 2 to 13 is missed everywhere, and reads
+after a wake with FAULT high are not guaranteed.
+
+The slice's search_in_range figure is 1 at all five corners all the same: the comparison repeated
+at code 0 is counted as the late trial that a search in range must see.
+
+Cause: the delay line's ramp carries four columns' load, which was set against the replica as
+extracted before the crossings were drawn. The replica now needs more load to stay 1.45 times
+slower than column 0 (replica-trim-wordline-crossings.md), so TRIP comes later against the same
+line and the code falls. With one trim column the code was still 2 at tt and 1 at fs_hot, but the
+ratio missed its row at fs_hot.
+
+The trim cannot fix both rows, and the ramp's load belongs to the delay line, so the fix is not
+made with this change. Runs in copies of the tree with three trim columns show how far the ramp
+must move (slice bench at tt, extracted, no mismatch):
+
+| ramp loads | code at tt | replica_ratio at tt |
+|---|---|---|
+| 4 (as drawn) | 0 | 1.560 |
+| 5 | 2 | 1.564 |
+| 6 | 4 | 1.566 |
+
+Before the crossings were drawn the code was 3 at tt and 5 at sf_cold with four ramp loads.
