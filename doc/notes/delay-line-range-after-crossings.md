@@ -18,12 +18,16 @@ ratio missed its row at fs_hot.
 
 The trim cannot fix both rows, and the ramp's load belongs to the delay line, so the fix is not
 made with this change. Runs in copies of the tree with three trim columns show how far the ramp
-must move (slice bench at tt, extracted, no mismatch):
+must move. Five ramp loads gave code 2 at tt. Six gave the figures below, with the codes back
+inside 2 to 13 and the ratio still met (slice bench, extracted, no mismatch).
 
-| ramp loads | code at tt | replica_ratio at tt |
-|---|---|---|
-| 4 (as drawn) | 0 | 1.560 |
-| 5 | 2 | 1.564 |
-| 6 | 4 | 1.566 |
+| corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| code, four ramp loads (as drawn) | 0, FAULT | 0, FAULT | 0 | 0 | 0, FAULT |
+| code, six ramp loads | 4 | 3 | 4 | 5 | 4 |
+| replica_ratio, six ramp loads | 1.566 | 1.603 | 1.559 | 1.625 | 1.538 |
+| code before the crossings were drawn | 3 | 3 | 4 | 5 | 3 |
 
-Before the crossings were drawn the code was 3 at tt and 5 at sf_cold with four ramp loads.
+The whole-macro bench at tt (`signoff sim signoff/levwake.toml macro --corner tt`) confirms it.
+With four ramp loads FAULT is high after both wakes and all 592 judged bits are counted wrong.
+With six, 624 bits read back right, with no error, code 4 and 1.687 ns access.
