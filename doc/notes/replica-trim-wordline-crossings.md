@@ -15,8 +15,8 @@ capacitors), the read bitlines moved as follows.
 The 0.77 fF left between rblr and TWL is the four firing cells' own wordline crossings, which a
 real column has for its selected row.
 
-With one trim column the replica missed its row. replica_ratio was 1.450 at tt and 1.404 at
-fs_hot (`signoff sim signoff/colpair.toml slice`, no mismatch), against 1.57 and 1.52 before. The
+With one trim column the replica missed its row at fs_hot. replica_ratio was 1.404 there and
+1.450 at tt (`signoff sim signoff/colpair.toml slice`, no mismatch), against 1.52 and 1.57 before. The
 crossings are a larger share of column 0's load than of the replica's, which is mostly device
 junctions and sense-gate copies, so they slowed the column more than TRIP. TWL's kick on rblr,
 which had delayed TRIP, is gone as well. Two trim columns gave 1.490 at tt, too little for
