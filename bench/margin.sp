@@ -36,9 +36,10 @@ xload 0 q 0 0 vdrv vdrv qload sky130_fd_sc_hd__dfxtp_1
 croute q 0 20f
 
 * trip-point probe
-* open during the transient; closed afterwards for a dc sweep of this sample's own sense inverter
+* open during the search and the reads; closed afterwards, when a slow triangle on rbl sweeps this
+* sample's own sense inverter through its trip point
 rtrip rbl tprobe 1e12
-vtrip tprobe 0 0
+vtrip tprobe 0 pwl(0 {0.3 * vdd} 10n {0.3 * vdd} 110n {0.75 * vdd} 210n {0.3 * vdd})
 
 * stored data
 * row 14 holds the selected one; every other row holds 0, whose read stack leaks most
@@ -73,12 +74,12 @@ let se = xs.se
 let so = xs.so0
 wrdata margin_wave.txt se rbl ready code0 code1 code2 code3 clk q twl trip so fire early
 alter rtrip 1
-* a window around the trip point, because every point of a sweep after the transient needs gmin stepping
-let sweep_low = 0.25 * vsup
-let sweep_high = 0.8 * vsup
-dc vtrip $&sweep_low $&sweep_high 2m
-let vin = v(tprobe)
+* a dc sweep here aborts at ff, 1.98 V, -40 C on the bridges' alternations, and a dc deck of its own
+* would draw other mismatch, so the sweep is a transient from the initial conditions, asleep, with
+* wake still low; the trip point is the mean of the up and down ramps, whose lags cancel
+save rbl xs.so0
+tran 0.1n 210n uic
 let sense_out = xs.so0
-wrdata margin_trip.txt sense_out
+wrdata margin_trip.txt rbl sense_out
 .endc
 .end

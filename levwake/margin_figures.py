@@ -1,6 +1,8 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from levwake.figures import NS, InputError, Report, add_search_range, check_span, load, run, search_trials, searches
 from levwake.waves import crossings, falling, read_waves, rising, sample
 
@@ -12,11 +14,19 @@ READ_PHASES = (("selected_zero", 0), ("selected_one", 1))
 
 
 def trip_point(sweep, vdd):
-    """Input voltage where the transfer curve's output passes vdd/2."""
-    times, _ = crossings(sweep.scale, sweep.data[:, 1], vdd / 2)
-    if len(times) != 1:
-        raise ValueError(f"{sweep.path}: output crosses vdd/2 {len(times)} times, expected once")
-    return float(times[0])
+    """Bitline level where the sense output passes vdd/2, taken as the mean of the rising and the
+    falling ramp so that the inverter's lag cancels. A crossing before the output first falls is
+    the output settling from its initial condition and is ignored."""
+    sweep.require(["rbl", "sense_out"])
+    times, directions = crossings(sweep.time, sweep["sense_out"], vdd / 2)
+    falls = times[directions < 0]
+    if len(falls) != 1:
+        raise ValueError(f"{sweep.path}: output falls through vdd/2 {len(falls)} times, expected once")
+    rises = times[(directions > 0) & (times > falls[0])]
+    if len(rises) != 1:
+        raise ValueError(f"{sweep.path}: output rises through vdd/2 {len(rises)} times after its fall, expected once")
+    levels = [sample(sweep.time, sweep["rbl"], t, sweep.path) for t in (falls[0], rises[0])]
+    return float(np.mean(levels))
 
 
 def only_read(schedule, phase):

@@ -1,12 +1,14 @@
 """Timing model of the replica race, the delay line and the leaking one, with thermal coupling.
 
 Delay line      t_DL(c) = t_0 + K / (I_base + c I_unit) + t_buf(c)
-Replica         t_R     = t_WL + alpha C_RBL (VDD - V_trip) / I_cell + t_inv
-Column          t_col   = t_WL + C_RBL (VDD - V_trip) / I_cell
+Replica         t_R(c)  = t_WL(c) + alpha C_RBL (VDD - V_trip) / (d(c) I_cell) + t_inv
+Column          t_col   = t_WL,col + C_RBL (VDD - V_trip) / I_cell
 Leaking one     droop   = 15 I_leak t / C_RBL
 Local rise      dT      = R_th P_stage
 
-Times are taken from TWL at half VDD, and SE and TRIP where the arbiter's latches see them.
+Times are taken from TWL at half VDD, and SE and TRIP where the arbiter's latches see them. The line
+is timed in a fire cycle, as the search races it, and a read adds its own offset to SE. d(c) is the
+firing cells' current with TWL as the line at code c leaves it, over their DC current.
 SI units throughout.
 """
 
@@ -26,6 +28,8 @@ BASE_UNITS = 10
 
 
 CURVES = ("cell_volts", "cell_amps")
+# onsets and offsets are differences of two edges and may come out at either sign
+SIGNED = ("i_leak", "read_offset0", "read_offset15", "t_wl", "t_wl15", "t_wl_column")
 
 
 class ModelError(Exception):
@@ -59,11 +63,14 @@ class BlockFigures:
     ramp_code15: float
     buffer_code0: float
     buffer_code15: float
-    replica_cross: float
-    replica_cross15: float
-    column_cross: float
+    read_offset0: float
+    read_offset15: float
+    t_wl: float
+    t_wl15: float
+    drive0: float
+    drive15: float
+    t_wl_column: float
     t_inv: float
-    t_inv15: float
     cell_volts: tuple
     cell_amps: tuple
 
@@ -79,15 +86,19 @@ class BlockFigures:
         for field in fields(self):
             if field.name in CURVES:
                 continue
-            positive = field.name not in ("i_leak",)
+            positive = field.name not in SIGNED
             value = _finite(field.name, getattr(self, field.name), positive=positive)
-            if value < 0:
+            if value < 0 and field.name not in SIGNED[1:]:
                 raise ModelError(f"{field.name} must not be negative, got {value!r}")
             object.__setattr__(self, field.name, value)
         if not 0 < self.v_trip < self.vdd:
             raise ModelError(f"v_trip {self.v_trip!r} V lies outside 0 to vdd {self.vdd!r} V")
         if self.ramp_code15 >= self.ramp_code0:
             raise ModelError("the ramp at code 15 is not faster than at code 0; the line does not starve")
+        for name in ("drive0", "drive15"):
+            if not 0.5 < getattr(self, name) < 1.5:
+                raise ModelError(f"{name} {getattr(self, name)!r} is not near 1; the firing cells' current curve "
+                                 "and their current on TWL disagree")
 
 
 @dataclass(frozen=True)
@@ -100,15 +111,18 @@ class Timing:
     k: float
     buffer_code0: float
     buffer_code15: float
+    read_offset0: float
+    read_offset15: float
     t_wl: float
     t_wl15: float
+    drive0: float
+    drive15: float
     t_wl_column: float
     alpha: float
     c_rbl: float
     i_cell: float
     i_leak: float
     t_inv: float
-    t_inv15: float
     cell_volts: tuple
     cell_amps: tuple
 
@@ -125,21 +139,34 @@ class Timing:
         return self.buffer_code0 + self.share(code) * (self.buffer_code15 - self.buffer_code0)
 
     def line(self, code):
+        """SE in a fire cycle, as the search times it."""
         return self.ramp(code) + self.buffer(code)
+
+    def read_line(self, code):
+        """SE in a read, where the columns' sense-enable gates are open and load se differently."""
+        share = self.share(code)
+        return self.line(code) + self.read_offset0 + share * (self.read_offset15 - self.read_offset0)
 
     def swing(self):
         return self.vdd - self.v_trip
 
+    def discharge(self, code=0):
+        """Replica bitline from VDD to the trip point, alpha C_RBL (VDD - V_trip) / (d I_cell)."""
+        drive = self.drive0 + self.share(code) * (self.drive15 - self.drive0)
+        return self.alpha * self.c_rbl * self.swing() / (drive * self.i_cell)
+
     def replica(self, code=0):
-        """TRIP while the line runs at `code`. The line's stacks load TWL, so TWL settles lower at
-        high codes and the replica's onset and inverter are taken at both end codes."""
-        share = self.share(code)
-        t_wl = self.t_wl + share * (self.t_wl15 - self.t_wl)
-        t_inv = self.t_inv + share * (self.t_inv15 - self.t_inv)
-        return t_wl + self.alpha * self.c_rbl * self.swing() / self.i_cell + t_inv
+        """TRIP while the line runs at `code`. The line's stacks load TWL, so its onset and the
+        firing cells' drive are taken at both end codes and follow the ramp's time in between."""
+        t_wl = self.t_wl + self.share(code) * (self.t_wl15 - self.t_wl)
+        return t_wl + self.discharge(code) + self.t_inv
 
     def column(self):
         return self.t_wl_column + self.c_rbl * self.swing() / self.i_cell
+
+    def margin(self, code):
+        """SE less TRIP in a fire cycle; positive where SE is late."""
+        return self.line(code) - self.replica(code)
 
     def droop(self, t):
         return UNSELECTED_CELLS * self.i_leak * t / self.c_rbl
@@ -179,17 +206,13 @@ def timing(block):
     t_0 = block.ramp_code0 - k / i_base
 
     alpha = block.c_replica / (REPLICA_CELLS * block.c_rbl)
-    discharge = alpha * block.c_rbl * (block.vdd - block.v_trip) / block.i_cell
-    t_wl = block.replica_cross - discharge
-    t_wl15 = block.replica_cross15 - discharge
-    # the selected row's wordline has a driver of its own, so its onset is taken apart from TWL's
-    t_wl_column = block.column_cross - block.c_rbl * (block.vdd - block.v_trip) / block.i_cell
     return Timing(
         vdd=block.vdd, v_trip=block.v_trip, i_base=i_base, i_unit=i_unit, t_0=t_0, k=k,
-        buffer_code0=block.buffer_code0, buffer_code15=block.buffer_code15, t_wl=t_wl, t_wl15=t_wl15,
-        t_wl_column=t_wl_column, alpha=alpha,
-        c_rbl=block.c_rbl, i_cell=block.i_cell, i_leak=block.i_leak, t_inv=block.t_inv, t_inv15=block.t_inv15,
-        cell_volts=block.cell_volts, cell_amps=block.cell_amps,
+        buffer_code0=block.buffer_code0, buffer_code15=block.buffer_code15,
+        read_offset0=block.read_offset0, read_offset15=block.read_offset15,
+        t_wl=block.t_wl, t_wl15=block.t_wl15, drive0=block.drive0, drive15=block.drive15,
+        t_wl_column=block.t_wl_column, alpha=alpha, c_rbl=block.c_rbl, i_cell=block.i_cell,
+        i_leak=block.i_leak, t_inv=block.t_inv, cell_volts=block.cell_volts, cell_amps=block.cell_amps,
     )
 
 
@@ -305,6 +328,6 @@ def guaranteed_change(temperatures, blocks, direction=1, grid=5.0):
 def held_code_read(cold, hot, code=None):
     """Code calibrated on the cold terms and the gaps it gives on the hot terms."""
     held = calibrated_code(cold) if code is None else code
-    t_se = hot.line(held)
+    t_se = hot.read_line(held)
     zero, one = hot.gaps(t_se)
     return held, t_se, zero, one

@@ -15,7 +15,7 @@ import numpy as np
 from levwake import model
 from levwake.figures import InputError, format_value
 from levwake.schedule import ScheduleError
-from levwake.waves import WaveError, crossings, falling, read_waves, rising
+from levwake.waves import WaveError, crossings, falling, integrate, read_waves, rising, sample
 
 ROOT = Path(__file__).resolve().parent.parent
 HD_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -27,12 +27,23 @@ LEAF_CELLS = (
 )
 CAP_BIASES = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0)
 AC_HZ = 1e6
-TRAN_STOP_NS = 5.5
-RL_RISE_NS = 1.5
+# the first edge waits for the operating point to settle, which at ff, 1.98 V, -40 C starts from a
+# state no circuit reaches (clock node at 0.92 V, bitlines at 0.1 V) when true gmin stepping ends
+FIRST_EDGE_NS = 6.0
+TRAN_STOP_NS = FIRST_EDGE_NS + 4.0
+RL_RISE_NS = FIRST_EDGE_NS
+# a precharged node must be this close to vdd when twl starts to rise, taken at TWL_START of vdd,
+# below every device's threshold, because by half vdd the line's ramp has begun to fall
+PRECHARGE_TOLERANCE = 0.01
+TWL_START = 0.1
 ROWS = 16
 SED_FILE = "model_sed.txt"
 PS = 1e-12
 NS = 1e-9
+# TWL's edge counts as done at this share of vdd, and the onset's integral runs as long again
+EDGE_DONE = 0.9
+# shortest window over which the firing cells' drive is averaged
+DRIVE_WINDOW_PS = 50
 
 
 class BenchError(Exception):
@@ -150,21 +161,37 @@ def dc_deck(settings, temperatures):
     return "\n".join(lines) + "\n"
 
 
-# transient deck: the timing wordline, the replica, column 0 and the delay line at each code
+# timing path decks: the race in a fire cycle, and a read with both bitlines held
 
-def tran_deck(settings, plan):
+CYCLES = {
+    # ce, ready, fire
+    "fire": (0, 0, 1),
+    "read": (1, 1, 0),
+}
+RACE_NETS = "twl xdl.ramp se xarb.sed rblr trip xarb.tripd rbl early"
+HELD_NETS = "twl rwl0 xdl.ramp xarb.sed i(vhold_rbl) i(vhold_rblr)"
+
+
+def path_deck(settings, plan, cycle):
     """The predecoder, the timing line's and row 0's drivers, the drawn column pair, the delay line
-    and the arbiter, with the slice's loads, for one read of row 0."""
+    and the arbiter, with the slice's loads. A fire cycle races the replica as the search does; a
+    read of row 0 holds both bitlines at vdd, so the sources' currents show the firing cells and
+    row 0's cell turning on, and SE is timed with the columns' sense-enable gates open."""
     rise = RL_RISE_NS
+    ce, ready, fire = CYCLES[cycle]
     rwl = " ".join(["rwl0"] + ["0"] * (ROWS - 1))
     wwl = " ".join(["0"] * ROWS)
-    lines = ["* levwake model: timing path block simulations"] + header_lines(settings) + [
+    held = cycle == "read"
+    lines = [f"* levwake model: timing path in a {cycle} cycle"] + header_lines(settings) + [
         f".include {Path(settings['PDK_ROOT']) / HD_SPICE}",
         "vvdd vdd 0 {vdd}",
-        "* one read of row 0; precharge and the wordlines follow the clock as in the macro",
+        "* precharge and the wordlines follow the clock as in the macro",
         f"vclk clksrc 0 pwl(0 0 {rise}n 0 {rise + 0.1}n {{vdd}})",
         "xdrv_clk clksrc 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2",
-        "xpre clk vdd 0 0 0 0 0 vdd 0 twl rl0 rl1 rl2 rl3 tl wl0 wl1 wl2 wl3 row0 row1 row2 row3 pcb wen wenb rdy"
+        f"vce ce 0 {{{ce} * vdd}}",
+        f"vready ready 0 {{{ready} * vdd}}",
+        f"vfire fire 0 {{{fire} * vdd}}",
+        "xpre clk ce 0 0 0 0 0 ready fire twl rl0 rl1 rl2 rl3 tl wl0 wl1 wl2 wl3 row0 row1 row2 row3 pcb wen wenb rdy"
         " vdd 0 levwake_predecoder",
         "* timing line and row 0 drivers, with the other drivers on their lines",
         "xwlt tl 0 vdd twl wwlt vdd 0 levwake_wl_driver",
@@ -194,8 +221,10 @@ def tran_deck(settings, plan):
     lines += ["* precharge gates of the 15 other columns on pcb"]
     lines += [f"xpg{column} vdd pcb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"
               for column in range(1, ROWS)]
+    lines += [f"xcp vdd vdd rbl so {rwl} {wwl} twl pcb rblr trip vdd 0 levwake_colpair"]
+    if held:
+        lines += ["* both read bitlines held at vdd", "vhold_rbl rbl 0 {vdd}", "vhold_rblr rblr 0 {vdd}"]
     lines += [
-        f"xcp vdd vdd rbl so {rwl} {wwl} twl pcb rblr trip vdd 0 levwake_colpair",
         "* code held by sources, altered between runs",
         "vc0 c0 0 0",
         "vc1 c1 0 0",
@@ -211,8 +240,8 @@ def tran_deck(settings, plan):
         "* row 0 holds the selected zero and every other row the leakiest data, 0",
     ]
     lines += [f".ic v(xcp.c{row}_q)=0 v(xcp.c{row}_qb)={{vdd}}" for row in range(ROWS)]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-              "save twl xdl.ramp se xarb.sed rblr trip xarb.tripd rbl so early"]
+    nets = HELD_NETS if held else RACE_NETS
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", f"save {nets}"]
     vdd = settings["SIGNOFF_VDD"]
     for temperature, codes in plan:
         lines.append(f"option temp={temperature}")
@@ -222,8 +251,38 @@ def tran_deck(settings, plan):
                 lines.append(f"alter vc{bit} dc={level}")
             lines += [
                 f"tran 2p {TRAN_STOP_NS}n 0 10p",
-                f"wrdata tran_{tag(temperature)}_{code}.txt twl xdl.ramp se xarb.sed rblr trip xarb.tripd rbl so early",
+                f"wrdata {cycle}_{tag(temperature)}_{code}.txt {nets}",
             ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def inverter_deck(settings, slopes):
+    """The replica's skewed inverter alone: rblr driven down at the slope the firing cells give it
+    at the trip point, TRIP taken where the arbiter's latch sees it, precharge and wordlines off."""
+    zeros = " ".join(["0"] * ROWS)
+    start = FIRST_EDGE_NS
+    lines = ["* levwake model: replica sense inverter alone"] + header_lines(settings) + [
+        "vvdd vdd 0 {vdd}",
+        "vrbl rbl 0 {vdd}",
+        "* ramp of slope v(slope) in V/ns from vdd, altered for each temperature",
+        "vslope slope 0 1",
+        f"bdrive rblr 0 v = max(0, {{vdd}} - v(slope) * 1e9 * max(0, time - {start}n))",
+        f"xcp vdd vdd rbl so {zeros} {zeros} 0 vdd rblr trip vdd 0 levwake_colpair",
+        "* trip drives the arbiter's input, as in the race, with se held low",
+        f"varb arbrst 0 pwl(0 {{vdd}} {start - 0.3}n {{vdd}} {start - 0.2}n 0)",
+        "xarb 0 trip arbrst early vdd 0 levwake_arbiter",
+        ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+        "save rblr xarb.tripd",
+    ]
+    for temperature, slope in slopes:
+        stop = start + settings["SIGNOFF_VDD"] / slope + 1.0
+        lines += [
+            f"option temp={temperature}",
+            f"alter vslope dc={slope:.6g}",
+            f"tran 2p {stop:.3f}n 0 10p",
+            f"wrdata inverter_{tag(temperature)}.txt rblr xarb.tripd",
+        ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -270,23 +329,24 @@ def line_deck(settings, temperature):
     ] + sense_gate_copies("rdy") + [
         "xarb se trip vdd early vdd 0 levwake_arbiter",
         ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-        "save twl se xarb.sed",
+        "save twl se xarb.sed xdl.ramp",
         f"option temp={temperature}",
     ]
     vdd = settings["SIGNOFF_VDD"]
     for code in range(model.CODES):
         for bit in range(4):
             lines.append(f"alter vc{bit} dc={vdd if code >> bit & 1 else 0}")
-        lines += [f"tran 2p {TRAN_STOP_NS}n 0 10p", f"wrdata line_{code}.txt twl xarb.sed"]
+        lines += [f"tran 2p {TRAN_STOP_NS}n 0 10p", f"wrdata line_{code}.txt twl xarb.sed xdl.ramp"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def line_delay(path, vdd):
     wave = read_waves(path)
-    wave.require(["twl", "xarb.sed"])
+    wave.require(["twl", "xarb.sed", "xdl.ramp"])
     half = vdd / 2
-    twl = first_after(rising(wave.time, wave["twl"], half), RL_RISE_NS * NS, "TWL rise", path)
+    twl = twl_rise(wave, vdd, path)
+    check_precharged(wave, twl_start(wave, vdd, path), vdd, ["xdl.ramp"], path)
     return first_after(rising(wave.time, wave["xarb.sed"], half), twl, "SE rise at the arbiter", path) - twl
 
 
@@ -336,6 +396,28 @@ def mean_capacitance(values, net, name):
     return float(np.mean(caps))
 
 
+def twl_rise(wave, vdd, path):
+    """TWL's rise at half vdd; the first edge of every deck comes after its settling time."""
+    return first_after(rising(wave.time, wave["twl"], vdd / 2), (FIRST_EDGE_NS - 0.5) * NS, "TWL rise", path)
+
+
+def twl_start(wave, vdd, path):
+    return first_after(rising(wave.time, wave["twl"], TWL_START * vdd), (FIRST_EDGE_NS - 0.5) * NS, "TWL start", path)
+
+
+def check_precharged(wave, start, vdd, nets, path):
+    """Every precharged node within PRECHARGE_TOLERANCE of vdd at `start`, where TWL starts to rise,
+    so that a run that started from a failed operating point and has not settled is refused."""
+    low = []
+    for net in nets:
+        level = sample(wave.time, wave[net], start, path)
+        if level < vdd * (1 - PRECHARGE_TOLERANCE):
+            low.append(f"{net} {level:.3f} V")
+    if low:
+        raise BenchError(f"{path}: not precharged at {start / NS:.3f} ns, where TWL starts to rise "
+                         f"(vdd {vdd:.3f} V): {', '.join(low)}")
+
+
 def first_after(times, start, what, path):
     later = times[times > start]
     if not len(later):
@@ -344,55 +426,128 @@ def first_after(times, start, what, path):
 
 
 def path_times(path, vdd, v_trip):
-    """Crossing times of one transient of the timing path, from TWL at half VDD. SE and TRIP are
+    """Crossing times of one fire cycle of the timing path, from TWL at half VDD. SE and TRIP are
     taken where the arbiter's latches see them, after its matched input inverters."""
     wave = read_waves(path)
-    wave.require(["twl", "xdl.ramp", "se", "xarb.sed", "rblr", "trip", "xarb.tripd", "rbl", "so", "early"])
+    wave.require(["twl", "xdl.ramp", "se", "xarb.sed", "rblr", "trip", "xarb.tripd", "rbl", "early"])
     time = wave.time
     if time[-1] < TRAN_STOP_NS * NS * (1 - 1e-6):
         raise BenchError(f"{path}: ends at {time[-1]:.3e} s, run cut short")
     half = vdd / 2
-    twl = first_after(rising(time, wave["twl"], half), RL_RISE_NS * NS, "TWL rise", path)
+    twl = twl_rise(wave, vdd, path)
+    check_precharged(wave, twl_start(wave, vdd, path), vdd, ["rbl", "rblr", "xdl.ramp"], path)
     ramp = first_after(falling(time, wave["xdl.ramp"], v_trip), twl, "ramp crossing", path)
     se = first_after(rising(time, wave["xarb.sed"], half), twl, "SE rise at the arbiter", path)
     replica = first_after(falling(time, wave["rblr"], v_trip), twl, "replica bitline crossing", path)
     trip = first_after(rising(time, wave["xarb.tripd"], half), twl, "TRIP rise at the arbiter", path)
-    column = first_after(falling(time, wave["rbl"], v_trip), twl, "column bitline crossing", path)
     early = wave["early"][-1] > half
-    return {
-        "ramp": ramp - twl, "se": se - twl, "replica": replica - twl, "trip": trip - twl,
-        "column": column - twl, "early": bool(early),
-    }
+    return {"ramp": ramp - twl, "se": se - twl, "replica": replica - twl, "trip": trip - twl, "early": bool(early)}
+
+
+def onset(time, current, start, settled, reference):
+    """Time at which a step of the reference current, starting there, would have moved the same
+    charge by `settled` as the measured current did from `start`."""
+    return settled - integrate(time, current, start, settled) / reference
+
+
+def held_times(path, vdd, i_firing, i_column, discharge):
+    """From a read with both bitlines held: the firing cells' onset and their drive over the
+    discharge, row 0's onset, and SE at the arbiter, all from TWL at half VDD.
+
+    The onset is taken where the access devices conduct, counted in charge: the current that the
+    held bitline's source delivers is integrated from TWL at half VDD until TWL has finished its
+    edge, and the onset lies where a step of the DC current would have moved the same charge. The
+    charge that TWL couples into rblr over its edge is counted with it."""
+    wave = read_waves(path)
+    wave.require(["twl", "rwl0", "xdl.ramp", "xarb.sed", "i(vhold_rbl)", "i(vhold_rblr)"])
+    time = wave.time
+    if time[-1] < TRAN_STOP_NS * NS * (1 - 1e-6):
+        raise BenchError(f"{path}: ends at {time[-1]:.3e} s, run cut short")
+    twl = twl_rise(wave, vdd, path)
+    check_precharged(wave, twl_start(wave, vdd, path), vdd, ["xdl.ramp"], path)
+    edge_end = first_after(rising(time, wave["twl"], EDGE_DONE * vdd), twl, "TWL settling", path)
+    settled = edge_end + (edge_end - twl)
+    firing = -wave["i(vhold_rblr)"]
+    t_wl = onset(time, firing, twl, settled, i_firing)
+    stop = max(t_wl + discharge, settled + DRIVE_WINDOW_PS * PS)
+    drive = integrate(time, firing, settled, stop) / (stop - settled) / i_firing
+
+    rwl = first_after(rising(time, wave["rwl0"], vdd / 2), twl - 0.5 * NS, "RWL rise", path)
+    column_end = first_after(rising(time, wave["rwl0"], EDGE_DONE * vdd), rwl, "RWL settling", path)
+    column_settled = column_end + (column_end - rwl)
+    t_column = onset(time, -wave["i(vhold_rbl)"], rwl, column_settled, i_column) + (rwl - twl)
+    se = first_after(rising(time, wave["xarb.sed"], vdd / 2), twl, "SE rise at the arbiter", path)
+    return {"t_wl": t_wl - twl, "drive": drive, "t_wl_column": t_column - twl, "se": se - twl}
+
+
+def inverter_delay(path, vdd, v_trip):
+    """From rblr at the trip point to TRIP at the arbiter's latch, rblr driven down alone."""
+    wave = read_waves(path)
+    wave.require(["rblr", "xarb.tripd"])
+    time = wave.time
+    start = (FIRST_EDGE_NS - 0.5) * NS
+    check_precharged(wave, FIRST_EDGE_NS * NS, vdd, ["rblr"], path)
+    crossing = first_after(falling(time, wave["rblr"], v_trip), start, "rblr crossing", path)
+    trip = first_after(rising(time, wave["xarb.tripd"], vdd / 2), start, "TRIP rise at the arbiter", path)
+    if trip < crossing:
+        raise BenchError(f"{path}: TRIP rose before rblr reached the trip point")
+    return trip - crossing
 
 
 def block_figures(folder, values, temperature, vdd):
     name = tag(temperature)
     folder = Path(folder)
     v_trip = trip_point(folder / f"trip_{name}.txt", vdd)
-    code0 = path_times(folder / f"tran_{name}_0.txt", vdd, v_trip)
-    code15 = path_times(folder / f"tran_{name}_15.txt", vdd, v_trip)
+    code0 = path_times(folder / f"fire_{name}_0.txt", vdd, v_trip)
+    code15 = path_times(folder / f"fire_{name}_15.txt", vdd, v_trip)
     curve = read_waves(folder / f"cell_on_{name}.txt")
     leak = max(current_at(folder / f"cell_leak0_{name}.txt", vdd), current_at(folder / f"cell_leak1_{name}.txt", vdd))
-    return model.BlockFigures(
+    i_cell = effective_current(folder / f"cell_on_{name}.txt", v_trip, vdd)
+    i_top = current_at(folder / f"cell_on_{name}.txt", vdd)
+    c_rbl = mean_capacitance(values, "rbl", name)
+    c_replica = mean_capacitance(values, "rblr", name)
+    discharge = c_replica * (vdd - v_trip) / (model.REPLICA_CELLS * i_cell)
+    held0 = held_times(folder / f"read_{name}_0.txt", vdd, model.REPLICA_CELLS * i_top, i_top, discharge)
+    held15 = held_times(folder / f"read_{name}_15.txt", vdd, model.REPLICA_CELLS * i_top, i_top, discharge)
+    inverter = folder / f"inverter_{name}.txt"
+    figures = dict(
         vdd=vdd,
         v_trip=v_trip,
-        i_cell=effective_current(folder / f"cell_on_{name}.txt", v_trip, vdd),
+        i_cell=i_cell,
         i_leak=leak,
         i_unit=effective_current(folder / f"unit_{name}.txt", v_trip, vdd),
-        c_rbl=mean_capacitance(values, "rbl", name),
-        c_replica=mean_capacitance(values, "rblr", name),
+        c_rbl=c_rbl,
+        c_replica=c_replica,
         ramp_code0=code0["ramp"],
         ramp_code15=code15["ramp"],
         buffer_code0=code0["se"] - code0["ramp"],
         buffer_code15=code15["se"] - code15["ramp"],
-        replica_cross=code0["replica"],
-        replica_cross15=code15["replica"],
-        column_cross=code0["column"],
-        t_inv=code0["trip"] - code0["replica"],
-        t_inv15=code15["trip"] - code15["replica"],
+        read_offset0=held0["se"] - code0["se"],
+        read_offset15=held15["se"] - code15["se"],
+        t_wl=held0["t_wl"],
+        t_wl15=held15["t_wl"],
+        drive0=held0["drive"],
+        drive15=held15["drive"],
+        t_wl_column=held0["t_wl_column"],
+        t_inv=inverter_delay(inverter, vdd, v_trip),
         cell_volts=tuple(curve.scale),
         cell_amps=tuple(np.abs(curve.data[:, 1])),
-    ), v_trip
+    )
+    # the race's own TRIP, printed against the model's and never used by it
+    measured = {"trip0": code0["trip"], "trip15": code15["trip"]}
+    return figures, measured
+
+
+def inverter_slopes(folder, values, temperatures, vdd):
+    """Slope of rblr at the trip point, four cells' DC current there over the replica's capacitance,
+    in V/ns."""
+    slopes = []
+    for temperature in temperatures:
+        name = tag(temperature)
+        v_trip = trip_point(Path(folder) / f"trip_{name}.txt", vdd)
+        current = model.REPLICA_CELLS * current_at(Path(folder) / f"cell_on_{name}.txt", v_trip)
+        slopes.append((temperature, current / mean_capacitance(values, "rblr", name) * NS))
+    return slopes
 
 
 # transistor calibration of the slice
@@ -484,27 +639,40 @@ def slice_times(folder, vdd):
 
 # bench
 
-def simulate_blocks(settings, folder):
+def simulate_blocks(settings, folder, line=True):
     """Block figures at every thermal temperature, and the delay line alone at every code at the
-    corner's own temperature."""
+    corner's own temperature unless line is false. Returns the temperatures, the block figures and
+    the race's own TRIP at each, and the line's delays (None without the line)."""
     vdd = settings["SIGNOFF_VDD"]
     corner_temp = settings["SIGNOFF_TEMP"]
     temperatures = sorted(set(THERMAL_TEMPS) | {corner_temp})
+    plan = [(temperature, (0, model.CODES - 1)) for temperature in temperatures]
 
     dc = folder / "model_blocks_dc.sp"
     dc.write_text(dc_deck(settings, temperatures))
     values = printed_values(run_ngspice(dc, folder))
 
-    tran = folder / "model_blocks_tran.sp"
-    tran.write_text(tran_deck(settings, [(temperature, (0, model.CODES - 1)) for temperature in temperatures]))
-    run_ngspice(tran, folder)
-    blocks = {temperature: block_figures(folder, values, temperature, vdd)[0] for temperature in temperatures}
+    for cycle in ("fire", "read"):
+        deck = folder / f"model_{cycle}.sp"
+        deck.write_text(path_deck(settings, plan, cycle))
+        run_ngspice(deck, folder)
 
-    line = folder / "model_line.sp"
-    line.write_text(line_deck(settings, corner_temp))
-    run_ngspice(line, folder)
+    inverter = folder / "model_inverter.sp"
+    inverter.write_text(inverter_deck(settings, inverter_slopes(folder, values, temperatures, vdd)))
+    run_ngspice(inverter, folder)
+
+    blocks, measured = {}, {}
+    for temperature in temperatures:
+        figures, measured[temperature] = block_figures(folder, values, temperature, vdd)
+        blocks[temperature] = model.BlockFigures(**figures)
+    if not line:
+        return temperatures, blocks, measured, None
+
+    deck = folder / "model_line.sp"
+    deck.write_text(line_deck(settings, corner_temp))
+    run_ngspice(deck, folder)
     delays = [line_delay(folder / f"line_{code}.txt", vdd) for code in range(model.CODES)]
-    return temperatures, blocks, delays
+    return temperatures, blocks, measured, delays
 
 
 def line_interpolation_error(delays):
@@ -516,34 +684,57 @@ def line_interpolation_error(delays):
     return max(abs(t_0 + k / (i_base + code * i_unit) - delay) / delay for code, delay in enumerate(delays))
 
 
+def opposite_temperature(temperature):
+    """The other end of the junction range: the cold end for a corner at or above 25 C, where the
+    typical corner's hot end is taken as its second point instead."""
+    low, high = min(THERMAL_TEMPS), max(THERMAL_TEMPS)
+    if temperature == 25:
+        return high
+    return low if temperature > 25 else high
+
+
+def calibrate_slice(settings, folder, temperature):
+    folder.mkdir(exist_ok=True)
+    deck = folder / "slice.sp"
+    deck.write_text(slice_deck(settings, folder, temperature=temperature))
+    run_ngspice(deck, folder)
+    return slice_times(folder, settings["SIGNOFF_VDD"])
+
+
+def point_figures(timing, transistor_code, transistor_se, suffix):
+    """The model against one slice calibration: codes, the model's SE less TRIP at its right code,
+    and the SE error at the slice's code."""
+    model_code = model.calibrated_code(timing)
+    right = model.right_code(timing)
+    at_slice = timing.read_line(transistor_code)
+    return [
+        (f"model_code{suffix}", model_code),
+        (f"transistor_code{suffix}", transistor_code),
+        (f"se_minus_trip_ps{suffix}", timing.margin(right) / PS if right >= 0 else timing.margin(0) / PS),
+        (f"se_error_pct{suffix}", abs(at_slice - transistor_se) / transistor_se * 100),
+        (f"model_se_ps{suffix}", at_slice / PS),
+        (f"transistor_se_ps{suffix}", transistor_se / PS),
+    ], model_code - transistor_code
+
+
 def measure(settings, stdout):
     folder = Path(settings["SIGNOFF_DIR"])
-    vdd = settings["SIGNOFF_VDD"]
     corner_temp = settings["SIGNOFF_TEMP"]
-    temperatures, blocks, delays = simulate_blocks(settings, folder)
+    opposite = opposite_temperature(corner_temp)
+    temperatures, blocks, measured, delays = simulate_blocks(settings, folder)
     ordered = [blocks[temperature] for temperature in temperatures]
     timing = model.timing(blocks[corner_temp])
     monotonic = int(all(later < earlier for earlier, later in zip(delays, delays[1:])))
 
-    slice_dir = folder / "slice"
-    slice_dir.mkdir(exist_ok=True)
-    deck = slice_dir / "slice.sp"
-    deck.write_text(slice_deck(settings, slice_dir))
-    run_ngspice(deck, slice_dir)
-    transistor_code, transistor_se = slice_times(slice_dir, vdd)
+    # the slice searched at the corner's temperature and at the other end of the junction range
+    own, own_difference = point_figures(timing, *calibrate_slice(settings, folder / "slice", corner_temp), "")
+    other, other_difference = point_figures(model.timing(blocks[opposite]), *calibrate_slice(
+        settings, folder / f"slice_{tag(opposite)}", opposite), "_opposite")
+    worst = own_difference if abs(own_difference) >= abs(other_difference) else other_difference
 
-    model_code = model.calibrated_code(timing)
-    model_se = timing.line(model_code)
-    error = abs(model_se - transistor_se) / transistor_se * 100
-
-    out = [
-        ("se_error_pct", error),
-        ("model_code", model_code),
-        ("transistor_code", transistor_code),
-        ("code_difference", model_code - transistor_code),
-        ("model_se_ps", model_se / PS),
-        ("transistor_se_ps", transistor_se / PS),
-        ("replica_ps", timing.replica(model_code) / PS),
+    out = own + other + [
+        ("code_difference", worst),
+        ("opposite_temp", opposite),
         ("crossing_code", model.crossing_code(timing)),
         ("monotonic", monotonic),
         ("line_interpolation_error_pct", line_interpolation_error(delays) * 100),
@@ -553,8 +744,15 @@ def measure(settings, stdout):
         ("i_leak_na", timing.i_leak / 1e-9),
         ("v_trip_mv", timing.v_trip * 1e3),
         ("t_wl_ps", timing.t_wl / PS),
+        ("t_wl15_ps", timing.t_wl15 / PS),
+        ("drive0", timing.drive0),
+        ("drive15", timing.drive15),
+        ("t_inv_ps", timing.t_inv / PS),
+        ("discharge_ps", timing.discharge() / PS),
+        ("read_offset0_ps", timing.read_offset0 / PS),
+        ("read_offset15_ps", timing.read_offset15 / PS),
         ("t_0_ps", timing.t_0 / PS),
-        ("droop_mv", timing.droop(model_se) * 1e3),
+        ("droop_mv", timing.droop(timing.read_line(model.calibrated_code(timing))) * 1e3),
         ("drift_codes_per_k", model.drift_per_kelvin(temperatures, ordered, corner_temp)),
     ]
     # from every calibration temperature; a change that the junction range does not exhaust is
@@ -570,8 +768,14 @@ def measure(settings, stdout):
         out.append((f"model_line_{code}_ps", timing.line(code) / PS))
         out.append((f"model_trip_{code}_ps", timing.replica(code) / PS))
     for temperature in temperatures:
-        out.append((f"model_right_{tag(temperature)}", model.right_code(model.timing(blocks[temperature]))))
-        out.append((f"crossing_{tag(temperature)}", model.crossing_code(model.timing(blocks[temperature]))))
+        name = tag(temperature)
+        at = model.timing(blocks[temperature])
+        out.append((f"model_right_{name}", model.right_code(at)))
+        out.append((f"crossing_{name}", model.crossing_code(at)))
+        out.append((f"v_trip_mv_{name}", at.v_trip * 1e3))
+        # the model's TRIP against the race deck's own, at both end codes
+        out.append((f"trip_error0_ps_{name}", (at.replica(0) - measured[temperature]["trip0"]) / PS))
+        out.append((f"trip_error15_ps_{name}", (at.replica(model.CODES - 1) - measured[temperature]["trip15"]) / PS))
     print_figures(out, stdout)
 
 

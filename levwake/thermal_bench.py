@@ -41,7 +41,7 @@ def measure(settings, stdout):
     if read_temp <= CALIBRATION_TEMP:
         raise InputError(f"the corner's {read_temp} C is not hotter than the calibration at {CALIBRATION_TEMP} C")
 
-    _, blocks, _ = simulate_blocks(settings, folder)
+    _, blocks, _, _ = simulate_blocks(settings, folder, line=False)
     cold = model.timing(blocks[CALIBRATION_TEMP])
     hot = model.timing(blocks[read_temp])
     model_code, model_se, model_zero, model_one = model.held_code_read(cold, hot)

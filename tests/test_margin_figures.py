@@ -81,11 +81,22 @@ def write_wave(folder, zero_at_se=0.675, one_at_se=1.785, ready_ns=440.5, se_in_
     (Path(folder) / margin_figures.WAVE_FILE).write_text("\n".join(lines) + "\n")
 
 
-def write_trip(folder, trip=0.8, outputs=None):
-    inputs = [0.0, trip - 0.1, trip + 0.1, VDD]
-    outputs = outputs or [VDD, VDD, 0.0, 0.0]
-    lines = [" v-sweep             v(sense_out)       "]
-    lines += [f" {x: .12e} {y: .12e}" for x, y in zip(inputs, outputs)]
+def write_trip(folder, trip=0.8, lag_ns=0.0, peak=0.75 * VDD, glitch_ns=None, stuck_ns=None):
+    """The deck's closing transient: so0 settles high from 0 V, then rbl ramps from 0.3 VDD to
+    `peak` and back while the inverter answers `lag_ns` late."""
+    time_ns = np.linspace(0, 210, 21001)
+
+    def bitline(t_ns):
+        return np.interp(t_ns, [0, 10, 110, 210], [0.3 * VDD, 0.3 * VDD, peak, 0.3 * VDD])
+
+    output = VDD / (1 + np.exp((bitline(time_ns - lag_ns) - trip) / 0.002))
+    output = np.minimum(output, VDD * time_ns / 2)
+    if glitch_ns is not None:
+        output[np.abs(time_ns - glitch_ns) < 0.5] = 0.0
+    if stuck_ns is not None:
+        output[time_ns > stuck_ns] = 0.0
+    lines = [" time rbl sense_out"]
+    lines += [f" {t * 1e-9: .12e} {x: .12e} {y: .12e}" for t, x, y in zip(time_ns, bitline(time_ns), output)]
     (Path(folder) / margin_figures.TRIP_FILE).write_text("\n".join(lines) + "\n")
 
 
@@ -126,20 +137,23 @@ def test_gaps(tmp_path, zero_at_se, one_at_se, trip, zero_gap, one_gap, margin):
                              "access_ns", "replica_ratio"]
 
 
-def test_trip_point_interpolates(tmp_path):
+@pytest.mark.parametrize("lag_ns", [0.0, 0.3, 2.0])
+def test_trip_point_lag_cancels(tmp_path, lag_ns):
     write_wave(tmp_path)
-    write_trip(tmp_path, 0.8, [VDD, 1.5, 0.0, 0.0])
-    status, figures, _ = run(tmp_path)
-    assert figures["trip_mv"][0] == pytest.approx(700.0 + 200.0 * 0.6 / 1.5, abs=0.01)
+    write_trip(tmp_path, 0.8, lag_ns=lag_ns)
+    status, figures, stderr = run(tmp_path)
+    assert status == 0, stderr
+    assert figures["trip_mv"][0] == pytest.approx(800.0, abs=0.05)
 
 
 @pytest.mark.parametrize(
-    "outputs, message",
-    [([VDD, VDD, VDD, VDD], "crosses vdd/2 0 times"), ([VDD, 0.0, VDD, 0.0], "crosses vdd/2 3 times")],
+    "changes, message",
+    [({"peak": 0.7}, "falls through vdd/2 0 times"), ({"stuck_ns": 150.0}, "rises through vdd/2 0 times"),
+     ({"glitch_ns": 30.0}, "falls through vdd/2 2 times")],
 )
-def test_trip_point_not_found(tmp_path, outputs, message):
+def test_trip_point_not_found(tmp_path, changes, message):
     write_wave(tmp_path)
-    write_trip(tmp_path, 0.8, outputs)
+    write_trip(tmp_path, 0.8, **changes)
     status, figures, stderr = run(tmp_path)
     assert status == 1
     assert list(figures) == ["code", "search_in_range", "access_ns", "replica_ratio"]

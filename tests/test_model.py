@@ -20,13 +20,11 @@ def figures(**changes):
         vdd=1.8, v_trip=0.9, i_cell=100 * UA, i_leak=0.1e-9, i_unit=i_unit,
         c_rbl=25 * FF, c_replica=4 * 1.5 * 25 * FF,
         ramp_code0=50 * PS + k / i_base, ramp_code15=50 * PS + k / (i_base + 15 * i_unit),
-        buffer_code0=100 * PS, buffer_code15=100 * PS,
-        replica_cross=100 * PS + 1.5 * 25 * FF * 0.9 / (100 * UA), column_cross=400 * PS, t_inv=60 * PS,
+        buffer_code0=100 * PS, buffer_code15=100 * PS, read_offset0=0.0, read_offset15=0.0,
+        t_wl=100 * PS, t_wl15=100 * PS, drive0=1.0, drive15=1.0, t_wl_column=175 * PS, t_inv=60 * PS,
     )
     values["cell_volts"] = tuple(np.linspace(0, 1.8, 181))
     values["cell_amps"] = tuple(np.full(181, 100 * UA))
-    values["replica_cross15"] = values["replica_cross"]
-    values["t_inv15"] = values["t_inv"]
     values.update(changes)
     return model.BlockFigures(**values)
 
@@ -39,7 +37,12 @@ def with_trip(time, **changes):
     """Figures whose replica time t_R is exactly `time`, by the replica's onset."""
     base = figures(**changes)
     shift = time - model.timing(base).replica()
-    return figures(replica_cross=base.replica_cross + shift, replica_cross15=base.replica_cross15 + shift, **changes)
+    return figures(**{**changes, "t_wl": base.t_wl + shift, "t_wl15": base.t_wl15 + shift})
+
+
+def scaled(block, **factors):
+    return model.BlockFigures(**{**block.__dict__, **{name: factor * getattr(block, name)
+                                                      for name, factor in factors.items()}})
 
 
 def test_line_follows_its_equation():
@@ -73,19 +76,41 @@ def test_code_at_the_ends(trip, right):
 
 
 def test_later_replica_lowers_the_code():
-    # a factor of 2 on the replica's crossing or a swapped sign of the inverter term must move the code
     base = with_trip((line(8) + line(9)) / 2)
-    later = model.BlockFigures(**{**base.__dict__, "replica_cross": 2 * base.replica_cross,
-                                  "replica_cross15": 2 * base.replica_cross15})
-    slower_inverter = model.BlockFigures(**{**base.__dict__, "t_inv": 2 * base.t_inv, "t_inv15": 2 * base.t_inv15})
+    later = model.BlockFigures(**{**base.__dict__, "t_wl": base.t_wl + 50 * PS, "t_wl15": base.t_wl15 + 50 * PS})
+    slower_inverter = scaled(base, t_inv=2)
     assert model.right_code(model.timing(later)) < model.right_code(model.timing(base))
     assert model.right_code(model.timing(slower_inverter)) < model.right_code(model.timing(base))
+
+
+@pytest.mark.parametrize("factors, sign", [
+    ({"i_cell": 2.0}, 1),
+    ({"c_replica": 0.5}, 1),
+    ({"drive0": 0.8, "drive15": 0.8}, -1),
+    ({"v_trip": 0.8}, -1),
+    ({"i_cell": 0.5}, -1),
+])
+def test_physical_terms_move_the_code(factors, sign):
+    # TRIP follows the cell current, the replica's load and the trip point, so each moves the code
+    base = with_trip((line(7) + line(8)) / 2)
+    right = model.right_code(model.timing(base))
+    moved = model.right_code(model.timing(scaled(base, **factors)))
+    assert (moved - right) * sign > 0
+
+
+def test_discharge_follows_its_equation():
+    base = figures()
+    heavy = model.timing(scaled(base, c_replica=2))
+    timing = model.timing(base)
+    assert heavy.alpha == pytest.approx(2 * timing.alpha)
+    assert heavy.replica() - timing.replica() == pytest.approx(timing.discharge())
+    assert timing.discharge() == pytest.approx(1.5 * 25 * FF * 0.9 / (100 * UA))
 
 
 def test_replica_follows_the_code_between_its_end_codes():
     # TRIP 20 ps later at code 15 than at code 0, and in between as the ramp's time
     base = figures()
-    loaded = model.timing(figures(replica_cross15=base.replica_cross + 20 * PS))
+    loaded = model.timing(figures(t_wl15=base.t_wl + 20 * PS))
     assert loaded.replica(15) - loaded.replica(0) == pytest.approx(20 * PS)
     share = (line(7) - line(0)) / (line(15) - line(0))
     assert loaded.replica(7) - loaded.replica(0) == pytest.approx(share * 20 * PS)
@@ -93,17 +118,35 @@ def test_replica_follows_the_code_between_its_end_codes():
     trip = (line(8) + line(9)) / 2
     flat = model.timing(with_trip(trip))
     moving = with_trip(trip)
-    moving = model.timing(model.BlockFigures(**{**moving.__dict__, "replica_cross15": moving.replica_cross15 + 40 * PS}))
+    moving = model.timing(model.BlockFigures(**{**moving.__dict__, "t_wl15": moving.t_wl15 + 40 * PS}))
     assert model.right_code(moving) < model.right_code(flat)
 
 
-def test_replica_onset_takes_what_the_discharge_leaves():
-    # the onset is the replica's measured crossing less its discharge, so a heavier load measured
-    # at the same crossing leaves TRIP where it was
-    base = with_trip((line(8) + line(9)) / 2)
-    heavy = model.BlockFigures(**{**base.__dict__, "c_replica": 2 * base.c_replica})
-    assert model.timing(heavy).alpha == pytest.approx(2 * model.timing(base).alpha)
-    assert model.timing(heavy).replica() == pytest.approx(model.timing(base).replica())
+def test_weaker_drive_at_high_codes_slows_the_replica():
+    timing = model.timing(figures(drive15=0.9))
+    assert timing.replica(0) == pytest.approx(model.timing(figures()).replica(0))
+    assert timing.discharge(15) == pytest.approx(timing.discharge(0) / 0.9)
+
+
+def test_margin_is_se_less_trip():
+    timing = model.timing(with_trip((line(6) + line(7)) / 2))
+    right = model.right_code(timing)
+    assert timing.margin(right) > 0 > timing.margin(right + 1)
+    assert timing.margin(right) == pytest.approx((line(6) - line(7)) / 2)
+
+
+def test_read_adds_its_offset_to_the_fire_cycle():
+    timing = model.timing(figures(read_offset0=10 * PS, read_offset15=4 * PS))
+    assert timing.read_line(0) - timing.line(0) == pytest.approx(10 * PS)
+    assert timing.read_line(15) - timing.line(15) == pytest.approx(4 * PS)
+    # the search judges fire cycles, so the offset leaves the code alone
+    assert model.right_code(timing) == model.right_code(model.timing(figures()))
+
+
+@pytest.mark.parametrize("drive", [0.3, 2.0, float("nan")])
+def test_drive_far_from_its_dc_current_fails(drive):
+    with pytest.raises(model.ModelError):
+        figures(drive15=drive)
 
 
 def test_droop_and_gaps():
@@ -160,7 +203,7 @@ def thermal_pair(codes_per_kelvin):
 def test_interpolation_is_linear_in_temperature():
     temps, blocks = thermal_pair(-0.02)
     middle = model.interpolate(temps, blocks, 25.0)
-    assert middle.replica_cross == pytest.approx(0.75 * blocks[0].replica_cross + 0.25 * blocks[1].replica_cross)
+    assert middle.t_wl == pytest.approx(0.75 * blocks[0].t_wl + 0.25 * blocks[1].t_wl)
 
 
 def test_interpolation_outside_range_fails():
@@ -207,7 +250,7 @@ def test_held_code_read():
     cold, hot = model.timing(blocks[0]), model.timing(blocks[1])
     held, t_se, zero, one = model.held_code_read(cold, hot)
     assert held == model.calibrated_code(cold)
-    assert t_se == pytest.approx(hot.line(held))
+    assert t_se == pytest.approx(hot.read_line(held))
     assert (zero, one) == pytest.approx(hot.gaps(t_se))
 
 
@@ -312,3 +355,93 @@ def test_guaranteed_rise_takes_the_worst_calibration():
     assert rise is not None and 35 < rise < 65
     # cooling never runs out when the code falls with heating
     assert model.guaranteed_change(temps, blocks, direction=-1) is None
+
+
+# readers of the timing-path decks
+
+NS = 1e-9
+
+
+def write_wave(path, time, columns):
+    names = " ".join(columns)
+    rows = zip(time, *columns.values())
+    path.write_text(f" time {names}\n" + "".join(" ".join(f"{x:.12e}" for x in row) + "\n" for row in rows))
+
+
+def edge(time, start, width, low=0.0, high=1.8):
+    return low + (high - low) * np.clip((time - start) / width, 0, 1)
+
+
+def held_read(time, onset, drive=1.0, i_firing=400 * UA, i_column=100 * UA):
+    """A read with both bitlines held: TWL and RWL rise from 6.0 ns over 100 ps, the firing
+    cells conduct `drive` times their DC current as a step at `onset`, and row 0 at 6.12 ns."""
+    return {
+        "twl": edge(time, 6.0 * NS, 0.1 * NS),
+        "rwl0": edge(time, 6.0 * NS, 0.1 * NS),
+        "xdl.ramp": 1.8 - edge(time, 6.2 * NS, 0.5 * NS),
+        "xarb.sed": edge(time, 6.6 * NS, 0.02 * NS),
+        "i(vhold_rbl)": -i_column * (time > 6.12 * NS),
+        "i(vhold_rblr)": -drive * i_firing * (time > onset),
+    }
+
+
+def test_held_read_onsets(tmp_path):
+    time = np.linspace(0, 10 * NS, 10001)
+    write_wave(tmp_path / "read.txt", time, held_read(time, 6.08 * NS))
+    held = model_bench.held_times(tmp_path / "read.txt", 1.8, 400 * UA, 100 * UA, 300 * PS)
+    # TWL is at half VDD at 6.05 ns
+    assert held["t_wl"] == pytest.approx(30 * PS, abs=0.5 * PS)
+    assert held["t_wl_column"] == pytest.approx(70 * PS, abs=0.5 * PS)
+    assert held["drive"] == pytest.approx(1.0, rel=1e-3)
+    assert held["se"] == pytest.approx(560 * PS, abs=0.5 * PS)
+
+
+def test_held_read_drive_is_taken_against_the_dc_current(tmp_path):
+    time = np.linspace(0, 10 * NS, 10001)
+    write_wave(tmp_path / "read.txt", time, held_read(time, 6.08 * NS, drive=0.8))
+    held = model_bench.held_times(tmp_path / "read.txt", 1.8, 400 * UA, 100 * UA, 300 * PS)
+    assert held["drive"] == pytest.approx(0.8, rel=1e-3)
+    # the same charge at 0.8 of the current puts the onset later, not earlier
+    assert held["t_wl"] > 30 * PS
+
+
+def test_unsettled_bitline_is_refused(tmp_path):
+    # a failed operating point left rblr at 0.1 V, and the clock's settling did not restore it
+    time = np.linspace(0, 10 * NS, 10001)
+    columns = {
+        "twl": edge(time, 6.0 * NS, 0.1 * NS),
+        "xdl.ramp": 1.8 - edge(time, 6.2 * NS, 0.5 * NS),
+        "se": edge(time, 6.6 * NS, 0.02 * NS),
+        "xarb.sed": edge(time, 6.6 * NS, 0.02 * NS),
+        "rblr": np.full_like(time, 0.1),
+        "trip": edge(time, 6.5 * NS, 0.02 * NS),
+        "xarb.tripd": edge(time, 6.5 * NS, 0.02 * NS),
+        "rbl": np.full_like(time, 1.8),
+        "early": np.zeros_like(time),
+    }
+    write_wave(tmp_path / "fire.txt", time, columns)
+    with pytest.raises(model_bench.BenchError, match="not precharged"):
+        model_bench.path_times(tmp_path / "fire.txt", 1.8, 0.9)
+
+    # within 1% of VDD it passes, and one step below it does not
+    columns["rblr"] = edge(time, 6.2 * NS, 0.4 * NS, low=1.8 - 0.0179, high=0.0)
+    write_wave(tmp_path / "fire.txt", time, columns)
+    assert model_bench.path_times(tmp_path / "fire.txt", 1.8, 0.9)["trip"] == pytest.approx(460 * PS, abs=PS)
+    columns["rblr"] = np.minimum(columns["rblr"], 1.8 * 0.989)
+    write_wave(tmp_path / "fire.txt", time, columns)
+    with pytest.raises(model_bench.BenchError, match="rblr"):
+        model_bench.path_times(tmp_path / "fire.txt", 1.8, 0.9)
+
+
+def test_inverter_delay(tmp_path):
+    time = np.linspace(0, 10 * NS, 10001)
+    rblr = 1.8 - edge(time, 6.0 * NS, 1.8 * NS)
+    # rblr reaches 0.9 V at 6.9 ns and TRIP follows 40 ps later
+    columns = {"rblr": rblr, "xarb.tripd": edge(time, 6.93 * NS, 0.02 * NS)}
+    write_wave(tmp_path / "inverter.txt", time, columns)
+    assert model_bench.inverter_delay(tmp_path / "inverter.txt", 1.8, 0.9) == pytest.approx(40 * PS, abs=0.5 * PS)
+
+    columns["xarb.tripd"] = edge(time, 6.8 * NS, 0.02 * NS)
+    write_wave(tmp_path / "inverter.txt", time, columns)
+    with pytest.raises(model_bench.BenchError, match="before rblr"):
+        model_bench.inverter_delay(tmp_path / "inverter.txt", 1.8, 0.9)
