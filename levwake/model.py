@@ -150,15 +150,20 @@ class Timing:
     def swing(self):
         return self.vdd - self.v_trip
 
+    def loading(self, code):
+        """The line's load on TWL between its two simulated ends. Outside codes 0 to 15 it stays at
+        the nearer end, because no code starves the line further or less."""
+        return min(max(self.share(code), 0.0), 1.0)
+
     def discharge(self, code=0):
         """Replica bitline from VDD to the trip point, alpha C_RBL (VDD - V_trip) / (d I_cell)."""
-        drive = self.drive0 + self.share(code) * (self.drive15 - self.drive0)
+        drive = self.drive0 + self.loading(code) * (self.drive15 - self.drive0)
         return self.alpha * self.c_rbl * self.swing() / (drive * self.i_cell)
 
     def replica(self, code=0):
         """TRIP while the line runs at `code`. The line's stacks load TWL, so its onset and the
         firing cells' drive are taken at both end codes and follow the ramp's time in between."""
-        t_wl = self.t_wl + self.share(code) * (self.t_wl15 - self.t_wl)
+        t_wl = self.t_wl + self.loading(code) * (self.t_wl15 - self.t_wl)
         return t_wl + self.discharge(code) + self.t_inv
 
     def column(self):

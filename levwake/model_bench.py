@@ -32,6 +32,8 @@ AC_HZ = 1e6
 FIRST_EDGE_NS = 6.0
 TRAN_STOP_NS = FIRST_EDGE_NS + 4.0
 RL_RISE_NS = FIRST_EDGE_NS
+# the inverter deck's discharge reaches the trip point within this time at every corner
+INVERTER_WINDOW_NS = 3.0
 # a precharged node must be this close to vdd when twl starts to rise, taken at TWL_START of vdd,
 # below every device's threshold, because by half vdd the line's ramp has begun to fall
 PRECHARGE_TOLERANCE = 0.01
@@ -257,31 +259,37 @@ def path_deck(settings, plan, cycle):
     return "\n".join(lines) + "\n"
 
 
-def inverter_deck(settings, slopes):
-    """The replica's skewed inverter alone: rblr driven down at the slope the firing cells give it
-    at the trip point, TRIP taken where the arbiter's latch sees it, precharge and wordlines off."""
+def inverter_deck(settings, sinks):
+    """The replica's skewed inverter alone: its own drawn bitline, released by the precharge, is
+    discharged from 6 ns by four firing cells' DC current curve times their drive, and TRIP is
+    taken where the arbiter's latch sees it. TWL stays low, so no onset or coupling enters."""
     zeros = " ".join(["0"] * ROWS)
     start = FIRST_EDGE_NS
     lines = ["* levwake model: replica sense inverter alone"] + header_lines(settings) + [
         "vvdd vdd 0 {vdd}",
         "vrbl rbl 0 {vdd}",
-        "* ramp of slope v(slope) in V/ns from vdd, altered for each temperature",
-        "vslope slope 0 1",
-        f"bdrive rblr 0 v = max(0, {{vdd}} - v(slope) * 1e9 * max(0, time - {start}n))",
-        f"xcp vdd vdd rbl so {zeros} {zeros} 0 vdd rblr trip vdd 0 levwake_colpair",
+        f"vpcb pcb 0 pwl(0 0 {start - 0.2}n 0 {start - 0.1}n {{vdd}})",
+        "* one current sink for each temperature, enabled by its own source",
+    ]
+    for temperature, volts, amps in sinks:
+        name = tag(temperature)
+        points = ", ".join(f"{volt:.4f}, {amp:.6e}" for volt, amp in zip(volts, amps))
+        lines += [f"ven_{name} en_{name} 0 0",
+                  f"bsink_{name} rblr 0 i = v(en_{name}) * (time > {start}n) * pwl(v(rblr), {points})"]
+    lines += [
+        f"xcp vdd vdd rbl so {zeros} {zeros} 0 pcb rblr trip vdd 0 levwake_colpair",
         "* trip drives the arbiter's input, as in the race, with se held low",
         f"varb arbrst 0 pwl(0 {{vdd}} {start - 0.3}n {{vdd}} {start - 0.2}n 0)",
         "xarb 0 trip arbrst early vdd 0 levwake_arbiter",
         ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
         "save rblr xarb.tripd",
     ]
-    for temperature, slope in slopes:
-        stop = start + settings["SIGNOFF_VDD"] / slope + 1.0
-        lines += [
-            f"option temp={temperature}",
-            f"alter vslope dc={slope:.6g}",
-            f"tran 2p {stop:.3f}n 0 10p",
-            f"wrdata inverter_{tag(temperature)}.txt rblr xarb.tripd",
+    for temperature, _, _ in sinks:
+        name = tag(temperature)
+        enables = [f"alter ven_{tag(other)} dc={int(other == temperature)}" for other, _, _ in sinks]
+        lines += [f"option temp={temperature}"] + enables + [
+            f"tran 2p {start + INVERTER_WINDOW_NS}n 0 10p",
+            f"wrdata inverter_{name}.txt rblr xarb.tripd",
         ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -456,8 +464,10 @@ def held_times(path, vdd, i_firing, i_column, discharge):
 
     The onset is taken where the access devices conduct, counted in charge: the current that the
     held bitline's source delivers is integrated from TWL at half VDD until TWL has finished its
-    edge, and the onset lies where a step of the DC current would have moved the same charge. The
-    charge that TWL couples into rblr over its edge is counted with it."""
+    edge, and the onset lies where a step of the settled current would have moved the same charge.
+    The charge that TWL couples into rblr over its edge is counted with it. TWL settles below VDD
+    under the line's load, so the settled current is the drive times the DC current, and the
+    model discharges the bitline at that current from the onset on."""
     wave = read_waves(path)
     wave.require(["twl", "rwl0", "xdl.ramp", "xarb.sed", "i(vhold_rbl)", "i(vhold_rblr)"])
     time = wave.time
@@ -468,9 +478,9 @@ def held_times(path, vdd, i_firing, i_column, discharge):
     edge_end = first_after(rising(time, wave["twl"], EDGE_DONE * vdd), twl, "TWL settling", path)
     settled = edge_end + (edge_end - twl)
     firing = -wave["i(vhold_rblr)"]
-    t_wl = onset(time, firing, twl, settled, i_firing)
-    stop = max(t_wl + discharge, settled + DRIVE_WINDOW_PS * PS)
+    stop = max(twl + discharge, settled + DRIVE_WINDOW_PS * PS)
     drive = integrate(time, firing, settled, stop) / (stop - settled) / i_firing
+    t_wl = onset(time, firing, twl, settled, drive * i_firing)
 
     rwl = first_after(rising(time, wave["rwl0"], vdd / 2), twl - 0.5 * NS, "RWL rise", path)
     column_end = first_after(rising(time, wave["rwl0"], EDGE_DONE * vdd), rwl, "RWL settling", path)
@@ -503,12 +513,9 @@ def block_figures(folder, values, temperature, vdd):
     curve = read_waves(folder / f"cell_on_{name}.txt")
     leak = max(current_at(folder / f"cell_leak0_{name}.txt", vdd), current_at(folder / f"cell_leak1_{name}.txt", vdd))
     i_cell = effective_current(folder / f"cell_on_{name}.txt", v_trip, vdd)
-    i_top = current_at(folder / f"cell_on_{name}.txt", vdd)
     c_rbl = mean_capacitance(values, "rbl", name)
     c_replica = mean_capacitance(values, "rblr", name)
-    discharge = c_replica * (vdd - v_trip) / (model.REPLICA_CELLS * i_cell)
-    held0 = held_times(folder / f"read_{name}_0.txt", vdd, model.REPLICA_CELLS * i_top, i_top, discharge)
-    held15 = held_times(folder / f"read_{name}_15.txt", vdd, model.REPLICA_CELLS * i_top, i_top, discharge)
+    held0, held15 = held_reads(folder, values, temperature, vdd)
     inverter = folder / f"inverter_{name}.txt"
     figures = dict(
         vdd=vdd,
@@ -538,16 +545,28 @@ def block_figures(folder, values, temperature, vdd):
     return figures, measured
 
 
-def inverter_slopes(folder, values, temperatures, vdd):
-    """Slope of rblr at the trip point, four cells' DC current there over the replica's capacitance,
-    in V/ns."""
-    slopes = []
+def held_reads(folder, values, temperature, vdd):
+    """Onsets and drive of the held reads at codes 0 and 15."""
+    name = tag(temperature)
+    folder = Path(folder)
+    v_trip = trip_point(folder / f"trip_{name}.txt", vdd)
+    i_cell = effective_current(folder / f"cell_on_{name}.txt", v_trip, vdd)
+    i_top = current_at(folder / f"cell_on_{name}.txt", vdd)
+    discharge = mean_capacitance(values, "rblr", name) * (vdd - v_trip) / (model.REPLICA_CELLS * i_cell)
+    return tuple(held_times(folder / f"read_{name}_{code}.txt", vdd, model.REPLICA_CELLS * i_top, i_top, discharge)
+                 for code in (0, model.CODES - 1))
+
+
+def inverter_sinks(folder, values, temperatures, vdd):
+    """Four firing cells' DC current against bitline voltage at each temperature, times their drive
+    at code 0 from the held read."""
+    sinks = []
     for temperature in temperatures:
-        name = tag(temperature)
-        v_trip = trip_point(Path(folder) / f"trip_{name}.txt", vdd)
-        current = model.REPLICA_CELLS * current_at(Path(folder) / f"cell_on_{name}.txt", v_trip)
-        slopes.append((temperature, current / mean_capacitance(values, "rblr", name) * NS))
-    return slopes
+        curve = read_waves(Path(folder) / f"cell_on_{tag(temperature)}.txt")
+        drive = held_reads(folder, values, temperature, vdd)[0]["drive"]
+        amps = model.REPLICA_CELLS * drive * np.abs(curve.data[:, 1])
+        sinks.append((temperature, tuple(curve.scale), tuple(amps)))
+    return sinks
 
 
 # transistor calibration of the slice
@@ -658,7 +677,7 @@ def simulate_blocks(settings, folder, line=True):
         run_ngspice(deck, folder)
 
     inverter = folder / "model_inverter.sp"
-    inverter.write_text(inverter_deck(settings, inverter_slopes(folder, values, temperatures, vdd)))
+    inverter.write_text(inverter_deck(settings, inverter_sinks(folder, values, temperatures, vdd)))
     run_ngspice(inverter, folder)
 
     blocks, measured = {}, {}
@@ -701,20 +720,30 @@ def calibrate_slice(settings, folder, temperature):
     return slice_times(folder, settings["SIGNOFF_VDD"])
 
 
-def point_figures(timing, transistor_code, transistor_se, suffix):
-    """The model against one slice calibration: codes, the model's SE less TRIP at its right code,
-    and the SE error at the slice's code."""
+def point_figures(timing, measured, transistor_code, transistor_se, suffix):
+    """The model against one slice calibration: codes, the SE error at the slice's code, and the
+    model's SE less TRIP on both sides of its right code beside its own TRIP error against the
+    race deck, so that a decision closer than that error is flagged as a tie."""
     model_code = model.calibrated_code(timing)
     right = model.right_code(timing)
     at_slice = timing.read_line(transistor_code)
-    return [
+    late = timing.margin(right) if right >= 0 else None
+    early = timing.margin(right + 1) if right + 1 < model.CODES else None
+    error = max(abs(timing.replica(0) - measured["trip0"]), abs(timing.replica(model.CODES - 1) - measured["trip15"]))
+    closest = min(abs(margin) for margin in (late, early) if margin is not None)
+    figures = [
         (f"model_code{suffix}", model_code),
         (f"transistor_code{suffix}", transistor_code),
-        (f"se_minus_trip_ps{suffix}", timing.margin(right) / PS if right >= 0 else timing.margin(0) / PS),
         (f"se_error_pct{suffix}", abs(at_slice - transistor_se) / transistor_se * 100),
         (f"model_se_ps{suffix}", at_slice / PS),
         (f"transistor_se_ps{suffix}", transistor_se / PS),
-    ], model_code - transistor_code
+    ]
+    if late is not None:
+        figures.append((f"se_minus_trip_ps{suffix}", late / PS))
+    if early is not None:
+        figures.append((f"se_minus_trip_next_ps{suffix}", early / PS))
+    figures += [(f"trip_error_ps{suffix}", error / PS), (f"tie{suffix}", int(closest <= error))]
+    return figures, model_code - transistor_code
 
 
 def measure(settings, stdout):
@@ -727,8 +756,9 @@ def measure(settings, stdout):
     monotonic = int(all(later < earlier for earlier, later in zip(delays, delays[1:])))
 
     # the slice searched at the corner's temperature and at the other end of the junction range
-    own, own_difference = point_figures(timing, *calibrate_slice(settings, folder / "slice", corner_temp), "")
-    other, other_difference = point_figures(model.timing(blocks[opposite]), *calibrate_slice(
+    own, own_difference = point_figures(timing, measured[corner_temp],
+                                        *calibrate_slice(settings, folder / "slice", corner_temp), "")
+    other, other_difference = point_figures(model.timing(blocks[opposite]), measured[opposite], *calibrate_slice(
         settings, folder / f"slice_{tag(opposite)}", opposite), "_opposite")
     worst = own_difference if abs(own_difference) >= abs(other_difference) else other_difference
 

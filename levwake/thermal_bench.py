@@ -18,13 +18,14 @@ MV = 1e3
 
 
 def read_gaps(folder, vdd):
-    """Selected-zero and leaking-one gaps of a slice run, as the margin bench takes them."""
+    """Selected-zero and leaking-one gaps of a slice run, as the margin bench takes them, and its
+    trip point."""
     schedule = read_schedule(default_path("margin"))
     wave = read_waves(Path(folder) / WAVE_FILE)
     trip = trip_point(read_waves(Path(folder) / TRIP_FILE), vdd)
     zero = trip - bitline_at_sense(wave, schedule, "selected_zero", vdd / 2)
     one = bitline_at_sense(wave, schedule, "selected_one", vdd / 2) - trip
-    return zero, one
+    return zero, one, trip
 
 
 def run_slice(settings, folder, temperature=None, held_code=None, sweep=False):
@@ -41,7 +42,7 @@ def measure(settings, stdout):
     if read_temp <= CALIBRATION_TEMP:
         raise InputError(f"the corner's {read_temp} C is not hotter than the calibration at {CALIBRATION_TEMP} C")
 
-    _, blocks, _, _ = simulate_blocks(settings, folder, line=False)
+    temperatures, blocks, _, _ = simulate_blocks(settings, folder, line=False)
     cold = model.timing(blocks[CALIBRATION_TEMP])
     hot = model.timing(blocks[read_temp])
     model_code, model_se, model_zero, model_one = model.held_code_read(cold, hot)
@@ -52,7 +53,11 @@ def measure(settings, stdout):
     code, _ = slice_times(cold_dir, vdd)
     hot_dir = folder / f"slice_{tag(read_temp)}_held"
     run_slice(settings, hot_dir, held_code=code, sweep=True)
-    zero, one = read_gaps(hot_dir, vdd)
+    zero, one, trip = read_gaps(hot_dir, vdd)
+    ordered = [blocks[temperature] for temperature in temperatures]
+    covered = model.covered_change(temperatures, ordered, CALIBRATION_TEMP)
+    guaranteed = model.guaranteed_change(temperatures, ordered)
+    whole = max(temperatures) - min(temperatures)
 
     passed = int(min(zero, one) >= model.MARGIN_LIMIT)
     predicted = int(min(model_zero, model_one) >= model.MARGIN_LIMIT)
@@ -69,6 +74,14 @@ def measure(settings, stdout):
         ("model_passed", predicted),
         ("prediction_agrees", int(passed == predicted)),
         ("model_se_ps", model_se / 1e-12),
+        # the slice's own ramp against the dc deck of the sense inverter alone
+        ("trip_mv", trip * MV),
+        ("trip_dc_mv", hot.v_trip * MV),
+        # heating that one guard step covers, the whole junction range where it never runs out
+        ("covered_rise_k", whole if covered is None else covered),
+        ("covered_rise_whole_range", int(covered is None)),
+        ("guaranteed_rise_k", whole if guaranteed is None else guaranteed),
+        ("guaranteed_rise_whole_range", int(guaranteed is None)),
     ]
     print_figures(out, stdout)
 

@@ -401,8 +401,8 @@ def test_held_read_drive_is_taken_against_the_dc_current(tmp_path):
     write_wave(tmp_path / "read.txt", time, held_read(time, 6.08 * NS, drive=0.8))
     held = model_bench.held_times(tmp_path / "read.txt", 1.8, 400 * UA, 100 * UA, 300 * PS)
     assert held["drive"] == pytest.approx(0.8, rel=1e-3)
-    # the same charge at 0.8 of the current puts the onset later, not earlier
-    assert held["t_wl"] > 30 * PS
+    # the onset is counted against the settled current, so a weaker step starts where it did
+    assert held["t_wl"] == pytest.approx(30 * PS, abs=0.5 * PS)
 
 
 def test_unsettled_bitline_is_refused(tmp_path):
