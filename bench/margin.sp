@@ -14,7 +14,6 @@ Levwake margin bench: slice at the margin condition, searched code, selected zer
 .include margin_stim.inc
 
 .param vdd=1.8
-.csparam vsup={vdd}
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -34,12 +33,6 @@ xctrl vdrv 0 clk wake early code0 code1 code2 code3 cal fire ready fault arb_rst
 xs vdd 0 clk ce we a0 a1 a2 a3 q code0 code1 code2 code3 fire ready arb_rst early rbl twl trip levwake_slice
 xload 0 q 0 0 vdrv vdrv qload sky130_fd_sc_hd__dfxtp_1
 croute q 0 20f
-
-* trip-point probe
-* open during the search and the reads; closed afterwards, when a slow triangle on rbl sweeps this
-* sample's own sense inverter through its trip point
-rtrip rbl tprobe 1e12
-vtrip tprobe 0 pwl(0 {0.3 * vdd} 10n {0.3 * vdd} 110n {0.75 * vdd} 210n {0.3 * vdd})
 
 * stored data
 * row 14 holds the selected one; every other row holds 0, whose read stack leaks most
@@ -68,18 +61,10 @@ vtrip tprobe 0 pwl(0 {0.3 * vdd} 10n {0.3 * vdd} 110n {0.75 * vdd} 210n {0.3 * v
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save clk ready rbl code0 code1 code2 code3 xs.se xs.so0 tprobe q twl trip fire early
+save clk ready rbl code0 code1 code2 code3 xs.se xs.so0 q twl trip fire early
 tran 0.5n 672n
 let se = xs.se
 let so = xs.so0
 wrdata margin_wave.txt se rbl ready code0 code1 code2 code3 clk q twl trip so fire early
-alter rtrip 1
-* a dc sweep here aborts at ff, 1.98 V, -40 C on the bridges' alternations, and a dc deck of its own
-* would draw other mismatch, so the sweep is a transient from the initial conditions, asleep, with
-* wake still low; the trip point is the mean of the up and down ramps, whose lags cancel
-save rbl xs.so0
-tran 0.1n 210n uic
-let sense_out = xs.so0
-wrdata margin_trip.txt rbl sense_out
 .endc
 .end

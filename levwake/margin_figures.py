@@ -1,32 +1,87 @@
+import os
+import re
+import subprocess
 import sys
+from functools import partial
 from pathlib import Path
 
-import numpy as np
-
-from levwake.figures import NS, InputError, Report, add_search_range, check_span, load, run, search_trials, searches
+from levwake.figures import (NS, InputError, Report, add_search_range, check_span, load, run, search_trials, searches,
+                             vdd_from)
+from levwake.schedule import ROOT
 from levwake.waves import crossings, falling, read_waves, rising, sample
 
 WAVE_FILE = "margin_wave.txt"
 TRIP_FILE = "margin_trip.txt"
+RUN_DECK = "run.sp"
+# the sweep spans the trip points of every corner, 0.40 to 0.58 of vdd, with room
+SWEEP_SHARES = (0.25, 0.8)
 COLUMNS = ["se", "rbl", "ready"] + [f"code{bit}" for bit in range(4)] + ["clk", "q", "twl", "trip", "so", "fire", "early"]
 MV = 1e3
 READ_PHASES = (("selected_zero", 0), ("selected_one", 1))
 
 
 def trip_point(sweep, vdd):
-    """Bitline level where the sense output passes vdd/2, taken as the mean of the rising and the
-    falling ramp so that the inverter's lag cancels. A crossing before the output first falls is
-    the output settling from its initial condition and is ignored."""
-    sweep.require(["rbl", "sense_out"])
-    times, directions = crossings(sweep.time, sweep["sense_out"], vdd / 2)
-    falls = times[directions < 0]
-    if len(falls) != 1:
-        raise ValueError(f"{sweep.path}: output falls through vdd/2 {len(falls)} times, expected once")
-    rises = times[(directions > 0) & (times > falls[0])]
-    if len(rises) != 1:
-        raise ValueError(f"{sweep.path}: output rises through vdd/2 {len(rises)} times after its fall, expected once")
-    levels = [sample(sweep.time, sweep["rbl"], t, sweep.path) for t in (falls[0], rises[0])]
-    return float(np.mean(levels))
+    """Input voltage where the transfer curve's output passes vdd/2."""
+    times, _ = crossings(sweep.scale, sweep.data[:, 1], vdd / 2)
+    if len(times) != 1:
+        raise ValueError(f"{sweep.path}: output crosses vdd/2 {len(times)} times, expected once")
+    return float(times[0])
+
+
+def run_header(deck):
+    """Models, options, temperature and supply of a run, the lines of its deck before the cells."""
+    deck = Path(deck)
+    if not deck.is_file():
+        raise InputError(f"{deck}: no run deck to take the models from")
+    lines = deck.read_text().splitlines()[1:]
+    ends = [index for index, line in enumerate(lines) if line.split()[:2] == [".include", "cells.spice"]]
+    if not ends:
+        raise InputError(f"{deck}: no '.include cells.spice' line ends the models")
+    header = lines[:ends[0]]
+    if not any(line.split()[:1] == [".temp"] for line in header):
+        raise InputError(f"{deck}: no .temp line before the cells")
+    if not any(line.replace(" ", "").startswith(".paramvdd=") for line in header):
+        raise InputError(f"{deck}: no vdd parameter before the cells")
+    return header
+
+
+def trip_deck(header, vdd):
+    low, high = SWEEP_SHARES
+    return "\n".join(["* levwake margin: sense inverter alone, trip point"] + header + [
+        f".include {ROOT / 'netlist' / 'levwake_sense.sp'}",
+        "vvdd vdd 0 {vdd}",
+        "vin rbl 0 0",
+        "* precharge off",
+        "xsense rbl vdd so vdd 0 levwake_sense",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=12",
+        f"dc vin {low * vdd:.4f} {high * vdd:.4f} 1m",
+        f"wrdata {TRIP_FILE} v(so)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def sweep_trip(signoff_dir, vdd):
+    """The DC sweep of the sense inverter alone, on this run's models, temperature, supply and
+    mismatch seed. Returns the sweep's file."""
+    signoff_dir = Path(signoff_dir).resolve()
+    folder = signoff_dir / "trip"
+    folder.mkdir(exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    deck = folder / "trip.sp"
+    deck.write_text(trip_deck(run_header(signoff_dir / RUN_DECK), vdd))
+    trip = folder / TRIP_FILE
+    trip.unlink(missing_ok=True)
+    log = folder / "trip.log"
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*Error|aborted", text, re.MULTILINE | re.IGNORECASE):
+        raise InputError(f"{deck}: ngspice failed (exit {result.returncode}), see {log}")
+    return trip
 
 
 def only_read(schedule, phase):
@@ -82,11 +137,11 @@ def replica_ratio(wave, schedule, threshold):
     return (trip - twl) / (column - twl)
 
 
-def measure(signoff_dir, schedule, vdd):
+def measure(signoff_dir, schedule, vdd, trip_file):
     signoff_dir = Path(signoff_dir)
     wave = load(signoff_dir / WAVE_FILE, COLUMNS)
     check_span(wave, schedule)
-    sweep = read_waves(signoff_dir / TRIP_FILE)
+    sweep = read_waves(trip_file)
     threshold = vdd / 2
     report = Report()
 
@@ -149,7 +204,23 @@ def measure(signoff_dir, schedule, vdd):
 
 
 def main(argv=None, environ=None, stdout=None, stderr=None):
-    return run("levwake.margin_figures", "margin", measure, argv, environ, stdout, stderr)
+    """The trip point's DC deck runs first in the run's folder, unless --trip names a sweep."""
+    argv = list(sys.argv[1:] if argv is None else argv)
+    environ = os.environ if environ is None else environ
+    stderr = stderr or sys.stderr
+    try:
+        if "--trip" in argv:
+            position = argv.index("--trip")
+            trip_file = Path(argv[position + 1])
+            del argv[position:position + 2]
+        else:
+            folders = [word for word in argv if not word.startswith("-")]
+            trip_file = sweep_trip(folders[0], vdd_from(environ))
+    except (InputError, IndexError, OSError) as error:
+        print(f"levwake.margin_figures: error: trip point: {error}", file=stderr)
+        return 1
+    return run("levwake.margin_figures", "margin", partial(measure, trip_file=trip_file), argv, environ, stdout,
+               stderr)
 
 
 if __name__ == "__main__":

@@ -571,23 +571,15 @@ def inverter_sinks(folder, values, temperatures, vdd):
 
 # transistor calibration of the slice
 
-def slice_deck(settings, folder, temperature=None, held_code=None, sweep=False):
+def slice_deck(settings, folder, temperature=None, held_code=None):
     """The margin bench's deck on this corner's netlists, calibrating with the controller, or with
-    the controller's outputs held (code fixed, READY high) where held_code is given. The trip
-    point's sweep after the transient is left out unless asked for, because only the gaps need it
-    and at -40 C on the fast corner its operating point does not converge."""
+    the controller's outputs held (code fixed, READY high) where held_code is given."""
     source = (ROOT / "bench" / "margin.sp").read_text().splitlines()
     lines = [source[0]]
     lines += header_lines(settings)
     lines.append(f".include {Path(settings['PDK_ROOT']) / HD_SPICE}")
-    skipping = False
     for line in source[1:]:
         words = line.split()
-        if not sweep and words[:2] == ["alter", "rtrip"]:
-            skipping = True
-        if skipping and words[:1] != [".endc"]:
-            continue
-        skipping = False
         if words[:1] == [".include"]:
             target = (ROOT / "bench" / words[1]).resolve()
             if target.stem in LEAF_CELLS:

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from levwake import model
 from levwake.figures import InputError
-from levwake.margin_figures import TRIP_FILE, WAVE_FILE, bitline_at_sense, trip_point
+from levwake.margin_figures import WAVE_FILE, bitline_at_sense
 from levwake.model_bench import (print_figures, run_command, run_ngspice, simulate_blocks, slice_deck, slice_times,
                                  tag)
 from levwake.schedule import default_path, read_schedule
@@ -17,21 +17,20 @@ CALIBRATION_TEMP = -40
 MV = 1e3
 
 
-def read_gaps(folder, vdd):
-    """Selected-zero and leaking-one gaps of a slice run, as the margin bench takes them, and its
-    trip point."""
+def read_gaps(folder, vdd, trip):
+    """Selected-zero and leaking-one gaps of a slice run to a trip point, as the margin bench takes
+    them."""
     schedule = read_schedule(default_path("margin"))
     wave = read_waves(Path(folder) / WAVE_FILE)
-    trip = trip_point(read_waves(Path(folder) / TRIP_FILE), vdd)
     zero = trip - bitline_at_sense(wave, schedule, "selected_zero", vdd / 2)
     one = bitline_at_sense(wave, schedule, "selected_one", vdd / 2) - trip
-    return zero, one, trip
+    return zero, one
 
 
-def run_slice(settings, folder, temperature=None, held_code=None, sweep=False):
+def run_slice(settings, folder, temperature=None, held_code=None):
     folder.mkdir(exist_ok=True)
     deck = folder / "slice.sp"
-    deck.write_text(slice_deck(settings, folder, temperature=temperature, held_code=held_code, sweep=sweep))
+    deck.write_text(slice_deck(settings, folder, temperature=temperature, held_code=held_code))
     run_ngspice(deck, folder)
 
 
@@ -52,8 +51,9 @@ def measure(settings, stdout):
     run_slice(settings, cold_dir, temperature=CALIBRATION_TEMP)
     code, _ = slice_times(cold_dir, vdd)
     hot_dir = folder / f"slice_{tag(read_temp)}_held"
-    run_slice(settings, hot_dir, held_code=code, sweep=True)
-    zero, one, trip = read_gaps(hot_dir, vdd)
+    run_slice(settings, hot_dir, held_code=code)
+    # the trip point comes from the dc deck of the sense inverter alone, as in the margin bench
+    zero, one = read_gaps(hot_dir, vdd, hot.v_trip)
     ordered = [blocks[temperature] for temperature in temperatures]
     covered = model.covered_change(temperatures, ordered, CALIBRATION_TEMP)
     guaranteed = model.guaranteed_change(temperatures, ordered)
@@ -74,9 +74,7 @@ def measure(settings, stdout):
         ("model_passed", predicted),
         ("prediction_agrees", int(passed == predicted)),
         ("model_se_ps", model_se / 1e-12),
-        # the slice's own ramp against the dc deck of the sense inverter alone
-        ("trip_mv", trip * MV),
-        ("trip_dc_mv", hot.v_trip * MV),
+        ("trip_mv", hot.v_trip * MV),
         # heating that one guard step covers, the whole junction range where it never runs out
         ("covered_rise_k", whole if covered is None else covered),
         ("covered_rise_whole_range", int(covered is None)),

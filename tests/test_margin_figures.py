@@ -81,22 +81,11 @@ def write_wave(folder, zero_at_se=0.675, one_at_se=1.785, ready_ns=440.5, se_in_
     (Path(folder) / margin_figures.WAVE_FILE).write_text("\n".join(lines) + "\n")
 
 
-def write_trip(folder, trip=0.8, lag_ns=0.0, peak=0.75 * VDD, glitch_ns=None, stuck_ns=None):
-    """The deck's closing transient: so0 settles high from 0 V, then rbl ramps from 0.3 VDD to
-    `peak` and back while the inverter answers `lag_ns` late."""
-    time_ns = np.linspace(0, 210, 21001)
-
-    def bitline(t_ns):
-        return np.interp(t_ns, [0, 10, 110, 210], [0.3 * VDD, 0.3 * VDD, peak, 0.3 * VDD])
-
-    output = VDD / (1 + np.exp((bitline(time_ns - lag_ns) - trip) / 0.002))
-    output = np.minimum(output, VDD * time_ns / 2)
-    if glitch_ns is not None:
-        output[np.abs(time_ns - glitch_ns) < 0.5] = 0.0
-    if stuck_ns is not None:
-        output[time_ns > stuck_ns] = 0.0
-    lines = [" time rbl sense_out"]
-    lines += [f" {t * 1e-9: .12e} {x: .12e} {y: .12e}" for t, x, y in zip(time_ns, bitline(time_ns), output)]
+def write_trip(folder, trip=0.8, outputs=None):
+    inputs = [0.0, trip - 0.1, trip + 0.1, VDD]
+    outputs = outputs or [VDD, VDD, 0.0, 0.0]
+    lines = [" v-sweep             v(sense_out)       "]
+    lines += [f" {x: .12e} {y: .12e}" for x, y in zip(inputs, outputs)]
     (Path(folder) / margin_figures.TRIP_FILE).write_text("\n".join(lines) + "\n")
 
 
@@ -105,7 +94,8 @@ def run(folder, vdd=VDD):
     schedule.write_text(SCHEDULE.text("test"))
     stdout, stderr = io.StringIO(), io.StringIO()
     status = margin_figures.main(
-        [str(folder), "--schedule", str(schedule)], {"SIGNOFF_VDD": str(vdd)}, stdout, stderr
+        [str(folder), "--schedule", str(schedule), "--trip", str(Path(folder) / margin_figures.TRIP_FILE)],
+        {"SIGNOFF_VDD": str(vdd)}, stdout, stderr
     )
     figures = {}
     for line in stdout.getvalue().splitlines():
@@ -137,23 +127,20 @@ def test_gaps(tmp_path, zero_at_se, one_at_se, trip, zero_gap, one_gap, margin):
                              "access_ns", "replica_ratio"]
 
 
-@pytest.mark.parametrize("lag_ns", [0.0, 0.3, 2.0])
-def test_trip_point_lag_cancels(tmp_path, lag_ns):
+def test_trip_point_interpolates(tmp_path):
     write_wave(tmp_path)
-    write_trip(tmp_path, 0.8, lag_ns=lag_ns)
-    status, figures, stderr = run(tmp_path)
-    assert status == 0, stderr
-    assert figures["trip_mv"][0] == pytest.approx(800.0, abs=0.05)
+    write_trip(tmp_path, 0.8, [VDD, 1.5, 0.0, 0.0])
+    status, figures, _ = run(tmp_path)
+    assert figures["trip_mv"][0] == pytest.approx(700.0 + 200.0 * 0.6 / 1.5, abs=0.01)
 
 
 @pytest.mark.parametrize(
-    "changes, message",
-    [({"peak": 0.7}, "falls through vdd/2 0 times"), ({"stuck_ns": 150.0}, "rises through vdd/2 0 times"),
-     ({"glitch_ns": 30.0}, "falls through vdd/2 2 times")],
+    "outputs, message",
+    [([VDD, VDD, VDD, VDD], "crosses vdd/2 0 times"), ([VDD, 0.0, VDD, 0.0], "crosses vdd/2 3 times")],
 )
-def test_trip_point_not_found(tmp_path, changes, message):
+def test_trip_point_not_found(tmp_path, outputs, message):
     write_wave(tmp_path)
-    write_trip(tmp_path, 0.8, **changes)
+    write_trip(tmp_path, 0.8, outputs)
     status, figures, stderr = run(tmp_path)
     assert status == 1
     assert list(figures) == ["code", "search_in_range", "access_ns", "replica_ratio"]
@@ -217,7 +204,8 @@ def test_command_line(tmp_path):
     write_wave(tmp_path)
     write_trip(tmp_path)
     result = subprocess.run(
-        [sys.executable, "-m", "levwake.margin_figures", str(tmp_path)],
+        [sys.executable, "-m", "levwake.margin_figures", str(tmp_path), "--trip",
+         str(tmp_path / margin_figures.TRIP_FILE)],
         cwd=ROOT,
         env={**os.environ, "SIGNOFF_VDD": "1.8"},
         capture_output=True,
@@ -279,3 +267,50 @@ def test_too_few_fires(tmp_path):
     assert status == 1
     assert "search_in_range" not in figures
     assert "a search with 3 FIRE pulses" in stderr
+
+
+# trip point deck
+
+RUN_HEADER = """* run at ff, 1.98 V, -40 C, res low, cap low
+.param MC_MM_SWITCH=1
+.include /kit/models_fet.spice
+.option seed=7 klu bypass=1
+.temp -40.0
+.param vdd=1.98
+.include cells.spice
+.subckt levwake_pd_inv a y vdd vss
+.ends levwake_pd_inv
+"""
+
+
+def test_trip_deck_takes_the_run_header(tmp_path):
+    (tmp_path / "run.sp").write_text(RUN_HEADER)
+    header = margin_figures.run_header(tmp_path / "run.sp")
+    assert header == RUN_HEADER.splitlines()[1:6]
+    deck = margin_figures.trip_deck(header, 1.98)
+    assert deck.splitlines()[0].startswith("*")
+    # the sense inverter alone, mismatch seed and temperature of the run, no cells of the slice
+    assert "levwake_sense.sp" in deck and "cells.spice" not in deck
+    assert ".option seed=7 klu bypass=1" in deck and ".temp -40.0" in deck
+    assert "dc vin 0.4950 1.5840 1m" in deck
+
+
+@pytest.mark.parametrize("text, message", [
+    (RUN_HEADER.replace(".include cells.spice\n", ""), "no '.include cells.spice'"),
+    (RUN_HEADER.replace(".temp -40.0\n", ""), "no .temp"),
+    (RUN_HEADER.replace(".param vdd=1.98\n", ""), "no vdd parameter"),
+    (None, "no run deck"),
+])
+def test_trip_deck_without_a_header_fails(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / "run.sp").write_text(text)
+    with pytest.raises(margin_figures.InputError, match=message):
+        margin_figures.run_header(tmp_path / "run.sp")
+
+
+def test_sweep_without_a_run_deck_fails(tmp_path, capsys):
+    write_wave(tmp_path)
+    write_trip(tmp_path)
+    status = margin_figures.main([str(tmp_path)], environ={"SIGNOFF_VDD": "1.8"})
+    assert status == 1
+    assert "no run deck" in capsys.readouterr().err

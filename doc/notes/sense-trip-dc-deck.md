@@ -1,0 +1,23 @@
+# Sense trip point from a DC deck of the inverter alone
+
+The margin bench measures both gaps against the trip point of column 0's skewed inverter, the
+input at which its output passes half VDD. The sweep that gave it used to run in the margin deck
+after the transient, with rbl driven through a switched probe. At ff, 1.98 V, -40 C that sweep
+aborts with "too many analog/event-driven solution alternations", because the controller's
+XSPICE bridges take part in every DC point, and the thermal bench had left the sweep out there.
+
+A slow triangle on rbl in a second transient of the slice converges wherever the main transient
+does and keeps the sample's own inverter, so it was tried first. At ff, 1.98 V, -40 C its output
+crossed half VDD at 960.8 mV on the rising ramp and 952.6 mV on the falling ramp. Both lie above
+the 948.1 mV of a DC sweep of the same inverter, so the ramp moved the trip point by about 9 mV
+rather than lagging symmetrically about it. The cause was not traced, and the ramp was dropped.
+
+Fix: the margin bench's post step writes and runs a DC deck of levwake_sense alone, precharge
+off, on the models, temperature, supply and mismatch seed of the run it follows (the lines of
+the run's deck before its cells). It sweeps rbl from 0.25 to 0.8 of VDD in 1 mV steps. The deck
+holds no XSPICE device and converges at every corner. With mismatch the inverter alone draws a
+sample of its own instead of column 0's, which leaves the distribution of each gap unchanged
+because the trip point shares no device with the bitline. The extracted column pair's sense
+inverter and the schematic one give the same DC trip point at ff, 1.98 V, -40 C (948.1 mV), so
+the schematic cell serves. The thermal bench takes its trip point from the model bench's DC
+deck of the same cell at the read temperature.
