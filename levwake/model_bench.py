@@ -712,16 +712,19 @@ def calibrate_slice(settings, folder, temperature):
     return slice_times(folder, settings["SIGNOFF_VDD"])
 
 
-def point_figures(timing, measured, transistor_code, transistor_se, suffix):
+def point_figures(timing, measured, line_error, transistor_code, transistor_se, suffix):
     """The model against one slice calibration: codes, the SE error at the slice's code, and the
-    model's SE less TRIP on both sides of its right code beside its own TRIP error against the
-    race deck, so that a decision closer than that error is flagged as a tie."""
+    model's SE less TRIP on both sides of its right code beside its own error, so that a decision
+    closer than that error is flagged as a tie. The error is the model's TRIP against the race
+    deck's at the end codes plus the line's interpolation error, a share of SE."""
     model_code = model.calibrated_code(timing)
     right = model.right_code(timing)
     at_slice = timing.read_line(transistor_code)
     late = timing.margin(right) if right >= 0 else None
     early = timing.margin(right + 1) if right + 1 < model.CODES else None
-    error = max(abs(timing.replica(0) - measured["trip0"]), abs(timing.replica(model.CODES - 1) - measured["trip15"]))
+    trip_error = max(abs(timing.replica(0) - measured["trip0"]),
+                     abs(timing.replica(model.CODES - 1) - measured["trip15"]))
+    error = trip_error + line_error * timing.line(max(right, 0))
     closest = min(abs(margin) for margin in (late, early) if margin is not None)
     figures = [
         (f"model_code{suffix}", model_code),
@@ -734,7 +737,8 @@ def point_figures(timing, measured, transistor_code, transistor_se, suffix):
         figures.append((f"se_minus_trip_ps{suffix}", late / PS))
     if early is not None:
         figures.append((f"se_minus_trip_next_ps{suffix}", early / PS))
-    figures += [(f"trip_error_ps{suffix}", error / PS), (f"tie{suffix}", int(closest <= error))]
+    figures += [(f"trip_error_ps{suffix}", trip_error / PS), (f"model_error_ps{suffix}", error / PS),
+                (f"tie{suffix}", int(closest <= error))]
     return figures, model_code - transistor_code
 
 
@@ -746,11 +750,12 @@ def measure(settings, stdout):
     ordered = [blocks[temperature] for temperature in temperatures]
     timing = model.timing(blocks[corner_temp])
     monotonic = int(all(later < earlier for earlier, later in zip(delays, delays[1:])))
+    line_error = line_interpolation_error(delays)
 
     # the slice searched at the corner's temperature and at the other end of the junction range
-    own, own_difference = point_figures(timing, measured[corner_temp],
+    own, own_difference = point_figures(timing, measured[corner_temp], line_error,
                                         *calibrate_slice(settings, folder / "slice", corner_temp), "")
-    other, other_difference = point_figures(model.timing(blocks[opposite]), measured[opposite], *calibrate_slice(
+    other, other_difference = point_figures(model.timing(blocks[opposite]), measured[opposite], line_error, *calibrate_slice(
         settings, folder / f"slice_{tag(opposite)}", opposite), "_opposite")
     worst = own_difference if abs(own_difference) >= abs(other_difference) else other_difference
 
@@ -759,7 +764,7 @@ def measure(settings, stdout):
         ("opposite_temp", opposite),
         ("crossing_code", model.crossing_code(timing)),
         ("monotonic", monotonic),
-        ("line_interpolation_error_pct", line_interpolation_error(delays) * 100),
+        ("line_interpolation_error_pct", line_error * 100),
         ("alpha", timing.alpha),
         ("c_rbl_ff", timing.c_rbl / 1e-15),
         ("i_cell_ua", timing.i_cell / 1e-6),
