@@ -445,3 +445,28 @@ def test_inverter_delay(tmp_path):
     write_wave(tmp_path / "inverter.txt", time, columns)
     with pytest.raises(model_bench.BenchError, match="before rblr"):
         model_bench.inverter_delay(tmp_path / "inverter.txt", 1.8, 0.9)
+
+
+def test_tie_inside_the_model_error():
+    # TRIP half way between the line at codes 6 and 7, so SE less TRIP is +-(line(6) - line(7)) / 2
+    timing = model.timing(with_trip((line(6) + line(7)) / 2))
+    half_step = (line(6) - line(7)) / 2
+    exact = {"trip0": timing.replica(0), "trip15": timing.replica(15)}
+    figures, difference = model_bench.point_figures(timing, exact, 0.0, 5, line(5), "")
+    values = dict(figures)
+    assert values["model_code"] == 5 and difference == 0
+    assert values["se_minus_trip_ps"] == pytest.approx(half_step / PS)
+    assert values["se_minus_trip_next_ps"] == pytest.approx(-half_step / PS)
+    assert values["tie"] == 0
+
+    # a TRIP error larger than half a step, at either end code, makes the decision a tie
+    for key in ("trip0", "trip15"):
+        off = {**exact, key: exact[key] + 1.2 * half_step}
+        values = dict(model_bench.point_figures(timing, off, 0.0, 4, line(4), "_opposite")[0])
+        assert values["tie_opposite"] == 1
+        assert values["trip_error_ps_opposite"] == pytest.approx(1.2 * half_step / PS)
+
+    # so does the line's interpolation error, taken as a share of SE
+    values = dict(model_bench.point_figures(timing, exact, 1.2 * half_step / line(6), 5, line(5), "")[0])
+    assert values["tie"] == 1
+    assert values["model_error_ps"] == pytest.approx(1.2 * half_step / PS)
