@@ -10,3 +10,7 @@ extracted column pair). The same sweep converges at 125 C and at the five corner
 Only the gaps need the trip point, and the calibrating run needs only the code. Fix: the
 calibrating run leaves the sweep out, and the run at 125 C with the code held keeps it. The
 model bench's own slice run leaves it out too, which also shortens it.
+
+The sweep has since left the margin deck altogether. Both benches take the trip point from a DC
+deck of the sense inverter alone, which converges at -40 C on the fast corner (948.1 mV), so the
+thermal bench's runs no longer differ from the margin bench's in this respect.
