@@ -15,6 +15,7 @@ TRIP_FILE = "margin_trip.txt"
 RUN_DECK = "run.sp"
 # the sweep spans the trip points of every corner, 0.40 to 0.58 of vdd, with room
 SWEEP_SHARES = (0.25, 0.8)
+SEED_OFFSET = 1000
 COLUMNS = ["se", "rbl", "ready"] + [f"code{bit}" for bit in range(4)] + ["clk", "q", "twl", "trip", "so", "fire", "early"]
 MV = 1e3
 READ_PHASES = (("selected_zero", 0), ("selected_one", 1))
@@ -37,12 +38,21 @@ def run_header(deck):
     ends = [index for index, line in enumerate(lines) if line.split()[:2] == [".include", "cells.spice"]]
     if not ends:
         raise InputError(f"{deck}: no '.include cells.spice' line ends the models")
-    header = lines[:ends[0]]
+    header = [reseed(line) for line in lines[:ends[0]]]
     if not any(line.split()[:1] == [".temp"] for line in header):
         raise InputError(f"{deck}: no .temp line before the cells")
     if not any(line.replace(" ", "").startswith(".paramvdd=") for line in header):
         raise InputError(f"{deck}: no vdd parameter before the cells")
     return header
+
+
+def reseed(line):
+    """A seed of its own for the inverter alone. With the run's seed its devices would take the
+    first draws that some device of the slice took, and the two samples would be correlated."""
+    match = re.match(r"(\.option.*\bseed=)(\d+)(.*)", line, re.IGNORECASE)
+    if not match:
+        return line
+    return f"{match.group(1)}{int(match.group(2)) + SEED_OFFSET}{match.group(3)}"
 
 
 def trip_deck(header, vdd):

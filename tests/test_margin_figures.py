@@ -286,12 +286,14 @@ RUN_HEADER = """* run at ff, 1.98 V, -40 C, res low, cap low
 def test_trip_deck_takes_the_run_header(tmp_path):
     (tmp_path / "run.sp").write_text(RUN_HEADER)
     header = margin_figures.run_header(tmp_path / "run.sp")
-    assert header == RUN_HEADER.splitlines()[1:6]
+    assert header == [line.replace("seed=7", "seed=1007") for line in RUN_HEADER.splitlines()[1:6]]
     deck = margin_figures.trip_deck(header, 1.98)
     assert deck.splitlines()[0].startswith("*")
-    # the sense inverter alone, mismatch seed and temperature of the run, no cells of the slice
+    # the sense inverter alone, with the run's mismatch switch and temperature, a seed of its own
+    # and no cells of the slice
     assert "levwake_sense.sp" in deck and "cells.spice" not in deck
-    assert ".option seed=7 klu bypass=1" in deck and ".temp -40.0" in deck
+    assert ".option seed=1007 klu bypass=1" in deck and ".temp -40.0" in deck
+    assert ".param MC_MM_SWITCH=1" in deck
     assert "dc vin 0.4950 1.5840 1m" in deck
 
 
