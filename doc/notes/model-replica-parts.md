@@ -34,14 +34,36 @@ settled current leaves 1 to 13 ps there (model bench at the five corners).
 
 ## Remaining error
 
-At ss_cold the modelled crossing comes 8 to 32 ps early at every temperature. In the race TWL
-sags as rblr falls (1.565 V against 1.590 V held, 0.6 ns after TWL at half VDD, -40 C), through
-the 4.0 fF that the extraction puts between rblr and TWL on the replica's write-bitline track.
-A held bitline cannot show it. With that one capacitor moved to ground, the model's TRIP at
-ss_cold, -40 C comes within 5.3 ps of the race deck's, against 40 ps as drawn (block decks of the
-model bench on the edited extraction).
+The model's code equals the slice's at six of the ten points (five corners, each at its own
+temperature and at the other end of the junction range) and is one step off at the other four.
+Every one of the four is flagged as a tie.
+
+| corner | temperature (C) | model | slice | SE less TRIP at the right code and the next (ps) | model error (ps) |
+|---|---|---|---|---|---|
+| tt | 25 | 3 | 3 | 13.3, -10.0 | 9.2 |
+| tt | 125 | 3 | 3 | 21.7, -1.2 | 6.9 |
+| ss_cold | -40 | 4 | 3 | 19.1, -14.9 | 43.3 |
+| ss_cold | 125 | 3 | 3 | 24.0, -15.1 | 27.2 |
+| ff_hot | 125 | 4 | 4 | 1.5, -12.4 | 8.5 |
+| ff_hot | -40 | 3 | 4 | 7.7, -7.2 | 12.5 |
+| sf_cold | -40 | 5 | 5 | 14.7, -6.5 | 25.5 |
+| sf_cold | 125 | 4 | 5 | 6.4, -16.7 | 28.2 |
+| fs_hot | 125 | 3 | 3 | 14.8, -17.7 | 17.8 |
+| fs_hot | -40 | 3 | 2 | 11.9, -22.8 | 15.7 |
+
+Two errors of opposite sign remain in the replica's crossing. In the race TWL sags as rblr falls
+(1.565 V against 1.590 V held, 0.6 ns after TWL at half VDD, ss_cold, -40 C), through the 4.0 fF
+that the extraction puts between rblr and TWL on the replica's write-bitline track, and a held
+bitline cannot show it, so the model comes early. With that one capacitor moved to ground the
+model's TRIP at ss_cold, -40 C comes within 5.3 ps of the race deck's, against 40 ps as drawn.
+The same edit leaves the model 17 to 41 ps late at ff_hot and fs_hot (-40 C) and sf_cold (125 C).
+There the discharge overlaps TWL's edge, the partly-on cell is saturated and its current hardly
+falls with the bitline, and the effective current of the fully-on curve undercounts it. As drawn
+the two errors partly cancel. On the edited extraction the slice searches 4, 5, 4 and 7 at those
+four points and the model 4, 3, 3 and 4 (block decks and slice of the model bench, run by hand).
+Integrating the bitline against the cell's DC current over bitline and gate voltage, under the
+measured TWL waveform, would remove the second error.
 
 The model's error on TRIP against the race deck (worst of codes 0 and 15), plus the line's
 interpolation error, is printed beside its SE less TRIP on both sides of its right code. A
-decision closer than that error is flagged as a tie, and the calibrated code there can differ
-from the slice's by one.
+decision closer than that error is flagged as a tie.
