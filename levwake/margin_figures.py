@@ -1,11 +1,21 @@
+import os
+import re
+import subprocess
 import sys
+from functools import partial
 from pathlib import Path
 
-from levwake.figures import NS, InputError, Report, add_search_range, check_span, load, run, search_trials, searches
+from levwake.figures import (NS, InputError, Report, add_search_range, check_span, load, run, search_trials, searches,
+                             vdd_from)
+from levwake.schedule import ROOT
 from levwake.waves import crossings, falling, read_waves, rising, sample
 
 WAVE_FILE = "margin_wave.txt"
 TRIP_FILE = "margin_trip.txt"
+RUN_DECK = "run.sp"
+# the sweep spans the trip points of every corner, 0.40 to 0.58 of vdd, with room
+SWEEP_SHARES = (0.25, 0.8)
+SEED_OFFSET = 1000
 COLUMNS = ["se", "rbl", "ready"] + [f"code{bit}" for bit in range(4)] + ["clk", "q", "twl", "trip", "so", "fire", "early"]
 MV = 1e3
 READ_PHASES = (("selected_zero", 0), ("selected_one", 1))
@@ -17,6 +27,71 @@ def trip_point(sweep, vdd):
     if len(times) != 1:
         raise ValueError(f"{sweep.path}: output crosses vdd/2 {len(times)} times, expected once")
     return float(times[0])
+
+
+def run_header(deck):
+    """Models, options, temperature and supply of a run, the lines of its deck before the cells."""
+    deck = Path(deck)
+    if not deck.is_file():
+        raise InputError(f"{deck}: no run deck to take the models from")
+    lines = deck.read_text().splitlines()[1:]
+    ends = [index for index, line in enumerate(lines) if line.split()[:2] == [".include", "cells.spice"]]
+    if not ends:
+        raise InputError(f"{deck}: no '.include cells.spice' line ends the models")
+    header = [reseed(line) for line in lines[:ends[0]]]
+    if not any(line.split()[:1] == [".temp"] for line in header):
+        raise InputError(f"{deck}: no .temp line before the cells")
+    if not any(line.replace(" ", "").startswith(".paramvdd=") for line in header):
+        raise InputError(f"{deck}: no vdd parameter before the cells")
+    return header
+
+
+def reseed(line):
+    """A seed of its own for the inverter alone. With the run's seed its devices would take the
+    first draws that some device of the slice took, and the two samples would be correlated."""
+    match = re.match(r"(\.option.*\bseed=)(\d+)(.*)", line, re.IGNORECASE)
+    if not match:
+        return line
+    return f"{match.group(1)}{int(match.group(2)) + SEED_OFFSET}{match.group(3)}"
+
+
+def trip_deck(header, vdd):
+    low, high = SWEEP_SHARES
+    return "\n".join(["* levwake margin: sense inverter alone, trip point"] + header + [
+        f".include {ROOT / 'netlist' / 'levwake_sense.sp'}",
+        "vvdd vdd 0 {vdd}",
+        "vin rbl 0 0",
+        "* precharge off",
+        "xsense rbl vdd so vdd 0 levwake_sense",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=12",
+        f"dc vin {low * vdd:.4f} {high * vdd:.4f} 1m",
+        f"wrdata {TRIP_FILE} v(so)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def sweep_trip(signoff_dir, vdd):
+    """The DC sweep of the sense inverter alone, on this run's models, temperature, supply and
+    mismatch seed. Returns the sweep's file."""
+    signoff_dir = Path(signoff_dir).resolve()
+    folder = signoff_dir / "trip"
+    folder.mkdir(exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    deck = folder / "trip.sp"
+    deck.write_text(trip_deck(run_header(signoff_dir / RUN_DECK), vdd))
+    trip = folder / TRIP_FILE
+    trip.unlink(missing_ok=True)
+    log = folder / "trip.log"
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*Error|aborted", text, re.MULTILINE | re.IGNORECASE):
+        raise InputError(f"{deck}: ngspice failed (exit {result.returncode}), see {log}")
+    return trip
 
 
 def only_read(schedule, phase):
@@ -72,11 +147,11 @@ def replica_ratio(wave, schedule, threshold):
     return (trip - twl) / (column - twl)
 
 
-def measure(signoff_dir, schedule, vdd):
+def measure(signoff_dir, schedule, vdd, trip_file):
     signoff_dir = Path(signoff_dir)
     wave = load(signoff_dir / WAVE_FILE, COLUMNS)
     check_span(wave, schedule)
-    sweep = read_waves(signoff_dir / TRIP_FILE)
+    sweep = read_waves(trip_file)
     threshold = vdd / 2
     report = Report()
 
@@ -139,7 +214,23 @@ def measure(signoff_dir, schedule, vdd):
 
 
 def main(argv=None, environ=None, stdout=None, stderr=None):
-    return run("levwake.margin_figures", "margin", measure, argv, environ, stdout, stderr)
+    """The trip point's DC deck runs first in the run's folder, unless --trip names a sweep."""
+    argv = list(sys.argv[1:] if argv is None else argv)
+    environ = os.environ if environ is None else environ
+    stderr = stderr or sys.stderr
+    try:
+        if "--trip" in argv:
+            position = argv.index("--trip")
+            trip_file = Path(argv[position + 1])
+            del argv[position:position + 2]
+        else:
+            folders = [word for word in argv if not word.startswith("-")]
+            trip_file = sweep_trip(folders[0], vdd_from(environ))
+    except (InputError, IndexError, OSError) as error:
+        print(f"levwake.margin_figures: error: trip point: {error}", file=stderr)
+        return 1
+    return run("levwake.margin_figures", "margin", partial(measure, trip_file=trip_file), argv, environ, stdout,
+               stderr)
 
 
 if __name__ == "__main__":

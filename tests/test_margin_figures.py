@@ -94,7 +94,8 @@ def run(folder, vdd=VDD):
     schedule.write_text(SCHEDULE.text("test"))
     stdout, stderr = io.StringIO(), io.StringIO()
     status = margin_figures.main(
-        [str(folder), "--schedule", str(schedule)], {"SIGNOFF_VDD": str(vdd)}, stdout, stderr
+        [str(folder), "--schedule", str(schedule), "--trip", str(Path(folder) / margin_figures.TRIP_FILE)],
+        {"SIGNOFF_VDD": str(vdd)}, stdout, stderr
     )
     figures = {}
     for line in stdout.getvalue().splitlines():
@@ -203,7 +204,8 @@ def test_command_line(tmp_path):
     write_wave(tmp_path)
     write_trip(tmp_path)
     result = subprocess.run(
-        [sys.executable, "-m", "levwake.margin_figures", str(tmp_path)],
+        [sys.executable, "-m", "levwake.margin_figures", str(tmp_path), "--trip",
+         str(tmp_path / margin_figures.TRIP_FILE)],
         cwd=ROOT,
         env={**os.environ, "SIGNOFF_VDD": "1.8"},
         capture_output=True,
@@ -265,3 +267,52 @@ def test_too_few_fires(tmp_path):
     assert status == 1
     assert "search_in_range" not in figures
     assert "a search with 3 FIRE pulses" in stderr
+
+
+# trip point deck
+
+RUN_HEADER = """* run at ff, 1.98 V, -40 C, res low, cap low
+.param MC_MM_SWITCH=1
+.include /kit/models_fet.spice
+.option seed=7 klu bypass=1
+.temp -40.0
+.param vdd=1.98
+.include cells.spice
+.subckt levwake_pd_inv a y vdd vss
+.ends levwake_pd_inv
+"""
+
+
+def test_trip_deck_takes_the_run_header(tmp_path):
+    (tmp_path / "run.sp").write_text(RUN_HEADER)
+    header = margin_figures.run_header(tmp_path / "run.sp")
+    assert header == [line.replace("seed=7", "seed=1007") for line in RUN_HEADER.splitlines()[1:6]]
+    deck = margin_figures.trip_deck(header, 1.98)
+    assert deck.splitlines()[0].startswith("*")
+    # the sense inverter alone, with the run's mismatch switch and temperature, a seed of its own
+    # and no cells of the slice
+    assert "levwake_sense.sp" in deck and "cells.spice" not in deck
+    assert ".option seed=1007 klu bypass=1" in deck and ".temp -40.0" in deck
+    assert ".param MC_MM_SWITCH=1" in deck
+    assert "dc vin 0.4950 1.5840 1m" in deck
+
+
+@pytest.mark.parametrize("text, message", [
+    (RUN_HEADER.replace(".include cells.spice\n", ""), "no '.include cells.spice'"),
+    (RUN_HEADER.replace(".temp -40.0\n", ""), "no .temp"),
+    (RUN_HEADER.replace(".param vdd=1.98\n", ""), "no vdd parameter"),
+    (None, "no run deck"),
+])
+def test_trip_deck_without_a_header_fails(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / "run.sp").write_text(text)
+    with pytest.raises(margin_figures.InputError, match=message):
+        margin_figures.run_header(tmp_path / "run.sp")
+
+
+def test_sweep_without_a_run_deck_fails(tmp_path, capsys):
+    write_wave(tmp_path)
+    write_trip(tmp_path)
+    status = margin_figures.main([str(tmp_path)], environ={"SIGNOFF_VDD": "1.8"})
+    assert status == 1
+    assert "no run deck" in capsys.readouterr().err
