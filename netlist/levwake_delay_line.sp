@@ -84,12 +84,14 @@ xw3_6 ramp twl en3 vdd vss levwake_delay_unit
 xw3_7 ramp twl en3 vdd vss levwake_delay_unit
 
 * ramp load
-* four columns' load centres the calibrated code over the corners once se is judged after a copy
-* of the column's sense-enable gate (tables/delay_line.csv)
+* six columns' load centres the calibrated code over the corners against the extracted replica,
+* whose wordline crossings and three trim columns slowed trip; four left the code at 0
 xload0 ramp vdd vss levwake_delay_load
 xload1 ramp vdd vss levwake_delay_load
 xload2 ramp vdd vss levwake_delay_load
 xload3 ramp vdd vss levwake_delay_load
+xload4 ramp vdd vss levwake_delay_load
+xload5 ramp vdd vss levwake_delay_load
 
 * skewed inverter, as in levwake_sense
 xsp sx ramp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
