@@ -21,3 +21,15 @@ because the trip point shares no device with the bitline. The extracted column p
 inverter and the schematic one give the same DC trip point at ff, 1.98 V, -40 C (948.1 mV), so
 the schematic cell serves. The thermal bench takes its trip point from the model bench's DC
 deck of the same cell at the read temperature.
+
+With the DC deck every corner and the fast corner at -40 C run to the end, with no mismatch
+(margin bench, `signoff sim` with `--samples 0`, extracted column pair):
+
+| corner | trip point (mV) | zero gap (mV) | one gap (mV) | margin (mV) | code |
+|---|---|---|---|---|---|
+| tt | 883.9 | 790.5 | 953.3 | 790.5 | 3 |
+| ss_cold | 703.2 | 683.7 | 942.2 | 683.7 | 3 |
+| ff_hot | 1150.8 | 842.8 | 876.4 | 842.8 | 4 |
+| ff_hot at -40 C | 948.1 | 838.2 | 1068.8 | 838.2 | 4 |
+| sf_cold | 652.8 | 639.2 | 995.7 | 639.2 | 5 |
+| fs_hot | 943.2 | 721.8 | 710.6 | 710.6 | 3 |
