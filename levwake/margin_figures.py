@@ -76,7 +76,7 @@ def trip_deck(header, vdd):
 
 def sweep_trip(signoff_dir, vdd):
     """The DC sweep of the sense inverter alone, on this run's models, temperature, supply and
-    mismatch seed. Returns the sweep's file."""
+    mismatch switch. Returns the sweep's file."""
     signoff_dir = Path(signoff_dir).resolve()
     folder = signoff_dir / "trip"
     folder.mkdir(exist_ok=True)

@@ -13,11 +13,13 @@ the 948.1 mV of a DC sweep of the same inverter, so the ramp moved the trip poin
 rather than lagging symmetrically about it. The cause was not traced, and the ramp was dropped.
 
 Fix: the margin bench's post step writes and runs a DC deck of levwake_sense alone, precharge
-off, on the models, temperature, supply and mismatch seed of the run it follows (the lines of
+off, on the models, temperature, supply and mismatch switch of the run it follows (the lines of
 the run's deck before its cells). It sweeps rbl from 0.25 to 0.8 of VDD in 1 mV steps. The deck
 holds no XSPICE device and converges at every corner. With mismatch the inverter alone draws a
 sample of its own instead of column 0's, which leaves the distribution of each gap unchanged
-because the trip point shares no device with the bitline. The extracted column pair's sense
+because the trip point shares no device with the bitline. Its seed is the run's plus 1000,
+because with the run's own seed its devices would take the first draws of some device in the
+slice and the two would be correlated. The extracted column pair's sense
 inverter and the schematic one give the same DC trip point at ff, 1.98 V, -40 C (948.1 mV), so
 the schematic cell serves. The thermal bench takes its trip point from the model bench's DC
 deck of the same cell at the read temperature.
