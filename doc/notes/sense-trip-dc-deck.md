@@ -35,3 +35,7 @@ With the DC deck every corner and the fast corner at -40 C run to the end, with 
 | ff_hot at -40 C | 948.1 | 838.2 | 1068.8 | 838.2 | 4 |
 | sf_cold | 652.8 | 639.2 | 995.7 | 639.2 | 5 |
 | fs_hot | 943.2 | 721.8 | 710.6 | 710.6 | 3 |
+
+Over the 30 mismatch samples at ff_hot the trip point spreads with a sigma of 5.9 mV (1139.1 to
+1164.5 mV), and the margin's mean less three sigma is 643.4 mV (margin bench, `signoff sim` at
+ff_hot, seeds 1 to 30).
