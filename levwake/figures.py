@@ -92,7 +92,7 @@ def search_trials(wave, threshold, start, stop):
 
 
 def add_search_range(report, searches_trials):
-    """search_in_range is 1 only if every search saw an early and a late trial."""
+    """search_in_range is 1 only if every search saw an early and a late trial among its bit trials."""
     for trials in searches_trials:
         if len(trials) < CODE_BITS:
             report.missing("search_in_range", f"a search with {len(trials)} FIRE pulses, expected at least {CODE_BITS}")
@@ -100,7 +100,9 @@ def add_search_range(report, searches_trials):
     if not searches_trials:
         report.missing("search_in_range", "no search")
         return
-    report.add("search_in_range", int(all(0 in trials and 1 in trials for trials in searches_trials)))
+    # the extra trial at code 0, after four early ones, only probes below the line's range
+    bit_trials = [trials[:CODE_BITS] for trials in searches_trials]
+    report.add("search_in_range", int(all(0 in trials and 1 in trials for trials in bit_trials)))
 
 
 def format_value(value):

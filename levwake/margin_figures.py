@@ -127,6 +127,10 @@ def read_cycle(wave, schedule, phase, threshold):
     return clock, clock + schedule.period_ns * NS
 
 
+class WrongRead(Exception):
+    pass
+
+
 def access_time(wave, schedule, phase, level, threshold):
     """CLK to Q of a read whose Q must change; None where Q already held the expected level."""
     clock, stop = read_cycle(wave, schedule, phase, threshold)
@@ -134,7 +138,10 @@ def access_time(wave, schedule, phase, level, threshold):
     if before == bool(level):
         return None
     edges = rising(wave.time, wave["q"], threshold) if level else falling(wave.time, wave["q"], threshold)
-    return first_after(edges, clock, stop, f"Q change in the {phase} read") - clock
+    inside = edges[(edges >= clock) & (edges < stop)]
+    if not len(inside):
+        raise WrongRead(f"Q still {int(before)} at the end of the {phase} read")
+    return float(inside[0]) - clock
 
 
 def replica_ratio(wave, schedule, threshold):
@@ -191,17 +198,26 @@ def measure(signoff_dir, schedule, vdd, trip_file):
     # a search that never saw both answers ran out of the delay line's range
     add_search_range(report, [search_trials(wave, threshold, wakes[0] * NS, wave.time[-1])])
 
+    # a wrong read is a result, judged by reads_wrong; its access time does not exist
     times = []
+    wrong = 0
     for phase, level in READ_PHASES:
         try:
             access = access_time(wave, schedule, phase, level, threshold)
+        except WrongRead as error:
+            wrong += 1
+            report.notes.append(str(error))
+            continue
         except ValueError as error:
             report.missing("access_ns", str(error))
             break
         if access is not None:
             times.append(access)
     else:
-        if times:
+        report.add("reads_wrong", wrong)
+        if wrong:
+            report.notes.append(f"access_ns not printed: {wrong} of {len(READ_PHASES)} reads wrong")
+        elif times:
             report.add("access_ns", max(times) / NS)
         else:
             report.missing("access_ns", "Q changed in no read")

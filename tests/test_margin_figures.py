@@ -124,7 +124,7 @@ def test_gaps(tmp_path, zero_at_se, one_at_se, trip, zero_gap, one_gap, margin):
     assert figures["margin_mv"][0] == pytest.approx(margin, abs=0.01)
     assert figures["code"] == [7]
     assert list(figures) == ["trip_mv", "zero_gap_mv", "one_gap_mv", "margin_mv", "code", "search_in_range",
-                             "access_ns", "replica_ratio"]
+                             "reads_wrong", "access_ns", "replica_ratio"]
 
 
 def test_trip_point_interpolates(tmp_path):
@@ -143,7 +143,7 @@ def test_trip_point_not_found(tmp_path, outputs, message):
     write_trip(tmp_path, 0.8, outputs)
     status, figures, stderr = run(tmp_path)
     assert status == 1
-    assert list(figures) == ["code", "search_in_range", "access_ns", "replica_ratio"]
+    assert list(figures) == ["code", "search_in_range", "reads_wrong", "access_ns", "replica_ratio"]
     assert message in stderr and "margin_mv not measured" in stderr
 
 
@@ -232,13 +232,15 @@ def test_access_skips_a_read_that_q_already_held(tmp_path):
     assert figures["access_ns"][0] == pytest.approx(2.9, abs=0.01)
 
 
-def test_missing_q_change_fails(tmp_path):
+def test_q_unchanged_at_the_end_of_the_read_is_a_wrong_read(tmp_path):
     write_wave(tmp_path, q_ns=(3.1, 30.0))
     write_trip(tmp_path)
     status, figures, stderr = run(tmp_path)
-    assert status == 1
+    assert status == 0, stderr
+    assert figures["reads_wrong"] == [1]
     assert "access_ns" not in figures
-    assert "no Q change in the selected_one read" in stderr
+    assert "Q still 0 at the end of the selected_one read" in stderr
+    assert figures["replica_ratio"][0] == pytest.approx(2.3 / 1.7, rel=1e-3)
 
 
 @pytest.mark.parametrize("trip_ns, column_ns, ratio", [(2.3, 1.5, 2.3 / 1.5), (1.9, 2.5, 1.9 / 2.5)])
