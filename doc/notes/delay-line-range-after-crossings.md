@@ -7,6 +7,10 @@ and sf_cold the largest late code is 1 and the guard step leaves 0 (slice bench 
 corners, extracted, no mismatch). The plan's range of 2 to 13 is missed everywhere, and reads
 after a wake with FAULT high are not guaranteed.
 
+Mismatch makes it worse. Of the margin bench's 30 samples at ff_hot, 6 end at code 0 with FAULT
+high and one never raises READY, because SE is early even at code 0; the other 23 keep code 0 or 1
+after the guard step.
+
 The slice's search_in_range figure is 1 at all five corners all the same: the comparison repeated
 at code 0 is counted as the late trial that a search in range must see.
 

@@ -29,5 +29,9 @@ corner (same bench, extracted, no mismatch).
 |---|---|---|---|---|---|
 | replica_ratio | 1.560 | 1.632 | 1.556 | 1.590 | 1.556 |
 
+Over the margin bench's 30 mismatch samples at ff_hot (`signoff sim signoff/levwake.toml margin
+--corner ff_hot --samples 30`) the least ratio is 1.457 and its mean 1.572, over the 29 samples
+whose search raised READY.
+
 The calibrated code falls to 0 at every corner with this trim, which is the subject of
 delay-line-range-after-crossings.md.
