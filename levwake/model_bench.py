@@ -46,6 +46,11 @@ NS = 1e-9
 EDGE_DONE = 0.9
 # shortest window over which the firing cells' drive is averaged
 DRIVE_WINDOW_PS = 50
+# the cell's read current is tabulated from this share of vdd on its gate, in steps of GATE_STEP
+GATE_LOW = 0.3
+GATE_STEP = 0.02
+DISCHARGE_STEP_PS = 0.5
+DISCHARGE_WINDOW_PS = 10
 
 
 class BenchError(Exception):
@@ -135,6 +140,8 @@ def dc_deck(settings, temperatures):
             f"alter vrwl dc={vdd}",
             f"dc vbl 0 {vdd} 10m",
             f"wrdata cell_on_{name}.txt i(vbl)",
+            f"dc vbl 0 {vdd} 10m vrwl {GATE_LOW * vdd:.4f} {vdd * (1 + 1e-6):.6f} {GATE_STEP * vdd:.5f}",
+            f"wrdata cell_gate_{name}.txt i(vbl) v(crwl)",
             "alter vrwl dc=0",
             f"dc vbl 0 {vdd} 10m",
             f"wrdata cell_leak0_{name}.txt i(vbl)",
@@ -504,6 +511,109 @@ def inverter_delay(path, vdd, v_trip):
     return trip - crossing
 
 
+def gate_table(path, vdd):
+    """The cell's read current on a grid of bitline and gate voltages, from the nested DC sweep:
+    bitline voltages, gate voltages and the current, one row a gate voltage."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"{path}: {error.strerror}") from None
+    names = lines[0].split() if lines else []
+    if names[1:] != ["i(vbl)", "v(crwl)"]:
+        raise BenchError(f"{path}: columns {names!r}, expected the sweep, i(vbl) and v(crwl)")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise BenchError(f"{path}: a line is not numbers") from None
+    if data.ndim != 2 or data.shape[1] != 3:
+        raise BenchError(f"{path}: rows of other than three columns")
+    gates = np.unique(np.round(data[:, 2], 6))
+    if len(gates) < 5 or len(data) % len(gates):
+        raise BenchError(f"{path}: {len(data)} points do not fill a grid of {len(gates)} gate voltages")
+    grid = data.reshape(len(gates), -1, 3)
+    bitline = grid[0, :, 0]
+    if np.any(np.diff(bitline) <= 0) or not np.allclose(grid[:, :, 0], bitline):
+        raise BenchError(f"{path}: the bitline sweep differs between gate voltages or does not rise")
+    if not np.allclose(grid[:, 0, 2], gates) or gates[-1] < vdd * (1 - 1e-3):
+        raise BenchError(f"{path}: the gate steps do not rise to vdd")
+    amps = np.abs(grid[:, :, 1])
+    if not np.all(np.isfinite(amps)):
+        raise BenchError(f"{path}: current not finite")
+    return bitline, gates, amps
+
+
+def bitline_share(table, volts, gate):
+    """The cell's current at a bitline voltage over that at vdd, at one gate voltage. Below the
+    table's lowest gate voltage the lowest row serves, because the current there is too small to
+    matter."""
+    bitline, gates, amps = table
+    gate = min(max(gate, gates[0]), gates[-1])
+    row = min(max(int(np.searchsorted(gates, gate)) - 1, 0), len(gates) - 2)
+    weight = (gate - gates[row]) / (gates[row + 1] - gates[row])
+    curve = (1 - weight) * amps[row] + weight * amps[row + 1]
+    top = curve[-1]
+    return float(np.interp(volts, bitline, curve) / top) if top > 0 else 1.0
+
+
+def discharge_capacitance(path, volts, amps, vdd, v_trip):
+    """The drawn replica bitline's capacitance against its voltage, from the inverter deck, as the
+    sink's current over the bitline's slope: bitline voltages, falling, and capacitances.
+
+    Near the trip point the sense inverter's gate-drain capacitance grows as its output starts to
+    move, by more than a fifth where the trip point is high, and the AC figure at a fixed bias
+    does not show how much of that the discharge sees."""
+    wave = read_waves(path)
+    wave.require(["rblr"])
+    start = FIRST_EDGE_NS * NS
+    check_precharged(wave, start, vdd, ["rblr"], path)
+    crossing = first_after(falling(wave.time, wave["rblr"], v_trip), start, "rblr crossing", path)
+    inside = (wave.time > start) & (wave.time <= crossing + 2 * DISCHARGE_WINDOW_PS * PS)
+    time, level = wave.time[inside], wave["rblr"][inside]
+    slope = np.gradient(level, time)
+    if len(time) < 10 or np.any(slope >= 0):
+        raise BenchError(f"{path}: rblr does not fall steadily from {start / NS:.1f} ns to the trip point")
+    return level, np.interp(level, volts, amps) / -slope
+
+
+def replica_crossing(path, table, vdd, v_trip, capacitance):
+    """Time from TWL at half vdd until the replica bitline would reach the trip point, the held
+    source's current taken as the firing cells' at vdd and scaled at each step by how the cell's
+    DC current falls with the bitline at TWL's own level.
+
+    The scaling follows TWL, because a cell whose gate is still low is saturated and its current
+    hardly falls with the bitline, while a fully-on cell's does."""
+    wave = read_waves(path)
+    wave.require(["twl", "i(vhold_rblr)"])
+    twl = twl_rise(wave, vdd, path)
+    start = twl_start(wave, vdd, path)
+    step = DISCHARGE_STEP_PS * PS
+    times = np.arange(start, wave.time[-1], step)
+    gates = np.interp(times, wave.time, wave["twl"])
+    amps = -np.interp(times, wave.time, wave["i(vhold_rblr)"])
+    volts = vdd
+    for time, gate, amp in zip(times, gates, amps):
+        volts -= amp * bitline_share(table, volts, gate) * step / np.interp(-volts, -capacitance[0], capacitance[1])
+        if volts <= v_trip:
+            return time + step - twl
+    raise BenchError(f"{path}: the held read ends before the replica bitline would reach the trip point")
+
+
+def replica_capacitance(path, vdd, v_trip, i_firing):
+    """Capacitance that the inverter deck's sink, at an effective current of i_firing from vdd to
+    the trip point, discharges over that swing in the time the drawn bitline takes.
+
+    The AC capacitance is not used here. Near the trip point the sense inverter's gain multiplies
+    its gate-drain capacitance, and a bias there raises the AC figure by up to a third, while in a
+    discharge the inverter's output has barely moved by the time rblr crosses."""
+    wave = read_waves(path)
+    wave.require(["rblr"])
+    start = FIRST_EDGE_NS * NS
+    check_precharged(wave, start, vdd, ["rblr"], path)
+    crossing = first_after(falling(wave.time, wave["rblr"], v_trip), start, "rblr crossing", path)
+    return (crossing - start) * i_firing / (vdd - v_trip)
+
+
 def block_figures(folder, values, temperature, vdd):
     name = tag(temperature)
     folder = Path(folder)
@@ -514,9 +624,17 @@ def block_figures(folder, values, temperature, vdd):
     leak = max(current_at(folder / f"cell_leak0_{name}.txt", vdd), current_at(folder / f"cell_leak1_{name}.txt", vdd))
     i_cell = effective_current(folder / f"cell_on_{name}.txt", v_trip, vdd)
     c_rbl = mean_capacitance(values, "rbl", name)
-    c_replica = mean_capacitance(values, "rblr", name)
     held0, held15 = held_reads(folder, values, temperature, vdd)
     inverter = folder / f"inverter_{name}.txt"
+    c_replica = replica_capacitance(inverter, vdd, v_trip, model.REPLICA_CELLS * held0["drive"] * i_cell)
+    # the drive over the discharge, which puts the model's bitline where the integration has it
+    table = gate_table(folder / f"cell_gate_{name}.txt", vdd)
+    capacitance = discharge_capacitance(inverter, curve.scale,
+                                        model.REPLICA_CELLS * held0["drive"] * np.abs(curve.data[:, 1]), vdd, v_trip)
+    drives = []
+    for code, held in ((0, held0), (model.CODES - 1, held15)):
+        crossing = replica_crossing(folder / f"read_{name}_{code}.txt", table, vdd, v_trip, capacitance)
+        drives.append(c_replica * (vdd - v_trip) / (model.REPLICA_CELLS * i_cell * (crossing - held["t_wl"])))
     figures = dict(
         vdd=vdd,
         v_trip=v_trip,
@@ -533,8 +651,8 @@ def block_figures(folder, values, temperature, vdd):
         read_offset15=held15["se"] - code15["se"],
         t_wl=held0["t_wl"],
         t_wl15=held15["t_wl"],
-        drive0=held0["drive"],
-        drive15=held15["drive"],
+        drive0=drives[0],
+        drive15=drives[1],
         t_wl_column=held0["t_wl_column"],
         t_inv=inverter_delay(inverter, vdd, v_trip),
         cell_volts=tuple(curve.scale),
@@ -742,6 +860,11 @@ def point_figures(timing, measured, line_error, transistor_code, transistor_se, 
     return figures, model_code - transistor_code
 
 
+def replica_ac_capacitance(folder, temperature):
+    text = (Path(folder) / "model_blocks_dc.log").read_text(errors="replace")
+    return mean_capacitance(printed_values(text), "rblr", tag(temperature))
+
+
 def measure(settings, stdout):
     folder = Path(settings["SIGNOFF_DIR"])
     corner_temp = settings["SIGNOFF_TEMP"]
@@ -767,6 +890,9 @@ def measure(settings, stdout):
         ("line_interpolation_error_pct", line_error * 100),
         ("alpha", timing.alpha),
         ("c_rbl_ff", timing.c_rbl / 1e-15),
+        ("c_replica_ff", blocks[corner_temp].c_replica / 1e-15),
+        # the AC figure beside it, which the model no longer takes
+        ("c_replica_ac_ff", replica_ac_capacitance(folder, corner_temp) / 1e-15),
         ("i_cell_ua", timing.i_cell / 1e-6),
         ("i_leak_na", timing.i_leak / 1e-9),
         ("v_trip_mv", timing.v_trip * 1e3),

@@ -447,6 +447,15 @@ def test_inverter_delay(tmp_path):
         model_bench.inverter_delay(tmp_path / "inverter.txt", 1.8, 0.9)
 
 
+def test_replica_capacitance_from_the_discharge(tmp_path):
+    # a constant 400 uA takes 200 fF from 1.8 V to 0.9 V in 450 ps
+    time = np.linspace(0, 10 * NS, 10001)
+    rblr = np.where(time > 6.0 * NS, np.maximum(1.8 - 400 * UA * (time - 6.0 * NS) / (200 * FF), 0.0), 1.8)
+    write_wave(tmp_path / "inverter.txt", time, {"rblr": rblr, "xarb.tripd": edge(time, 6.5 * NS, 0.02 * NS)})
+    capacitance = model_bench.replica_capacitance(tmp_path / "inverter.txt", 1.8, 0.9, 400 * UA)
+    assert capacitance == pytest.approx(200 * FF, rel=2e-3)
+
+
 def test_tie_inside_the_model_error():
     # TRIP half way between the line at codes 6 and 7, so SE less TRIP is +-(line(6) - line(7)) / 2
     timing = model.timing(with_trip((line(6) + line(7)) / 2))
