@@ -8,7 +8,8 @@ Local rise      dT      = R_th P_stage
 
 Times are taken from TWL at half VDD, and SE and TRIP where the arbiter's latches see them. The line
 is timed in a fire cycle, as the search races it, and a read adds its own offset to SE. d(c) is the
-firing cells' current with TWL as the line at code c leaves it, over their DC current.
+firing cells' mean drive over the discharge with TWL as the line at code c leaves it, against their
+fully-on DC current.
 SI units throughout.
 """
 

@@ -456,6 +456,73 @@ def test_replica_capacitance_from_the_discharge(tmp_path):
     assert capacitance == pytest.approx(200 * FF, rel=2e-3)
 
 
+def write_gate_table(path, amps, vdd=1.8, gates=np.linspace(0.54, 1.8, 8)):
+    """A nested sweep as ngspice writes it: the bitline inner, one block a gate voltage."""
+    bitline = np.linspace(0, vdd, 19)
+    rows = [(volts, -amps(volts, gate), gate) for gate in gates for volts in bitline]
+    path.write_text(" v-sweep i(vbl) v(crwl)\n" + "".join(" ".join(f"{x:.12e}" for x in row) + "\n" for row in rows))
+
+
+def test_gate_table_and_bitline_share(tmp_path):
+    # a cell that acts as a conductance proportional to its gate voltage
+    write_gate_table(tmp_path / "gate.txt", lambda volts, gate: 1e-4 * gate * volts)
+    table = model_bench.gate_table(tmp_path / "gate.txt", 1.8)
+    assert table[2].shape == (8, 19)
+    assert model_bench.bitline_share(table, 0.9, 1.2) == pytest.approx(0.5)
+    assert model_bench.bitline_share(table, 0.9, 0.1) == pytest.approx(0.5)
+
+
+def test_garbled_gate_table_fails(tmp_path):
+    write_gate_table(tmp_path / "gate.txt", lambda volts, gate: 1e-4 * volts)
+    lines = (tmp_path / "gate.txt").read_text().splitlines()
+    (tmp_path / "short.txt").write_text("\n".join(lines[:-3]) + "\n")
+    with pytest.raises(model_bench.BenchError, match="grid"):
+        model_bench.gate_table(tmp_path / "short.txt", 1.8)
+    write_gate_table(tmp_path / "low.txt", lambda volts, gate: 1e-4 * volts, gates=np.linspace(0.54, 1.5, 8))
+    with pytest.raises(model_bench.BenchError, match="vdd"):
+        model_bench.gate_table(tmp_path / "low.txt", 1.8)
+
+
+def flat_capacitance(value):
+    return np.array([1.9, 0.0]), np.array([value, value])
+
+
+def test_replica_crossing_of_a_step(tmp_path):
+    time = np.linspace(0, 10 * NS, 10001)
+    write_wave(tmp_path / "read.txt", time, held_read(time, 6.08 * NS))
+    write_gate_table(tmp_path / "gate.txt", lambda volts, gate: 1e-4 * np.ones_like(volts))
+    table = model_bench.gate_table(tmp_path / "gate.txt", 1.8)
+    # 400 uA takes 200 fF through 0.9 V in 450 ps, from 30 ps after TWL at half VDD
+    crossing = model_bench.replica_crossing(tmp_path / "read.txt", table, 1.8, 0.9, flat_capacitance(200 * FF))
+    assert crossing == pytest.approx(480 * PS, abs=1.5 * PS)
+
+
+def test_partly_on_cell_discharges_sooner(tmp_path):
+    # the same current at vdd, but a fully-on cell's current falls with the bitline and a cell
+    # whose gate is low hardly does
+    time = np.linspace(0, 10 * NS, 10001)
+    write_gate_table(tmp_path / "gate.txt", lambda volts, gate: 1e-4 * (volts / 1.8) ** (gate / 1.8))
+    table = model_bench.gate_table(tmp_path / "gate.txt", 1.8)
+    crossings = []
+    for level in (1.8, 1.0):
+        columns = held_read(time, 6.08 * NS)
+        columns["twl"] = np.minimum(columns["twl"], level)
+        write_wave(tmp_path / "read.txt", time, columns)
+        crossings.append(model_bench.replica_crossing(tmp_path / "read.txt", table, 1.8, 0.9, flat_capacitance(200 * FF)))
+    assert crossings[1] < crossings[0] - 20 * PS
+
+
+def test_discharge_capacitance_follows_the_slope(tmp_path):
+    time = np.linspace(0, 10 * NS, 10001)
+    rblr = np.where(time > 6.0 * NS, np.maximum(1.8 - 400 * UA * (time - 6.0 * NS) / (200 * FF), 0.0), 1.8)
+    write_wave(tmp_path / "inverter.txt", time, {"rblr": rblr})
+    volts, caps = model_bench.discharge_capacitance(tmp_path / "inverter.txt", np.array([0.0, 1.8]),
+                                                    np.array([400 * UA, 400 * UA]), 1.8, 0.9)
+    inside = volts < 1.79
+    assert np.all(np.diff(volts) < 0)
+    assert caps[inside] == pytest.approx(np.full(inside.sum(), 200 * FF), rel=1e-3)
+
+
 def test_tie_inside_the_model_error():
     # TRIP half way between the line at codes 6 and 7, so SE less TRIP is +-(line(6) - line(7)) / 2
     timing = model.timing(with_trip((line(6) + line(7)) / 2))
