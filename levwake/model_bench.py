@@ -891,7 +891,7 @@ def measure(settings, stdout):
         ("alpha", timing.alpha),
         ("c_rbl_ff", timing.c_rbl / 1e-15),
         ("c_replica_ff", blocks[corner_temp].c_replica / 1e-15),
-        # the AC figure beside it, which the model no longer takes
+        # the AC figure beside it, for comparison only
         ("c_replica_ac_ff", replica_ac_capacitance(folder, corner_temp) / 1e-15),
         ("i_cell_ua", timing.i_cell / 1e-6),
         ("i_leak_na", timing.i_leak / 1e-9),
