@@ -317,20 +317,22 @@ Calibration and thermal coverage
 --------------------------------
 
 The calibration holds SE one guard step after the replica's TRIP. The replica's four firing cells
-discharge a bitline of 1.37 to 1.39 columns' capacitance each (alpha, the small-signal capacitance
-of rblr over four times that of rbl on the extraction, model bench), under the 1.5 that the plan
-set for the load. In time the replica still runs 1.52 to 1.73 times later than a selected
-column's sense output (replica_ratio, at least 1.45). The two figures measure different things:
-alpha compares small-signal capacitances over 0.5 to 1.0 of VDD, the ratio compares crossing
-times, which also hold each side's wordline onset and inverter delay. The guard step
-adds one step of the delay line, 2 to 4% of the calibrated delay.
+discharge a bitline of 1.58 to 1.66 columns' capacitance each (alpha, the replica's discharge
+capacitance over the selected column's, model bench), above the 1.5 that the plan set for the
+load, because the wordline crossings drawn over every column slowed column 0 more than the
+replica and three trim columns restored the timing ratio. In time the replica runs @@RATIO@@ times
+later than a selected column's sense output (replica_ratio, at least 1.45). The guard step adds
+one step of the delay line, 2 to 4% of the calibrated delay.
 
-The timing model (levwake/model.py) computes the same code from block simulations at each
-corner. Its equations and the way each term is measured are in doc/design.rst (Timing model).
-The figures below are from the model bench in the CI run (the covered heating from `signoff sim`
-model at each corner on the final tree, which adds that figure): model from the block
-simulations, transistors from the margin deck's slice with no mismatch, both on the extracted
-column pair.
+The timing model (levwake/model.py) predicts the same code from block simulations at each corner.
+TRIP is computed from its parts, t_WL + alpha C_RBL (VDD - V_trip) / (d I_cell) + t_inv, each
+measured in a block run of its own, and no term is read back from the replica's crossing in the
+race. The equations and the runs behind each term are in doc/design.rst (Timing model). The
+figures below are from `signoff sim` model at each corner on the tree of this datasheet (model
+from the block simulations, transistors from the margin deck's slice with no mismatch, both on
+the extracted column pair). Each run also calibrates at the other end of the junction range
+(-40 C for the hot corners, 125 C for the cold ones), and the model's code equals the slice's at
+all ten points.
 
 .. list-table::
    :header-rows: 1
@@ -342,74 +344,88 @@ column pair.
      - sf_cold
      - fs_hot
    * - calibrated code, model
-     - 3
+     - 4
      - 3
      - 4
      - 5
-     - 3
+     - 4
    * - calibrated code, transistors
-     - 3
+     - 4
      - 3
      - 4
      - 5
-     - 3
-   * - TWL to SE at the arbiter, model (ps)
-     - 745
-     - 1225
-     - 502
-     - 864
-     - 1013
+     - 4
+   * - code at the other end of the junction range, model and transistors
+     - 4 (125 C)
+     - 3 (125 C)
+     - 4 (-40 C)
+     - 5 (125 C)
+     - 3 (-40 C)
+   * - TWL to SE at the arbiter at the slice's code, model (ps)
+     - 836
+     - 1431
+     - 580
+     - 973
+     - 1157
    * - the same, transistors (ps)
-     - 748
-     - 1221
-     - 507
-     - 874
-     - 1018
+     - 846
+     - 1428
+     - 586
+     - 984
+     - 1166
    * - model against transistors (%)
-     - 0.36
-     - 0.34
-     - 1.02
+     - 1.14
+     - 0.20
      - 1.11
-     - 0.46
+     - 1.10
+     - 0.81
+   * - SE less TRIP at the calibrated code, model (ps)
+     - 7.5
+     - 41.7
+     - 15.0
+     - 5.0
+     - 4.4
    * - continuous right code at the corner, model
-     - 4.98
-     - 4.67
-     - 5.63
-     - 6.67
-     - 4.37
+     - 5.27
+     - 4.80
+     - 5.87
+     - 6.19
+     - 5.11
    * - right code at -40 / 25 / 125 C, model
-     - 4 / 4 / 5
+     - 5 / 5 / 5
      - 4 / 4 / 4
-     - 7 / 5 / 5
+     - 5 / 5 / 5
      - 6 / 6 / 6
-     - 4 / 4 / 4
+     - 4 / 4 / 5
    * - drift of the right code at the corner (codes per K), model
-     - 0.0003
-     - -0.0024
-     - 0.0009
-     - -0.0022
-     - 0.0008
-   * - heating that one guard step covers from any calibration temperature (K), model (whole
-       range: -40 to 125 C)
-     - whole range
-     - whole range
-     - 27
-     - whole range
-     - whole range
+     - 0.0013
+     - 0.0026
+     - 0.0024
+     - 0.0024
+     - 0.0034
+   * - heating that one guard step covers from any calibration temperature (K), model
+     - 165
+     - 165
+     - 165
+     - 165
+     - 165
+
+The model's TRIP comes 1 to 8 ps before the race's (model bench, codes 0 and 15 at the ten
+points), and the bench flags a decision closer than that error as a tie. At fs_hot and sf_cold the
+SE less TRIP at the calibrated code is under 5 ps, so the model's code there rests on a margin
+comparable with its own error. The code is still the slice's at every point. The remaining error
+is TWL's sag while the replica bitline falls, which a block run with the bitline held cannot show
+(doc/notes/model-replica-parts.md).
 
 The local rise of the macro is Delta T = R_th P_stage, with R_th the thermal coupling resistance
 from the power stage. Between two wakes the right code moves by the drift times R_th times the
 change of P_stage, and the code held from the earlier wake stays safe (SE after TRIP) while that
-rise stays under the covered heating above. For example, with R_th = 20 K/W a change of 1 W moves
-the code by 0.006 codes at tt, and at ff_hot the model covers 27 K, which is 1.35 W at that R_th.
+rise stays under the covered heating above. At every corner the model's right code moves by at
+most one step over the whole junction range, so one guard step covers any heating from -40 to
+125 C. For example, with R_th = 20 K/W a change of 1 W moves the code by 0.07 codes at fs_hot.
 
-The model's weak point is the fast corner when cold. At ff, 1.98 V and -40 C, which is not a
-sign-off corner, the model's right code is 7 where the slice searched 5 (thermal bench), and that
-point alone sets the 27 K at ff_hot. On transistors the slice searched the same code at -40 C and
-at 125 C, and the thermal bench below reads right at 125 C with the code held from -40 C.
-
-Thermal check on transistors (thermal bench, CI run, ff process at 1.98 V): the slice calibrated
-at -40 C searched code 4, then read at 125 C with that code held.
+Thermal check on transistors (thermal bench, @@THERMALRUN@@, ff process at 1.98 V): the slice
+calibrated at -40 C, then read at 125 C with that code held.
 
 .. list-table::
    :header-rows: 1
@@ -418,22 +434,22 @@ at -40 C searched code 4, then read at 125 C with that code held.
      - transistors
      - model
    * - code calibrated at -40 C
-     - 4
-     - 6
+     - @@TCODE@@
+     - @@TMCODE@@
    * - selected-zero gap at 125 C (mV)
-     - 874.3
-     - 968.0
+     - @@TZERO@@
+     - @@TMZERO@@
    * - leaking-one gap at 125 C (mV)
-     - 873.2
-     - 829.2
+     - @@TONE@@
+     - @@TMONE@@
    * - margin of 120 mV met
      - yes
      - yes
 
-The model predicts pass where the transistors pass. Its zero gap is 94 mV high, mostly because its
-block run reads row 0, whose read wordline rises ahead of TWL, where the slice reads row 6, the
-latest (doc/notes/model-zero-gap.md). Its one gap is 44 mV low because the slice's unselected
-bitline sits at 2.024 V at SE, 44 mV above VDD, lifted by the rising read wordline through the
+The model predicts pass where the transistors pass. Its zero gap is @@TZERR@@ mV high, mostly
+because its block run reads row 0, whose read wordline rises ahead of TWL, where the slice reads
+row 6, the latest (doc/notes/model-zero-gap.md). Its one gap is @@TOERR@@ mV low because the
+slice's unselected bitline is lifted above VDD at SE by the rising read wordline through the
 read-access devices' overlap capacitance, which the model leaves out.
 
 Layout
@@ -443,9 +459,16 @@ Column 0 and the replica column are drawn as one cell, levwake_colpair, by scrip
 with the bit cell under the kit's ordinary logic rules. The cell holds column 0's 16 cells with
 a dummy cell at each end, its precharge and skewed inverter, and the replica: 18 forced cells of
 which four fire on TWL, its precharge and skewed inverter, five load columns of 16 read ports
-with an off precharge and a sense-inverter copy each, and one trim column of 16 read ports. The
-replica lies against column 0 with the same orientation, pitch and metal, and the well ties
-repeat at the same rows in every column.
+with an off precharge and a sense-inverter copy each, and three trim columns of 16 read ports.
+Each load and trim column reaches the replica's strap on a stub of its own. The replica lies
+against column 0 with the same orientation, pitch and metal, and the well ties repeat at the
+same rows in every column.
+
+RWL and WWL run as continuous metal3 tracks over all ten columns, so every read bitline carries
+the 32 wordline crossings that it will have in the array. TWL runs on metal4 over the replica's
+vdd rail with vias down at the four firing rows, and the replica's write-bitline track beside
+rblr is a vss shield. The extracted couplings of rbl and rblr to their switching neighbours are
+in the README.
 
 .. list-table::
    :header-rows: 1
@@ -453,7 +476,7 @@ repeat at the same rows in every column.
    * - item
      - value
    * - levwake_colpair area
-     - 1012.7 um2
+     - 1175.5 um2
    * - bit cell
      - 4.46 by 2.25 um
    * - Magic DRC, KLayout DRC
