@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: all build netlists stimulus tables test signoff check macro-tt crossings clean
+.PHONY: all setup build netlists stimulus tables test signoff check macro-tt crossings clean
 
 all: build
 
@@ -9,6 +9,11 @@ include mk/layout.mk
 include mk/ctrl_checks.mk
 include mk/ctrl_flow.mk
 include mk/datasheet.mk
+include mk/signoff.mk
+
+# python packages the project imports or tests with
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest gdstk matplotlib
 
 build: cosim ctrl-cells layout
 
@@ -26,16 +31,7 @@ tables:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the drawn column pair first: its run is short and its LVS gates the extraction the macro uses.
-# Five runs at a time, because a whole-macro run holds 3.2 to 3.8 GB and the machine has 23 GB
-signoff: build
-	signoff run signoff/colpair.toml
-	signoff run -j 5 signoff/levwake.toml
-
 check: build test signoff
-
-macro-tt: build
-	signoff sim signoff/levwake.toml macro --corner tt
 
 # outside CI: each block's shortest bench at the crossings of bench/crossings.toml, one run at a time
 CROSSINGS := ss_hot_low ff_hot_low ss_cold_rc_low ff_hot_rc_high

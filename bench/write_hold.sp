@@ -26,7 +26,7 @@ save xh.xmacro.twl
 save xh.xmacro.rwl0 xh.xmacro.rwl1 xh.xmacro.rwl2 xh.xmacro.rwl3 xh.xmacro.rwl4 xh.xmacro.rwl5 xh.xmacro.rwl6 xh.xmacro.rwl7 xh.xmacro.rwl8 xh.xmacro.rwl9 xh.xmacro.rwl10 xh.xmacro.rwl11 xh.xmacro.rwl12 xh.xmacro.rwl13 xh.xmacro.rwl14 xh.xmacro.rwl15
 save xh.xmacro.wwl0 xh.xmacro.wwl1 xh.xmacro.wwl2 xh.xmacro.wwl3 xh.xmacro.wwl4 xh.xmacro.wwl5 xh.xmacro.wwl6 xh.xmacro.wwl7 xh.xmacro.wwl8 xh.xmacro.wwl9 xh.xmacro.wwl10 xh.xmacro.wwl11 xh.xmacro.wwl12 xh.xmacro.wwl13 xh.xmacro.wwl14 xh.xmacro.wwl15
 save xh.we xh.a0 xh.a1 xh.a2 xh.a3 xh.d0 xh.d1 xh.d2 xh.d3 xh.d4 xh.d5 xh.d6 xh.d7 xh.d8 xh.d9 xh.d10 xh.d11 xh.d12 xh.d13 xh.d14 xh.d15
-tran 0.5n 1912n
+tran 0.5n 1912n 0 2n
 let se = xh.xmacro.se
 let fire = xh.fire
 let early = xh.early

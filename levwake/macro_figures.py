@@ -6,18 +6,25 @@ import numpy as np
 
 from levwake.figures import (NS, InputError, Report, add_search_range, check_span, load, match_edges, run,
                              search_trials, searches)
-from levwake.schedule import WORD_BITS
-from levwake.waves import crossings, rising, sample, window_max
+from levwake.schedule import ROWS, WORD_BITS
+from levwake.waves import WaveError, crossings, falling, rising, sample, window_max
+from levwake.wordlines import LOW_FRACTION, highest_runt, rwl_lags
 
 WAVE_FILE = "macro_wave.txt"
-COLUMNS = (
+BASE_COLUMNS = (
     ["clk", "wake", "ready", "fault", "cal"]
     + [f"code{bit}" for bit in range(4)]
     + ["se", "fire", "early"]
     + [f"q{bit}" for bit in range(WORD_BITS)]
 )
+RWL = [f"rwl{row}" for row in range(ROWS)]
+WWL = [f"wwl{row}" for row in range(ROWS)]
+WORDLINES = ["twl"] + RWL + WWL
+PINS = ["pin_ce", "pin_we"] + [f"pin_a{bit}" for bit in range(4)] + [f"pin_d{bit}" for bit in range(WORD_BITS)]
+COLUMNS = BASE_COLUMNS + WORDLINES + PINS
 SE_SETTLE_NS = 1.0
 SAMPLE_GUARD_NS = 0.1
+PS = 1e-12
 
 # reads that the macro may refuse because calibration is still running
 OPTIONAL_READ_PHASES = {"wake2_read"}
@@ -76,6 +83,7 @@ class MacroWave:
         """Judged reads in order, and the bits of required reads that READY refused."""
         judged = []
         refused = 0
+        self.refused = []
         for index, entry in enumerate(self.cycles):
             if entry.op != "read":
                 continue
@@ -84,6 +92,7 @@ class MacroWave:
                 judged.append(self.judge(entry, start, stop, known=bool(judged)))
             elif entry.phase not in OPTIONAL_READ_PHASES:
                 refused += WORD_BITS
+                self.refused.append(entry)
                 self.notes.append(f"{self.where(entry)}: READY low, all bits counted wrong")
         return judged, refused
 
@@ -175,6 +184,132 @@ def count_bits(macro, report):
     return judged
 
 
+def last_writes(schedule):
+    """The write that last set the word each read expects, by read cycle (None before any write)."""
+    written = {}
+    found = {}
+    for entry in schedule.cycles:
+        if entry.op == "write":
+            written[entry.address] = entry
+        elif entry.op == "read":
+            found[entry.cycle] = written.get(entry.address)
+    return found
+
+
+def errors_where(macro, judged, chosen):
+    """Bit errors of the judged and refused reads whose schedule entry chosen(entry) accepts."""
+    entries = {entry.cycle: entry for entry in macro.cycles}
+    errors = sum(read.errors for read in judged if chosen(entries[read.cycle]))
+    return errors + WORD_BITS * sum(1 for entry in macro.refused if chosen(entry))
+
+
+def write_ends(macro):
+    """(entry, falling CLK edge) of every write whose clock falls inside the data."""
+    falls = falling(macro.time, macro.wave["clk"], macro.threshold)
+    ends = []
+    for index, entry in enumerate(macro.cycles):
+        if entry.op != "write":
+            continue
+        start, _ = macro.window(index)
+        later = falls[falls > start]
+        if len(later):
+            ends.append((entry, later[0]))
+    return ends
+
+
+def hold_times(macro, pins, ends):
+    """Time from each falling edge of ends to the first move of any of pins in the low phase after it."""
+    moves = [crossings(macro.time, macro.wave[pin], macro.threshold)[0] for pin in pins]
+    holds = []
+    for _, fall in ends:
+        stop = fall + macro.schedule.period_ns / 2 * NS
+        first = min(times[(times > fall) & (times < stop)].min(initial=stop) for times in moves)
+        if first < stop:
+            holds.append(first - fall)
+    return holds
+
+
+def setup_times(macro, pins, chosen):
+    """Time from the last move of any of pins in the low phase before each chosen cycle to its rising edge."""
+    moves = [crossings(macro.time, macro.wave[pin], macro.threshold)[0] for pin in pins]
+    setups = []
+    for index, entry in enumerate(macro.cycles):
+        if not chosen(entry):
+            continue
+        rise = macro.clock[index]
+        start = rise - macro.schedule.period_ns / 2 * NS
+        last = max(times[(times > start) & (times < rise)].max(initial=start) for times in moves)
+        if last > start:
+            setups.append(rise - last)
+    return setups
+
+
+def cycle_falls(macro, chosen):
+    """(entry, falling CLK edge) of every chosen cycle whose clock falls inside the data."""
+    falls = falling(macro.time, macro.wave["clk"], macro.threshold)
+    ends = []
+    for index, entry in enumerate(macro.cycles):
+        if not chosen(entry):
+            continue
+        start, _ = macro.window(index)
+        later = falls[falls > start]
+        if len(later):
+            ends.append((entry, later[0]))
+    return ends
+
+
+def wwl_close_times(macro, vdd):
+    """Time from the falling edge that ends each write to its WWL falling below 10% of vdd."""
+    closes = []
+    for entry, fall in write_ends(macro):
+        times = falling(macro.time, macro.wave[WWL[entry.address]], LOW_FRACTION * vdd)
+        later = times[times > fall]
+        if not len(later):
+            raise WaveError(f"{macro.wave.path}: WWL{entry.address} never closes after the write in cycle {entry.cycle}")
+        closes.append(later[0] - fall)
+    return closes
+
+
+def add_wordline_figures(macro, report, vdd):
+    """runt_pct, wwl_close_ns and the TWL to RWL delay of every row."""
+    wave = macro.wave
+    closes = wwl_close_times(macro, vdd)
+    if closes:
+        report.add("wwl_close_ns", max(closes) / NS)
+    else:
+        report.missing("wwl_close_ns", "no write in the data")
+
+    # wordline runts in the low phase
+    runt = highest_runt(wave.time, wave["clk"], {name: wave[name] for name in WORDLINES}, vdd)
+    report.add("runt_pct", 100 * runt.level / vdd)
+    if runt.line:
+        macro.notes.append(f"highest low-phase level: {runt.line} at {runt.t / NS:.3f} ns, {runt.level:.3f} V")
+
+    # selected RWL against TWL
+    worst = {}
+    for index, entry in enumerate(macro.cycles):
+        if entry.op != "read":
+            continue
+        start, stop = macro.window(index)
+        try:
+            (lag,) = rwl_lags(wave.time, wave["twl"], {entry.address: wave[RWL[entry.address]]},
+                              [(entry.cycle, entry.address, start, stop)], vdd)
+        except WaveError as error:
+            macro.notes.append(str(error))
+            continue
+        if entry.address not in worst or lag.lag > worst[entry.address].lag:
+            worst[entry.address] = lag
+    missing = sorted(set(range(ROWS)) - set(worst))
+    if missing:
+        report.missing("rwl_lag_ps", f"no TWL to RWL delay for rows {' '.join(map(str, missing))}")
+    else:
+        latest = max(worst.values(), key=lambda lag: lag.lag)
+        report.add("rwl_lag_ps", latest.lag / PS)
+        report.add("latest_row", latest.row)
+        for row in range(ROWS):
+            report.add(f"row{row}_lag_ps", worst[row].lag / PS)
+
+
 def measure(signoff_dir, schedule, vdd):
     wave = load(Path(signoff_dir) / WAVE_FILE, COLUMNS)
     check_span(wave, schedule)
@@ -183,12 +318,14 @@ def measure(signoff_dir, schedule, vdd):
     report = Report()
     report.notes = macro.notes
     judged = count_bits(macro, report)
+    entries = {entry.cycle: entry for entry in macro.cycles}
 
-    access = [t - read.start for read in judged for t in read.change_times]
+    # access from reads whose inputs settled long before the clock
+    access = [t - read.start for read in judged if entries[read.cycle].inputs != "window" for t in read.change_times]
     if access:
         report.add("access_ns", max(access) / NS)
     else:
-        report.missing("access_ns", "no judged read moved a bit from a known value")
+        report.missing("access_ns", "no judged read outside the window cycles moved a bit from a known value")
 
     after = [read for read in judged if read.start > wake]
     if not after:
@@ -222,6 +359,45 @@ def measure(signoff_dir, schedule, vdd):
         report.add("se_ns", float(np.mean(delays)) / NS)
     else:
         report.missing("se_ns", "no SE rise in a judged read")
+
+    # setup and hold cases
+    writes = last_writes(schedule)
+
+    def after_hold_write(entry):
+        write = writes.get(entry.cycle)
+        return write is not None and write.inputs in ("hold", "window")
+
+    def in_window(entry):
+        write = writes.get(entry.cycle)
+        return entry.inputs == "window" or (write is not None and write.inputs == "window")
+
+    held = [entry for entry in macro.cycles if entry.op == "read" and after_hold_write(entry)]
+    windowed = [entry for entry in macro.cycles if entry.op == "read" and in_window(entry)]
+    if held:
+        report.add("hold_errors", errors_where(macro, judged, after_hold_write))
+    else:
+        report.missing("hold_errors", "no read after a write whose inputs move at the hold time")
+    if windowed:
+        report.add("setup_errors", errors_where(macro, judged, in_window))
+    else:
+        report.missing("setup_errors", "no window cycle read or read back")
+    window_access = [t - read.start for read in judged if entries[read.cycle].inputs == "window" for t in read.change_times]
+    if window_access:
+        report.add("window_access_ns", max(window_access) / NS)
+
+    # inputs at the macro's pins
+    holds = hold_times(macro, PINS, cycle_falls(macro, lambda entry: entry.inputs in ("hold", "window")))
+    if holds:
+        report.add("hold_ns", min(holds) / NS)
+    else:
+        report.missing("hold_ns", "no input moved in the low phase after a hold or window cycle")
+    setups = setup_times(macro, PINS, lambda entry: entry.inputs == "window")
+    if setups:
+        report.add("setup_ns", min(setups) / NS)
+    elif any(entry.inputs == "window" for entry in macro.cycles):
+        report.missing("setup_ns", "no input moved in the low phase before a window cycle")
+
+    add_wordline_figures(macro, report, vdd)
     return report
 
 

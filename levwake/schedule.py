@@ -5,9 +5,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-COLUMNS = ["cycle", "t_ns", "op", "address", "data_hex", "phase"]
+COLUMNS = ["cycle", "t_ns", "op", "address", "data_hex", "phase", "inputs"]
 CYCLE_OPS = {"idle", "write", "read", "abort"}
 EVENT_OPS = {"wake_up", "wake_down", "clock_stop", "clock_start"}
+INPUT_TIMINGS = {"settle", "hold", "window"}
+TIMING_KEYS = ("settle_ns", "hold_ns", "setup_ns")
 WORD_BITS = 16
 ROWS = 16
 
@@ -24,6 +26,7 @@ class Entry:
     address: int | None = None
     data: int | None = None
     phase: str = ""
+    inputs: str = ""
     line: int = 0
 
     @property
@@ -38,6 +41,7 @@ class Entry:
             "" if self.address is None else str(self.address),
             "" if self.data is None else f"{self.data:04X}",
             self.phase,
+            self.inputs,
         ]
 
 
@@ -46,8 +50,10 @@ class Schedule:
     entries: list
     period_ns: float
     duration_ns: float
+    settle_ns: float
+    hold_ns: float
+    setup_ns: float
     path: Path | None = None
-    hold_ns: float | None = None
 
     @property
     def cycles(self):
@@ -70,12 +76,14 @@ class Schedule:
             f"# period_ns = {self.period_ns:g}",
             f"# duration_ns = {self.duration_ns:.3f}",
         ]
-        if self.hold_ns is not None:
-            lines += [
-                f"# hold_ns = {self.hold_ns:g}",
-                "# CE, WE, A and D move hold_ns after each falling edge, and the cycle after a write drives D",
-                "# to the complement of the word written.",
-            ]
+        lines += [f"# {key} = {getattr(self, key):g}" for key in TIMING_KEYS]
+        lines += [
+            "# inputs says how long CE, WE, A and D of a cycle stay valid: settle_ns (settle) or hold_ns",
+            "# (hold, window) after its falling edge. they arrive when the cycle before lets them go, except",
+            "# in a window cycle, whose inputs arrive setup_ns before its rising edge and which spends the",
+            "# low phase before it on the complement of the cycle before, then on the complement of its own.",
+            "# a hold cycle after a write drives D to the complement of the word written.",
+        ]
         lines += [
             "# a row with a cycle number is a rising clock edge at t_ns. a row without one is a WAKE edge,",
             "# the last falling edge before the clock stops (clock_stop) or the first rising edge after it",
@@ -104,14 +112,14 @@ def read_schedule(path):
     for number, line in enumerate(text.split("\n")[:-1], start=1):
         if line.startswith("#"):
             key, equals, value = line[1:].partition("=")
-            if equals and key.strip() in ("period_ns", "duration_ns", "hold_ns"):
+            if equals and key.strip() in ("period_ns", "duration_ns") + TIMING_KEYS:
                 try:
                     settings[key.strip()] = float(value)
                 except ValueError:
                     raise ScheduleError(f"{path}: line {number}: bad value '{value.strip()}'") from None
         else:
             body.append((number, line))
-    for key in ("period_ns", "duration_ns"):
+    for key in ("period_ns", "duration_ns") + TIMING_KEYS:
         if key not in settings:
             raise ScheduleError(f"{path}: header has no {key} line")
     if not body:
@@ -128,13 +136,14 @@ def read_schedule(path):
             raise ScheduleError(f"{path}: line {number}: {len(fields)} fields, expected {len(COLUMNS)}")
         entries.append(_entry(path, number, fields))
 
-    schedule = Schedule(entries, settings["period_ns"], settings["duration_ns"], path, settings.get("hold_ns"))
+    schedule = Schedule(entries, settings["period_ns"], settings["duration_ns"],
+                        *(settings[key] for key in TIMING_KEYS), path=path)
     check(schedule)
     return schedule
 
 
 def _entry(path, number, fields):
-    cycle_text, time_text, op, address_text, data_text, phase = (field.strip() for field in fields)
+    cycle_text, time_text, op, address_text, data_text, phase, inputs = (field.strip() for field in fields)
 
     def fail(message):
         return ScheduleError(f"{path}: line {number}: {message}")
@@ -166,15 +175,22 @@ def _entry(path, number, fields):
         raise fail(f"op {op} takes no address or data")
     if not phase:
         raise fail("no phase")
-    return Entry(cycle, t_ns, op, address, data, phase, number)
+    if cycle is not None and inputs not in INPUT_TIMINGS:
+        raise fail(f"bad inputs '{inputs}', expected one of {' '.join(sorted(INPUT_TIMINGS))}")
+    if cycle is None and inputs:
+        raise fail(f"event {op} takes no inputs")
+    return Entry(cycle, t_ns, op, address, data, phase, inputs, number)
 
 
 def check(schedule):
     where = schedule.path or "schedule"
     if schedule.period_ns <= 0:
         raise ScheduleError(f"{where}: period_ns must be positive")
-    if schedule.hold_ns is not None and not 0 < schedule.hold_ns < schedule.period_ns / 2:
-        raise ScheduleError(f"{where}: hold_ns must lie inside the low phase")
+    for key in TIMING_KEYS:
+        if not 0 < getattr(schedule, key) < schedule.period_ns / 2:
+            raise ScheduleError(f"{where}: {key} must lie inside the low phase")
+    if schedule.hold_ns + schedule.setup_ns >= schedule.period_ns / 2:
+        raise ScheduleError(f"{where}: hold_ns and setup_ns leave no low phase between windows")
     previous = None
     for expected, entry in enumerate(schedule.cycles):
         if entry.cycle != expected:

@@ -22,6 +22,9 @@ WARM_UP_READS = 24
 END_CYCLES = 2
 ENERGY_READS = 8
 HOLD_NS = 1.0  # the datasheet's hold time after the falling edge
+# the datasheet's setup time is 1 ns. The bench's clock buffer is slower than its data buffers,
+# so the inputs leave their sources 0.9 ns ahead to arrive no more than 1 ns ahead at the pins
+SETUP_NS = 0.9
 
 # rows whose RWL rose latest against TWL in the write_hold bench at ff_hot, the zero on the latest;
 # the margin deck's .ic lines must store its one on MARGIN_ONE_ROW
@@ -38,7 +41,7 @@ MARGIN_PINS = CONTROL_PINS
 
 
 class Sequence:
-    def __init__(self, memory=None, hold_ns=None):
+    def __init__(self, memory=None, hold_ns=HOLD_NS):
         self.entries = []
         self.memory = dict(memory or {})
         self.hold_ns = hold_ns
@@ -50,14 +53,14 @@ class Sequence:
     def last_fall(self):
         return self.next_rise - PERIOD_NS / 2
 
-    def cycle(self, op, phase, address=None, data=None):
+    def cycle(self, op, phase, address=None, data=None, inputs="settle"):
         if not self.running:
             raise ValueError("cycle while the clock is stopped")
         if op == "write":
             self.memory[address] = data
         elif op == "read":
             data = self.memory[address]
-        entry = Entry(self.count, self.next_rise, op, address, data, phase)
+        entry = Entry(self.count, self.next_rise, op, address, data, phase, inputs)
         self.entries.append(entry)
         self.count += 1
         self.next_rise += PERIOD_NS
@@ -78,7 +81,7 @@ class Sequence:
         self.event("clock_start", self.next_rise, phase)
 
     def schedule(self):
-        schedule = Schedule(list(self.entries), PERIOD_NS, self.next_rise, hold_ns=self.hold_ns)
+        schedule = Schedule(list(self.entries), PERIOD_NS, self.next_rise, SETTLE_NS, self.hold_ns, SETUP_NS)
         check(schedule)
         return schedule
 
@@ -101,14 +104,15 @@ def macro_schedule():
     sequence = Sequence()
     wake_and_calibrate(sequence)
 
-    # checkerboard, then its inverse
+    # checkerboard with the inputs valid only around the edges, then its inverse written and read
+    # back with the inputs moving at the hold time
     for row in range(ROWS):
-        sequence.cycle("write", "checker_write", row, CHECKERBOARD[row % 2])
+        sequence.cycle("write", "checker_write", row, CHECKERBOARD[row % 2], inputs="window")
     for row in range(ROWS):
-        sequence.cycle("read", "checker_read", row)
+        sequence.cycle("read", "checker_read", row, inputs="window")
     for row in range(ROWS):
-        sequence.cycle("write", "inverse_write", row, CHECKERBOARD[row % 2] ^ WORD_MASK)
-    sequence.cycle("read", "pre_sleep_read", 1)
+        sequence.cycle("write", "inverse_write", row, CHECKERBOARD[row % 2] ^ WORD_MASK, inputs="hold")
+    sequence.cycle("read", "pre_sleep_read", 1, inputs="hold")
 
     # sleep: clock first, then WAKE
     sequence.stop_clock("sleep")
@@ -129,9 +133,9 @@ def macro_schedule():
     # second wake, read at once
     sequence.event("wake_up", sequence.last_fall + SETTLE_NS, "wake2")
     for _ in range(WARM_UP_READS):
-        sequence.cycle("read", "wake2_read", 0)
+        sequence.cycle("read", "wake2_read", 0, inputs="hold")
     for row in range(1, ROWS):
-        sequence.cycle("read", "inverse_read", row)
+        sequence.cycle("read", "inverse_read", row, inputs="hold")
     return finish(sequence)
 
 
@@ -158,21 +162,27 @@ def hold_order():
 
 def write_hold_schedule(hold_ns=HOLD_NS):
     sequence = Sequence(hold_ns=hold_ns)
-    wake_and_calibrate(sequence)
+    for _ in range(POWER_UP_CYCLES):
+        sequence.cycle("idle", "power_up", inputs="hold")
+    sequence.event("wake_up", sequence.last_fall + SETTLE_NS, "wake1")
+    for _ in range(CALIBRATION_CYCLES):
+        sequence.cycle("idle", "wake1", inputs="hold")
     order = hold_order()
 
     # back-to-back writes: A and D move at the hold time
     for row in order:
-        sequence.cycle("write", "hold_write", row, CHECKERBOARD[row % 2])
+        sequence.cycle("write", "hold_write", row, CHECKERBOARD[row % 2], inputs="hold")
 
     # each row read, then written inverted; the next read drops WE at the hold time
     for row in order:
-        sequence.cycle("read", "hold_read", row)
-        sequence.cycle("write", "hold_inverse_write", row, CHECKERBOARD[row % 2] ^ WORD_MASK)
+        sequence.cycle("read", "hold_read", row, inputs="hold")
+        sequence.cycle("write", "hold_inverse_write", row, CHECKERBOARD[row % 2] ^ WORD_MASK, inputs="hold")
 
     for row in order:
-        sequence.cycle("read", "inverse_read", row)
-    return finish(sequence)
+        sequence.cycle("read", "inverse_read", row, inputs="hold")
+    for _ in range(END_CYCLES):
+        sequence.cycle("idle", "end", inputs="hold")
+    return sequence.schedule()
 
 
 def input_changes(schedule, pins):
@@ -185,11 +195,12 @@ def input_changes(schedule, pins):
             levels[pin] = level
             changes[pin].append((t_ns, level))
 
-    hold = schedule.hold_ns is not None
-    settle = schedule.hold_ns if hold else SETTLE_NS
+    half = schedule.period_ns / 2
     address = 0
     data = 0
     written = False
+    before = None
+    release = schedule.settle_ns
     timed = []
     for entry in schedule.entries:
         if entry.op == "wake_up":
@@ -197,20 +208,32 @@ def input_changes(schedule, pins):
         elif entry.op == "wake_down":
             timed.append((entry.t_ns, "wake", 0))
         elif entry.is_cycle:
-            setup = entry.t_ns - PERIOD_NS / 2 + settle
             if entry.address is not None:
                 address = entry.address
             if entry.op == "write":
                 data = entry.data
-            elif hold and written:
+            elif entry.inputs == "hold" and written:
                 data ^= WORD_MASK
             written = entry.op == "write"
-            timed.append((setup, "ce", int(entry.op in ("read", "write"))))
-            timed.append((setup, "we", int(entry.op == "write")))
-            timed += [(setup, f"a{bit}", (address >> bit) & 1) for bit in range(ADDRESS_BITS)]
-            timed += [(setup, f"d{bit}", (data >> bit) & 1) for bit in range(WORD_BITS)]
+            values = {"ce": int(entry.op in ("read", "write")), "we": int(entry.op == "write")}
+            values.update((f"a{bit}", (address >> bit) & 1) for bit in range(ADDRESS_BITS))
+            values.update((f"d{bit}", (data >> bit) & 1) for bit in range(WORD_BITS))
+
+            # the cycle before lets its inputs go release_ns after the falling edge
+            free = entry.t_ns - half + release
+            if entry.inputs == "window":
+                arrive = entry.t_ns - schedule.setup_ns
+                middle = (free + arrive) / 2
+                if before is not None:
+                    timed += [(free, pin, 1 - level) for pin, level in before.items()]
+                timed += [(middle, pin, 1 - level) for pin, level in values.items()]
+            else:
+                arrive = free
+            timed += [(arrive, pin, level) for pin, level in values.items()]
             timed.append((entry.t_ns, "clk", 1))
-            timed.append((entry.t_ns + PERIOD_NS / 2, "clk", 0))
+            timed.append((entry.t_ns + half, "clk", 0))
+            before = values
+            release = schedule.settle_ns if entry.inputs == "settle" else schedule.hold_ns
     for t_ns, pin, level in sorted(timed, key=lambda item: item[0]):
         move(pin, t_ns, level)
     return changes

@@ -2,7 +2,7 @@ import io
 import os
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -20,16 +20,23 @@ CAL_AFTER_WAKE_NS = 57.2
 RESET_NS = 0.3
 SE_NS = 1.8
 SE_LOW_NS = 10.5
+WORDLINE_NS = 0.6
 CODES = [9, 10]
 
 SCHEDULE = stimulus.macro_schedule()
 READS = {entry.cycle: entry for entry in SCHEDULE.reads()}
+WINDOW_READS = [cycle for cycle, entry in READS.items() if entry.inputs == "window"]
+HOLD_READS = [cycle for cycle, entry in READS.items() if entry.phase == "inverse_read"]
 WAKE2_RISE_NS = next(entry.t_ns for entry in SCHEDULE.events if entry.op == "wake_up" and entry.phase == "wake2") + DRIVER_NS
 FIRST_AFTER_WAKE2 = min(cycle for cycle, entry in READS.items() if entry.t_ns > WAKE2_RISE_NS + READY_AFTER_WAKE_NS)
 
 
 def access_default(bit):
     return 2.0 + 0.01 * bit
+
+
+def lag_default(row):
+    return 0.05 + 0.01 * row
 
 
 @dataclass
@@ -47,6 +54,11 @@ class FakeMacro:
     clock_shift_ns: float = 0.0
     invert_clock: bool = False
     decisions: tuple = (1, 0, 0, 1)
+    hold_ns: float = stimulus.HOLD_NS
+    setup_ns: float = stimulus.SETUP_NS
+    lags: dict = field(default_factory=dict)
+    wwl_close: dict = field(default_factory=dict)
+    runts: list = field(default_factory=list)
 
     def build(self):
         d = DRIVER_NS
@@ -137,6 +149,28 @@ class FakeMacro:
             put("fault", low, 1)
             put("fault", high, 0)
 
+        # wordlines of every cycle, read or refused
+        half = SCHEDULE.period_ns / 2
+        for entry in SCHEDULE.cycles:
+            t_clk = entry.t_ns + d
+            if entry.op == "write":
+                close = self.wwl_close.get(entry.cycle, WORDLINE_NS)
+                put(f"wwl{entry.address}", t_clk + WORDLINE_NS, 1)
+                put(f"wwl{entry.address}", t_clk + half + close, 0)
+            elif entry.op == "read":
+                lag = self.lags.get(entry.address, lag_default(entry.address))
+                put("twl", t_clk + WORDLINE_NS, 1)
+                put("twl", t_clk + half + WORDLINE_NS, 0)
+                put(f"rwl{entry.address}", t_clk + WORDLINE_NS + lag, 1)
+                put(f"rwl{entry.address}", t_clk + half + WORDLINE_NS, 0)
+
+        # inputs at the macro's pins, behind the same driver delay as the clock
+        moved = replace(SCHEDULE, hold_ns=self.hold_ns, setup_ns=self.setup_ns)
+        for pin, changes in stimulus.input_changes(moved, stimulus.MACRO_PINS).items():
+            if f"pin_{pin}" in events:
+                for t_ns, value in changes:
+                    put(f"pin_{pin}", t_ns + d, value)
+
         starts = {"clk": 1 if self.invert_clock else 0}
         starts.update({f"q{bit}": (self.q_start >> bit) & 1 for bit in range(16)})
         traces = {}
@@ -154,7 +188,13 @@ class FakeMacro:
             times.append(SCHEDULE.duration_ns)
             values.append(value)
             traces[name] = (np.array(times), np.array(values, dtype=float) * self.level)
-        grid = np.unique(np.concatenate([times for times, _ in traces.values()]))
+        for name, t_ns, height in self.runts:
+            times, values = traces[name]
+            low = np.interp(t_ns, times, values)
+            spike = [t_ns - 0.2, t_ns, t_ns + 0.2]
+            order = np.argsort(np.concatenate([times, spike]), kind="stable")
+            traces[name] = (np.concatenate([times, spike])[order], np.concatenate([values, [low, height, low]])[order])
+        grid = np.unique(np.round(np.concatenate([times for times, _ in traces.values()]), 6))
         grid = grid[(grid >= 0) & (grid <= SCHEDULE.duration_ns)]
         self.grid = grid * 1e-9
         self.columns = {name: np.interp(grid, *trace) for name, trace in traces.items()}
@@ -216,10 +256,119 @@ def test_clean_run(tmp_path):
     assert figures["se_at_abort"] == [0]
     assert figures["fault"] == [0]
     assert figures["se_ns"][0] == pytest.approx(SE_NS, abs=1e-3)
+    assert figures["hold_errors"] == [0]
+    assert figures["setup_errors"] == [0]
+    assert figures["window_access_ns"][0] == pytest.approx(2.15, abs=1e-3)
+    assert figures["hold_ns"][0] == pytest.approx(stimulus.HOLD_NS, abs=1e-3)
+    assert figures["setup_ns"][0] == pytest.approx(stimulus.SETUP_NS, abs=1e-3)
+    assert figures["wwl_close_ns"][0] == pytest.approx(WORDLINE_NS + 0.4 * RAMP_NS, abs=1e-3)
+    assert figures["runt_pct"][0] < 0.1
+    assert figures["rwl_lag_ps"][0] == pytest.approx(1000 * lag_default(15), abs=0.5)
+    assert figures["latest_row"] == [15]
+    assert [figures[f"row{row}_lag_ps"][0] for row in range(16)] == pytest.approx(
+        [1000 * lag_default(row) for row in range(16)], abs=0.5
+    )
     assert list(figures) == [
         "bits_correct", "bit_errors", "access_ns", "wake_to_read_ns", "code",
         "searches", "search_in_range", "aborted", "se_at_abort", "fault", "se_ns",
-    ]
+        "hold_errors", "setup_errors", "window_access_ns", "hold_ns", "setup_ns",
+        "wwl_close_ns", "runt_pct", "rwl_lag_ps", "latest_row",
+    ] + [f"row{row}_lag_ps" for row in range(16)]
+
+
+def test_read_groups():
+    assert WINDOW_READS == list(range(43, 59))
+    assert len(HOLD_READS) == 15
+    assert {READS[cycle].inputs for cycle in HOLD_READS} == {"hold"}
+
+
+def test_window_read_wrong(tmp_path):
+    status, figures, stderr = measured(tmp_path, FakeMacro(stuck={(WINDOW_READS[3], 7)}))
+    assert status == 0, stderr
+    assert figures["bit_errors"] == [1]
+    assert figures["setup_errors"] == [1]
+    assert figures["hold_errors"] == [1]
+
+
+def test_read_after_hold_write_wrong(tmp_path):
+    status, figures, stderr = measured(tmp_path, FakeMacro(stuck={(HOLD_READS[4], 2), (HOLD_READS[8], 9)}))
+    assert status == 0, stderr
+    assert figures["bit_errors"] == [2]
+    assert figures["hold_errors"] == [2]
+    assert figures["setup_errors"] == [0]
+
+
+def test_refused_window_reads_count_in_both(tmp_path):
+    fake = FakeMacro().build()
+    first, last = (READS[cycle].t_ns + DRIVER_NS for cycle in (WINDOW_READS[0], WINDOW_READS[1]))
+    inside = (fake.grid > (first - 1) * 1e-9) & (fake.grid < (last + 5) * 1e-9)
+    fake.columns["ready"][inside] = 0.0
+    fake.write(tmp_path)
+    status, figures, stderr = run(tmp_path)
+    assert figures["setup_errors"] == [32]
+    assert figures["hold_errors"] == [32]
+    assert "READY low" in stderr
+
+
+def test_slow_window_read_leaves_access(tmp_path):
+    fake = FakeMacro(access={(WINDOW_READS[2], 4): 2.7, (HOLD_READS[2], 4): 2.3})
+    status, figures, stderr = measured(tmp_path, fake)
+    assert status == 0, stderr
+    assert figures["access_ns"][0] == pytest.approx(2.3, abs=1e-3)
+    assert figures["window_access_ns"][0] == pytest.approx(2.7, abs=1e-3)
+
+
+@pytest.mark.parametrize("setup_ns, hold_ns", [(0.5, 1.0), (0.9, 0.4), (2.0, 2.5)])
+def test_input_times_at_the_pins(tmp_path, setup_ns, hold_ns):
+    status, figures, stderr = measured(tmp_path, FakeMacro(setup_ns=setup_ns, hold_ns=hold_ns))
+    assert status == 0, stderr
+    assert figures["setup_ns"][0] == pytest.approx(setup_ns, abs=1e-3)
+    assert figures["hold_ns"][0] == pytest.approx(hold_ns, abs=1e-3)
+
+
+def test_runt_in_the_low_phase(tmp_path):
+    fall = READS[HOLD_READS[3]].t_ns + DRIVER_NS + SCHEDULE.period_ns / 2
+    status, figures, stderr = measured(tmp_path, FakeMacro(runts=[("rwl9", fall + 4.0, 0.27)]))
+    assert status == 0, stderr
+    assert figures["runt_pct"][0] == pytest.approx(15.0, abs=0.05)
+    assert "rwl9" in stderr
+
+
+def test_runt_in_the_high_phase_does_not_count(tmp_path):
+    rise = READS[HOLD_READS[3]].t_ns + DRIVER_NS
+    status, figures, _ = measured(tmp_path, FakeMacro(runts=[("wwl2", rise + 5.0, 0.9)]))
+    assert figures["runt_pct"][0] < 0.1
+
+
+def test_late_wwl_close_and_latest_row(tmp_path):
+    write = next(entry for entry in SCHEDULE.cycles if entry.phase == "inverse_write" and entry.address == 7)
+    status, figures, _ = measured(tmp_path, FakeMacro(wwl_close={write.cycle: 1.3}, lags={4: 0.45}))
+    assert status == 0
+    assert figures["wwl_close_ns"][0] == pytest.approx(1.3 + 0.4 * RAMP_NS, abs=1e-3)
+    assert figures["latest_row"] == [4]
+    assert figures["rwl_lag_ps"][0] == pytest.approx(450.0, abs=0.5)
+
+
+def test_wordline_that_never_closes(tmp_path):
+    fake = FakeMacro().build()
+    write = next(entry for entry in SCHEDULE.cycles if entry.phase == "inverse_write" and entry.address == 11)
+    late = fake.grid > (write.t_ns + 1.0) * 1e-9
+    fake.columns["wwl11"][late] = VDD
+    fake.write(tmp_path)
+    fails_cleanly(run(tmp_path), "WWL11 never closes")
+
+
+@pytest.mark.parametrize("column", ["pin_ce", "wwl3", "rwl12", "twl"])
+def test_missing_wordline_or_pin_column(tmp_path, column):
+    FakeMacro().build().write(tmp_path, drop=column)
+    fails_cleanly(run(tmp_path), f"missing columns {column}")
+
+
+def test_garbled_input_timing(tmp_path):
+    FakeMacro().build().write(tmp_path)
+    path = write_schedule(tmp_path)
+    path.write_text(path.read_text().replace(",checker_read,window", ",checker_read,windo", 1))
+    fails_cleanly(run(tmp_path, schedule=path), "bad inputs 'windo'")
 
 
 @pytest.mark.parametrize("decisions, in_range", [((0, 0, 0, 0), 0), ((1, 1, 1, 1), 0), ((0, 1, 1, 1), 1)])
@@ -261,7 +410,7 @@ def test_low_supply(tmp_path):
 
 @pytest.mark.parametrize("first, second", [(2.6, 2.4), (2.4, 2.6)])
 def test_worst_access_in_either_order(tmp_path, first, second):
-    fake = FakeMacro(access={(45, 3): first, (110, 12): second})
+    fake = FakeMacro(access={(75, 3): first, (110, 12): second})
     status, figures, _ = measured(tmp_path, fake)
     assert status == 0
     assert figures["access_ns"][0] == pytest.approx(2.6, abs=1e-3)

@@ -84,11 +84,12 @@ def test_stimulus_agrees_with_schedule(name):
     assert np.allclose(wake_times, [entry.t_ns for entry in wakes], atol=1e-9)
     assert list(wake_directions) == [1 if entry.op == "wake_up" else -1 for entry in wakes]
 
-    # inputs stable 1 ns before the rising edge and 1 ns after the falling edge, or up to the
-    # start of their ramp where they move at the hold time itself
-    hold = 1.0 if schedule.hold_ns is None else schedule.hold_ns - stimulus.EDGE_NS
+    # inputs stable from the end of their ramp before the rising edge to its start after the
+    # falling edge, at the setup, hold or settle time of the cycle
     for entry in schedule.cycles:
-        for t_ns in (entry.t_ns - 1.0, entry.t_ns + half + hold):
+        setup = schedule.setup_ns - stimulus.EDGE_NS if entry.inputs == "window" else 1.0
+        release = schedule.settle_ns if entry.inputs == "settle" else schedule.hold_ns
+        for t_ns in (entry.t_ns - setup, entry.t_ns + half + release - stimulus.EDGE_NS):
             assert level(sources, "ce", t_ns) == int(entry.op in ("read", "write"))
             assert level(sources, "we", t_ns) == int(entry.op == "write")
             if entry.address is not None:
@@ -162,6 +163,65 @@ def test_macro_sequence():
     assert after[0].data == schedule.reads("pre_sleep_read")[0].data ^ 0xFFFF
     assert [entry.op for entry in after[-2:]] == ["idle", "idle"]
     assert schedule.duration_ns == cycles[-1].t_ns + period
+
+    # the checkerboard in window cycles, the inverse and every read after it at the hold time
+    timing = {entry.phase: entry.inputs for entry in cycles}
+    assert [entry.inputs for entry in cycles if entry.phase in ("checker_write", "checker_read")] == ["window"] * 32
+    for phase in ("inverse_write", "pre_sleep_read", "wake2_read", "inverse_read"):
+        assert timing[phase] == "hold"
+    assert timing["power_up"] == timing["wake1"] == timing["abort"] == "settle"
+
+
+def window_pins(schedule, changes, entry):
+    """Every input of a window cycle and the times at which it moves in the low phase before it."""
+    half = schedule.period_ns / 2
+    moves = {}
+    for pin, items in changes.items():
+        if pin in ("clk", "wake"):
+            continue
+        moves[pin] = [t_ns for t_ns, _ in items if entry.t_ns - half < t_ns < entry.t_ns]
+    return moves
+
+
+def test_window_cycles_move_every_input_twice_in_the_low_phase():
+    schedule = stimulus.macro_schedule()
+    changes = stimulus.input_changes(schedule, stimulus.MACRO_PINS)
+    sources = parse_pwl(stimulus.stimulus_text(schedule, stimulus.MACRO_PINS))
+    cycles = schedule.cycles
+    windows = [index for index, entry in enumerate(cycles) if entry.inputs == "window"]
+    assert len(windows) == 32
+    half = schedule.period_ns / 2
+    for index in windows[1:]:
+        entry, before = cycles[index], cycles[index - 1]
+        free = before.t_ns + half + schedule.hold_ns
+        arrive = entry.t_ns - schedule.setup_ns
+        middle = (free + arrive) / 2
+
+        # each input takes the complement of the cycle before, then of its own, then its own
+        expected = {"ce": 1, "we": int(entry.op == "write")}
+        previous = {"ce": 1, "we": int(before.op == "write")}
+        for bit in range(4):
+            expected[f"a{bit}"] = (entry.address >> bit) & 1
+            previous[f"a{bit}"] = (before.address >> bit) & 1
+        for pin, value in expected.items():
+            assert level(sources, pin, free + 2 * stimulus.EDGE_NS) == 1 - previous[pin], (index, pin)
+            assert level(sources, pin, middle + 2 * stimulus.EDGE_NS) == 1 - value, (index, pin)
+            assert level(sources, pin, arrive + stimulus.EDGE_NS) == value, (index, pin)
+
+        # nothing moves later than setup_ns before the edge
+        for pin, times in window_pins(schedule, changes, entry).items():
+            assert max(times, default=0.0) <= arrive + 1e-9, (index, pin)
+
+
+def test_window_timing_follows_the_schedule():
+    base = stimulus.macro_schedule()
+    changes = stimulus.input_changes(replace(base, setup_ns=2.5, hold_ns=0.5), stimulus.MACRO_PINS)
+    window = next(entry for entry in base.cycles if entry.inputs == "window" and entry.cycle > 30)
+    half = base.period_ns / 2
+    moves = [t_ns for pin in ("ce", "we", "a0") for t_ns, _ in changes[pin]
+             if window.t_ns - half < t_ns < window.t_ns]
+    assert min(moves) == pytest.approx(window.t_ns - half + 0.5)
+    assert max(moves) == pytest.approx(window.t_ns - 2.5)
 
 
 def test_abort_cycle_is_a_constant(monkeypatch):
@@ -272,7 +332,13 @@ def test_hold_outside_the_low_phase():
         ("# period_ns = 20\n", "# period_ns = twenty\n", "bad value"),
         ("cycle,t_ns,op", "cycle,time,op", "columns must be"),
         ("3,110.000,idle", "4,110.000,idle", "cycle 4, expected 3"),
-        ("3,110.000,idle,,,wake1", "3,110.000,idle,,wake1", "5 fields"),
+        ("3,110.000,idle,,,wake1", "3,110.000,idle,,wake1", "6 fields"),
+        ("3,110.000,idle,,,wake1,settle", "3,110.000,idle,,,wake1,late", "bad inputs 'late'"),
+        ("3,110.000,idle,,,wake1,settle", "3,110.000,idle,,,wake1,", "bad inputs ''"),
+        (",103.000,wake_up,,,wake1,", ",103.000,wake_up,,,wake1,hold", "takes no inputs"),
+        ("# setup_ns = 0.9\n", "", "no setup_ns line"),
+        ("# setup_ns = 0.9\n", "# setup_ns = 12\n", "setup_ns must lie inside the low phase"),
+        ("# hold_ns = 1\n", "# hold_ns = 9.5\n", "leave no low phase between windows"),
         ("27,590.000,write,0,5555", "27,590.000,write,16,5555", "bad address '16'"),
         ("27,590.000,write,0,5555", "27,590.000,write,0,55G5", "bad data '55G5'"),
         ("27,590.000,write,0,5555", "27,590.000,write,0,0x55", "bad data '0x55'"),

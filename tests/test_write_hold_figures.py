@@ -2,7 +2,7 @@ import io
 import os
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -64,7 +64,7 @@ class FakeBench:
         put("ready", ready, 1)
 
         # inputs at the macro's pins
-        moved = stimulus.Schedule(SCHEDULE.entries, SCHEDULE.period_ns, SCHEDULE.duration_ns, hold_ns=self.hold_ns)
+        moved = replace(SCHEDULE, hold_ns=self.hold_ns)
         for pin, changes in stimulus.input_changes(moved, stimulus.MACRO_PINS).items():
             if pin in ("clk", "wake", "ce"):
                 continue
