@@ -5,7 +5,6 @@
 # left than that, the column pair runs first on one job.
 MACRO_RUN_KB := 4194304
 SLICE_RUN_KB := 1572864
-MACRO_TT_KB := 3984589
 MAX_MACRO_JOBS := 5
 MAX_SLICE_JOBS := 2
 COLPAIR_LOG := build/colpair_signoff.log
@@ -14,10 +13,19 @@ define memory_available_kb
 awk '/^MemAvailable:/ { print $$2; found = 1 } END { exit !found }' /proc/meminfo
 endef
 
-.PHONY: signoff-plan
+.PHONY: memory-check signoff-plan
 
-signoff-plan:
-	@available=$$($(memory_available_kb)) || { echo "signoff: no MemAvailable in /proc/meminfo" >&2; exit 1; }; \
+# an out-of-memory kill shows only as "ngspice: exit code -9", so say so before starting
+memory-check:
+	@available=$$($(memory_available_kb)) || { echo "memory-check: no MemAvailable in /proc/meminfo" >&2; exit 1; }; \
+	if [ $$available -lt $(MACRO_RUN_KB) ]; then \
+		awk -v kb=$$available -v need=$(MACRO_RUN_KB) 'BEGIN { printf "not enough memory: a whole-macro run needs %.1f GB and %.1f GB is available; wait for other simulations to end\n", need / 1048576, kb / 1048576 }' >&2; \
+		exit 1; \
+	fi; \
+	awk -v kb=$$available 'BEGIN { printf "memory: %.1f GB available\n", kb / 1048576 }'
+
+signoff-plan: memory-check
+	@available=$$($(memory_available_kb)) || exit 1; \
 	jobs=$$(( available / $(MACRO_RUN_KB) )); cores=$$(nproc); \
 	[ $$jobs -le $(MAX_MACRO_JOBS) ] || jobs=$(MAX_MACRO_JOBS); \
 	[ $$jobs -le $$cores ] || jobs=$$cores; \
@@ -28,7 +36,8 @@ signoff-plan:
 	echo "$$available $$jobs $$beside"
 
 signoff: build
-	@set -- $$($(MAKE) -s --no-print-directory signoff-plan) && [ $$# = 3 ] || exit 1; \
+	@plan=$$($(MAKE) -s --no-print-directory signoff-plan) || exit 1; \
+	set -- $$(echo "$$plan" | tail -n 1); [ $$# = 3 ] || { echo "signoff: no job plan" >&2; exit 1; }; \
 	available=$$1; jobs=$$2; beside=$$3; \
 	gb() { awk -v kb=$$1 'BEGIN { printf "%.1f", kb / 1048576 }'; }; \
 	if [ $$beside -ge 1 ]; then \
@@ -44,11 +53,5 @@ signoff: build
 		signoff run -j 1 signoff/colpair.toml && signoff run -j $$jobs signoff/levwake.toml; \
 	fi
 
-# the main job checks the memory first, because an out-of-memory kill shows only as an exit code
-macro-tt: build
-	@available=$$($(memory_available_kb)) || { echo "macro-tt: no MemAvailable in /proc/meminfo" >&2; exit 1; }; \
-	if [ $$available -lt $(MACRO_TT_KB) ]; then \
-		awk -v kb=$$available 'BEGIN { printf "macro-tt: not enough memory: the macro bench needs 3.8 GB and %.1f GB is available; wait for other simulations to end\n", kb / 1048576 }' >&2; \
-		exit 1; \
-	fi
+macro-tt: memory-check build
 	signoff sim signoff/levwake.toml macro --corner tt
