@@ -22,3 +22,8 @@ The run at a tenth of the default reltol agrees with trtol 1. It searches the sa
 access is 6 ps shorter, where trtol 7 searches code 7, reads 32 ps later and loses 102 mV of the
 zero gap. The replica ratio differs by less than 1% between the three, far above its limit of 1.45. trtol 1 costs about a fifth more CPU time than 7 on the slice and the tighter reltol
 about twice as much, so trtol 1 is kept with the default reltol.
+
+The standby benches hardly move with trtol 1. At ff_hot (`signoff sim` standby and standby_high)
+they leak 1.874 uA with the clock stopped low and 4.136 uA with it stopped high, with a bitline
+droop of 0.027 mV, against 1.87 uA, 4.14 uA and 0.027 mV at trtol 7 in the last CI run. They took
+3.4 and 1.0 CPU minutes.
