@@ -160,31 +160,54 @@ Setup and hold of CE, WE, A and D are 1 ns before the rising and after the falli
 
 ## Use
 
-Two commands serve for daily work. The first runs the main job, the whole macro on transistors
-with the cosimulated controller at the typical corner:
+The build needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys with the
+sky130_fd_sc_hd Liberty, OpenROAD with the stock flow under $FLOW_HOME, Magic, netgen, KLayout,
+the sky130A kit under $PDK_ROOT, and `signoff` on PATH. The Python packages (numpy, gdstk for the
+layout script, matplotlib for the plots and pytest for the tests) are installed with
+
+    make setup
+
+The main job runs the whole macro on transistors with the cosimulated controller at the typical
+corner:
 
     make macro-tt
 
-The second runs the tests: the extractor tests, then the whole sign-off run of both
-configurations, signoff/colpair.toml (the drawn column pair: DRC, LVS, extraction and the slice
-bench on the extraction at every corner) and signoff/levwake.toml (the whole macro with the
-extracted column pair).
+It first checks that 4 GB of memory is available and stops with "not enough memory" when it is
+not, because the run holds 3.1 GB from its first step and a run killed out of memory says only
+"ngspice: exit code -9". Wait for other simulations to end and start it again.
 
-    make check
+`make test` runs the extractor and generator tests. `make check` is the CI job: the build, the
+tests and the whole sign-off of both configurations, signoff/colpair.toml (the drawn column pair:
+DRC, LVS, extraction and the slice bench on the extraction at every corner) and
+signoff/levwake.toml (the whole macro with the extracted column pair). It is too long for daily
+work. It takes one sign-off job for every 4 GB of memory available, at most five and no more than
+the cores, runs the column pair beside them when 1.5 GB is left over, and stops with the same
+message when less than 4 GB is available.
+
+`signoff` judges every row of the locked limits over the corners and prints a verdict as its last
+line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+signoff/pending, which is the list of what is not met or not built yet.
+
+| command | runs | CPU time | peak memory |
+|---|---|---|---|
+| make setup | pip install of the four packages | 2 s with the packages present | 0.1 GB |
+| make build | the controller's cosimulation library and kit-cell mapping, the column pair's drawing | 14 s | 0.3 GB |
+| make test | the Python tests | 27 s | 0.1 GB |
+| make macro-tt | the macro bench at tt | 23 min | 3.1 GB |
+| make check | build, tests and both sign-off configurations | about 200 min, most of it five macro runs of 20 to 23 min | 3.7 GB a job |
+| make crossings | margin, write_hold and standby_high at the four crossing corners, one run at a time | about 80 min | 3.7 GB |
+| make ctrl-bench | the controller's testbench in Icarus | under 1 s | 0.01 GB |
+| make ctrl-reset | the controller's reset test in Icarus | under 1 s | 0.01 GB |
+| make ctrl-flow | the controller through the stock OpenROAD flow | 80 s | 0.6 GB |
+| make layout-png | the column pair's drawing and its plot | 2 s | 0.1 GB |
+
+The figures are `/usr/bin/time -v` totals on this 8-core machine with other simulations running
+beside. The figure of `make check` adds up the runs of its benches, one corner at a time, with
+signoff/colpair.toml at the 7 minutes it took in the last CI run. That of `make crossings` takes
+write_hold's 18 minutes a corner from the same run. In CI the five macro runs go side by side and
+the other benches fill the remaining cores.
 
 `make layout` draws the column pair into build/layout/, and `make layout-png` redraws
-doc/levwake_colpair_layout.png from it. `make ctrl-bench`, `make ctrl-reset` and `make ctrl-flow`
-run the controller's testbench, its Icarus reset test and the stock OpenROAD flow alone.
-`make datasheet-figures RUNS=build/signoff/levwake` collects the figures of a whole sign-off run
-into doc/datasheet/figures.csv and redraws the datasheet's plots from it. `make crossings` runs the margin, write_hold and
-standby_high benches at the four crossing corners of bench/crossings.toml, outside CI.
-
-`signoff` is a tool the project needs; it must be on PATH. It judges every row of the locked
-limits over the corners and prints a verdict as its last line. Only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is the list of
-what is not met or not built yet.
-
-The build needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys with the
-sky130_fd_sc_hd Liberty, OpenROAD with the stock flow under $FLOW_HOME, Magic, netgen, KLayout and
-the sky130A kit under $PDK_ROOT. The Python package needs numpy, the
-layout script gdstk, the layout plot matplotlib, and the tests pytest; .ci/run installs all four.
+doc/levwake_colpair_layout.png from it. `make datasheet-figures RUNS=build/signoff/levwake`
+collects the figures of a whole sign-off run into doc/datasheet/figures.csv and redraws the
+datasheet's plots from it. `make crossings` runs outside CI.
