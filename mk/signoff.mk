@@ -1,8 +1,8 @@
 # Jobs of the sign-off runs from the memory available. A whole-macro run holds up to 3.8 GB from its
 # first step and a slice run 1.3 GB, and an out-of-memory kill fails the run, so signoff/levwake.toml
 # takes one job for every 4 GB available (one to five, and no more than the cores), and
-# signoff/colpair.toml runs beside it with one job for every 1.5 GB left (at most two). With less
-# left than that, the column pair runs first on one job.
+# signoff/colpair.toml runs beside it with one job for every 1.5 GB and core left (at most two).
+# With nothing left, the column pair runs first on the same jobs.
 MACRO_RUN_KB := 4194304
 SLICE_RUN_KB := 1572864
 MAX_MACRO_JOBS := 5
@@ -32,6 +32,7 @@ signoff-plan: memory-check
 	[ $$jobs -ge 1 ] || jobs=1; \
 	beside=$$(( (available - jobs * $(MACRO_RUN_KB)) / $(SLICE_RUN_KB) )); \
 	[ $$beside -le $(MAX_SLICE_JOBS) ] || beside=$(MAX_SLICE_JOBS); \
+	[ $$beside -le $$(( cores - jobs )) ] || beside=$$(( cores - jobs )); \
 	[ $$beside -ge 0 ] || beside=0; \
 	echo "$$available $$jobs $$beside"
 
@@ -49,8 +50,8 @@ signoff: build
 		echo "signoff/colpair.toml:"; cat $(COLPAIR_LOG); \
 		[ $$colpair_status = 0 ] && [ $$levwake_status = 0 ]; \
 	else \
-		echo "signoff: $$(gb $$available) GB available: signoff/colpair.toml first at -j 1, then signoff/levwake.toml at -j $$jobs"; \
-		signoff run -j 1 signoff/colpair.toml && signoff run -j $$jobs signoff/levwake.toml; \
+		echo "signoff: $$(gb $$available) GB available: signoff/colpair.toml first, then signoff/levwake.toml, both at -j $$jobs"; \
+		signoff run -j $$jobs signoff/colpair.toml && signoff run -j $$jobs signoff/levwake.toml; \
 	fi
 
 macro-tt: memory-check build
