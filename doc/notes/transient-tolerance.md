@@ -1,4 +1,4 @@
-# Transient truncation tolerance
+# Transient tolerance and maximum step
 
 ngspice's default truncation tolerance (trtol) is 7, but any XSPICE device in a deck lowers it to
 1 for the whole circuit. The macro, margin, energy, model and thermal benches hold the
@@ -27,3 +27,20 @@ The standby benches hardly move with trtol 1. At ff_hot (`signoff sim` standby a
 they leak 1.874 uA with the clock stopped low and 4.136 uA with it stopped high, with a bitline
 droop of 0.027 mV, against 1.87 uA, 4.14 uA and 0.027 mV at trtol 7 in the last CI run. They took
 3.4 and 1.0 CPU minutes.
+
+## Maximum step
+
+The macro deck's transient steps at 0.5 ns with a maximum step of 2 ns. A maximum of 4 ns was
+tried at tt and ss_cold (`signoff sim` macro, trtol 1). No judged figure moved: bits, errors,
+searches, codes, setup and hold cases and the wake-to-read time were equal, access moved by 0.1 ps
+at tt and 1.6 ps at ss_cold, and the highest runt by 0.002% of VDD. The CPU time did not fall
+measurably, with other simulations sharing the machine:
+
+| corner | maximum step | access (ns) | runt (% of VDD) | CPU (s) | peak memory (GB) |
+|---|---|---|---|---|---|
+| tt | 2 ns | 1.5929 | 1.688 | 1368 | 3.12 |
+| tt | 4 ns | 1.5928 | 1.690 | 1206 | 3.12 |
+| ss_cold | 2 ns | 2.6003 | 1.292 | 1207 | 3.12 |
+| ss_cold | 4 ns | 2.5987 | 1.291 | 1246 | 3.12 |
+
+The 2 ns maximum is kept, because the longer one saved no time that these runs could show.
