@@ -20,8 +20,9 @@ The setting was chosen from three runs of the margin bench at tt (`signoff sim` 
 
 The run at a tenth of the default reltol agrees with trtol 1. It searches the same code and its
 access is 6 ps shorter, where trtol 7 searches code 7, reads 32 ps later and loses 102 mV of the
-zero gap. The replica ratio differs by less than 1% between the three, far above its limit of 1.45. trtol 1 costs about a fifth more CPU time than 7 on the slice and the tighter reltol
-about twice as much, so trtol 1 is kept with the default reltol.
+zero gap. The replica ratio differs by less than 1% between the three, far above its limit of 1.45.
+trtol 1 costs about a fifth more CPU time than 7 on the slice and the tighter reltol about twice as
+much, so trtol 1 is kept with the default reltol.
 
 The standby benches hardly move with trtol 1. At ff_hot (`signoff sim` standby and standby_high)
 they leak 1.874 uA with the clock stopped low and 4.136 uA with it stopped high, with a bitline
