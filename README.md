@@ -194,7 +194,7 @@ signoff/pending, which is the list of what is not met or not built yet.
 | make build | the controller's cosimulation library and kit-cell mapping, the column pair's drawing | 14 s | 0.3 GB |
 | make test | the Python tests | 27 s | 0.1 GB |
 | make macro-tt | the macro bench at tt | 23 min | 3.1 GB |
-| make check | build, tests and both sign-off configurations | about 200 min, most of it five macro runs of 20 to 23 min | 3.7 GB a job |
+| make check | build, tests and both sign-off configurations | about 200 min, most of it five macro runs of 19 to 23 min | 3.7 GB a job |
 | make crossings | margin, write_hold and standby_high at the four crossing corners, one run at a time | about 80 min | 3.7 GB |
 | make ctrl-bench | the controller's testbench in Icarus | under 1 s | 0.01 GB |
 | make ctrl-reset | the controller's reset test in Icarus | under 1 s | 0.01 GB |
