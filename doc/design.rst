@@ -32,8 +32,8 @@ and layout together.
      - five, each with 16 read ports on rblr (a cell's read-access nfet, gate and source on vss), an
        off precharge pfet and a copy of the sense inverter whose output is a net of its own
        (ld0 to ld4), so that LVS compares it and the simulation sees its gate as a column's
-   * - trim column
-     - 16 more read ports on rblr
+   * - trim columns
+     - three, each with 16 more read ports on rblr
 
 The column sense is split in two leaf cells. levwake_sense is the precharge pfet and the skewed
 inverter, which the column pair draws. levwake_sense_flop is the sense-enable gate, the flop and
@@ -44,10 +44,18 @@ The bit cell is 4.46 by 2.25 um under the kit's ordinary logic rules: three vert
 write access of qb), horizontal gates, vss on metal1 at both side edges, vdd on metal1 over the
 pfets and the bitlines on metal2. The replica lies against column 0 in the same orientation and
 pitch. The load and trim columns have a 1.6 um pitch and carry their own rblr wire over the full
-height of the array, so the replica bitline carries the wire of seven columns. A row of well ties
-crosses every column below the bottom dummy, between rows 7 and 8, and above the top dummy. The
-senses sit below the array under a metal3 strap that joins the rblr wires. The cell is
-1012.7 um2 (signoff run signoff/colpair.toml, drc, lvs and pex).
+height of the array, so the replica bitline carries the wire of nine columns. Each load and trim
+column's read ports reach the strap on a stub of their own, so a port left out of the drawing
+changes a device that LVS compares (the load_port fault). A row of well ties crosses every column
+below the bottom dummy, between rows 7 and 8, and above the top dummy. The senses sit below the
+array under a metal3 strap that joins the rblr wires.
+
+RWL and WWL run as continuous metal3 tracks over all ten columns, on the layer that the array
+will use, so every read bitline carries its 32 wordline crossings as a column of the array does.
+TWL runs on metal4 over the replica's vdd rail and drops to the four firing cells through vias.
+The replica's write-bitline track, which lay 0.25 um from rblr, is a vss shield, as quiet as
+column 0's write bitline beside rbl. The cell is 1175.5 um2 (signoff run signoff/colpair.toml,
+drc, lvs and pex).
 
 Once the layout key is set, the benches simulate the capacitance-only extraction of the cell, and
 scripts/gen_netlists.py no longer puts wire estimates on rbl0, wbl0, wblb0 and rblr at the level
@@ -61,27 +69,33 @@ estimates they replace:
      - extracted wire (fF)
      - schematic estimate (fF)
    * - rbl
-     - 10.6
+     - 13.2
      - 8
    * - wbl
-     - 12.2
+     - 13.7
      - 8
    * - wblb
-     - 6.9
+     - 8.6
      - 8
    * - rblr
-     - 49.4
+     - 86.1
      - 48 (six columns)
    * - twl
-     - 10.0
+     - 9.6
      - 12, at the level above, kept
    * - rwl0 to rwl15
-     - 0.31 each
+     - 4.2 to 4.8
+     - 12 each, at the level above, kept
+   * - wwl0 to wwl15
+     - 5.3
      - 12 each, at the level above, kept
 
-These are the sums of Magic's capacitors on each net, coupling included (`signoff extract
-signoff/colpair.toml levwake_colpair`). The wordlines cross only column 0 inside the cell, so
-their estimates for the whole row stay at the level above.
+These are the sums of Magic's capacitors on each net, coupling included, from the extraction of
+the colpair configuration's run (signoff run signoff/colpair.toml, pex). The wordline tracks
+inside the cell cross ten columns, and the row estimates at the level above are kept whole, so
+column 0's share of a wordline (about 0.4 fF) is counted twice, which slows the wordlines
+slightly. Before the tracks were drawn rbl was 10.6 fF and rblr 49.4 fF, with 4.00 fF of rblr
+to TWL; that coupling is now 0.77 fF, the four firing cells' own crossings.
 
 Calibration in the slice and the macro
 --------------------------------------
@@ -122,13 +136,14 @@ the margin bench at ff_hot searched codes 3 to 6 in the same run.
 Margin bench run time
 ---------------------
 
-The margin deck steps at 0.5 ns, as the macro deck does, and sweeps its sample's trip point over
-0.25 to 0.8 of VDD in 2 mV steps, because every point of a DC sweep after the transient needs gmin
-stepping. At tt on the schematic column pair, then with two trim columns, the two gaps moved by
-1.6 mV (zero gap, 696.7 to 698.3 mV) and 0.2 mV (one gap) when the step went from 0.1 to 0.5 ns
-(`signoff sim` margin --samples 0, before and after). A plain run now takes 100 to 136 s of CPU at
-the corners and crossings (`signoff sim` margin --samples 0, extracted column pair), against 261 s
-with the 0.1 ns step and the full sweep.
+The margin deck steps at 0.5 ns, as the macro deck does. At tt the two gaps moved by 1.6 mV
+(zero gap) and 0.2 mV (one gap) when the step went from 0.1 to 0.5 ns (`signoff sim` margin
+--samples 0, before and after). The sense trip point comes from a DC deck of levwake_sense alone,
+which the bench's post step runs with the sample's models, temperature and supply and a mismatch
+seed of its own (doc/notes/sense-trip-dc-deck.md). A plain run takes about 67 to 90 s of CPU at
+the corners, and the 31 runs at ff_hot, 30 samples and the plain one, took 2431 s of CPU and
+21 minutes on two jobs beside other simulations (`signoff sim` margin --corner ff_hot -j 2,
+extracted column pair).
 
 Crossings
 ---------
@@ -227,35 +242,52 @@ matched inverters on its side. Times run from TWL at half VDD.
    * - t_buf(c)
      - ramp crossing to SE at codes 0 and 15, linear in the ramp's time between them
    * - replica
-     - t_R(c) = t_WL(c) + alpha C_RBL (VDD - V_trip) / I_cell + t_inv(c)
-   * - C_RBL, alpha
-     - small-signal capacitance of rbl and rblr on the extracted column pair, averaged over 0.5
-       to 1.0 of VDD; alpha is C_RBLR over four C_RBL
+     - t_R(c) = t_WL(c) + alpha C_RBL (VDD - V_trip) / (d(c) I_cell) + t_inv(c)
+   * - t_WL(c)
+     - a read of row 0 with both read bitlines held at VDD: the time at which a step of the
+       firing cells' settled current would have moved the charge that the held source moved by
+       the end of TWL's edge
    * - I_cell
-     - one cell's read current, averaged as I_unit is
-   * - t_WL(c), t_inv(c)
-     - what the replica's measured crossing leaves after the discharge term, and the crossing to
-       TRIP, at codes 0 and 15
+     - one cell's DC read current against bitline voltage, averaged as (VDD - V_trip) over the
+       integral of dV / I(V)
+   * - alpha C_RBL
+     - the drawn replica bitline, precharge released, discharged by a sink that follows four
+       cells' DC curve, from the time it takes to reach V_trip
+   * - d(c)
+     - the firing cells' drive under TWL's own edge: the held read's current integrated onto the
+       bitline with the cell's current over bitline and gate voltage (a DC sweep of 36 gate
+       steps)
+   * - V_trip
+     - DC sweep of levwake_sense alone
+   * - t_inv(c)
+     - the same discharge, from rblr at V_trip to TRIP at the arbiter's latch
    * - leaking one
      - droop = 15 I_leak t / C_RBL, with I_leak the larger of a cell's two read-stack leakages at
        VDD
    * - local rise
      - Delta T = R_th P_stage
 
-The calibrated code is the largest code whose SE still comes after TRIP, less the guard step. The
-replica depends on the code because the line's starving stacks hang on TWL: at code 15 TWL
-settles lower while the replica discharges and TRIP comes 22.6 ps later than at code 0 at tt (model
-bench, block runs on the extracted column pair). The first version took TRIP at code 0 alone and gave a code one step above
-the slice's at tt, ss_cold and ff_hot and two at sf_cold (`signoff sim` model, extracted column
-pair); with the replica's terms at both end codes the codes agree at every corner in the CI run
-named in README.md. The model's terms are interpolated linearly in
-temperature between block runs at -40, 25 and 125 C and the corner's own temperature.
+The calibrated code is the largest code whose SE still comes after TRIP, less the guard step. No
+term is read back from the replica's crossing in the race, so scaling I_cell, C_RBL or V_trip
+moves the code (tests/test_model.py). t_WL and d depend on the code because the line's starving
+stacks hang on TWL and hold it lower at code 15; both are taken at codes 0 and 15 and follow the
+ramp's time in between. The model's terms are interpolated linearly in temperature between block
+runs at -40, 25 and 125 C and the corner's own temperature.
 
-The model bench (levwake/model_bench.py, a command bench) runs three decks at each corner through
+The model's TRIP comes 1 to 8 ps before the race's at codes 0 and 15 at the ten points (five
+corners, each at its own temperature and at the other end of the junction range), and its code
+equals the slice's at all ten (`signoff sim` model at each corner). The error left is TWL's sag
+while rblr falls, which a held bitline cannot show. The bench prints SE less TRIP at the model's
+code and the next, with the model's own error, and flags a decision closer than that error as a
+tie. The attempts that led here are in doc/notes/model-replica-parts.md.
+
+The model bench (levwake/model_bench.py, a command bench) runs its decks at each corner through
 the corner's header and netlists, with the column pair's extraction: DC and AC sweeps of the
-sense inverter, a cell, a starving unit and the column pair; the timing path (the predecoder on a
-read of row 0, the timing line's and row 0's drivers with their neighbours, the column pair, the
-delay line and the arbiter, loaded as in the slice) at codes 0 and 15 at each temperature; and the
+sense inverter, a cell, a starving unit and the column pair; the held read and the replica's
+discharge deck for the replica's terms; the timing path (the predecoder, the timing line's and
+row 0's drivers with their neighbours, the column pair, the delay line and the arbiter, loaded as
+in the slice) in a fire cycle (FIRE high, READY low, no RWL), as the search decides, at codes 0
+and 15 at each temperature; and the
 delay line alone at all 16 codes for its monotonicity and the delay-against-code curve. It then
 runs the margin deck without mismatch, controller and all, for the transistors' code and SE
 delay. The line alone has a lighter TWL than the timing path, so its delays are 40 to 50 ps
@@ -264,9 +296,12 @@ codes.
 
 The thermal bench (levwake/thermal_bench.py, at ff_hot) calibrates the slice at -40 C, then reads
 the selected zero and the selected one at 125 C with the controller's outputs held at that code,
-and compares the gaps with the model's prediction from its -40 C and 125 C terms. A DC operating
-point after the transient does not converge at -40 C on the fast corner, so the calibrating run
-leaves out the trip-point sweep, which only the gaps need.
+and compares the gaps with the model's prediction from its -40 C and 125 C terms. Every timing
+deck gives its first edge at 6 ns and fails the bench when a precharged bitline or the line's ramp
+is below 99% of VDD as TWL rises, because at ff, 1.98 V, -40 C the operating point fails and gmin
+stepping leaves rblr at 0.73 V. The trip points of the margin and thermal benches come from a DC
+deck of levwake_sense alone (doc/notes/sense-trip-dc-deck.md), because a sweep beside the
+controller's bridges aborts there.
 
 Controller checks
 -----------------
