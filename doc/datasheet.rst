@@ -180,9 +180,10 @@ All figures at the five sign-off corners. Process, supply and temperature of eac
      - 125
      - typical
 
-Every figure in the table below is from the clean-clone CI run of 2026-12-24 (`bash .ci/run`,
-empty HOME, at the commit that added the thermal bench's cold run without the trip sweep), on
-the extracted column pair unless the last column says otherwise.
+Every figure in the table below is from the clean-clone CI run of 2026-12-25 (`bash .ci/run`,
+empty HOME, at the commit that added the design text on the wordline tracks and the model's
+replica terms), on the extracted column pair unless the last column says otherwise. The hold
+cases of the write_hold bench run at the crossings outside CI (`make crossings`).
 
 .. list-table::
    :header-rows: 1
@@ -198,35 +199,35 @@ the extracted column pair unless the last column says otherwise.
      - bench
    * - read access, CLK to Q (ns)
      - at most 7 (4 at tt, stretch)
-     - 1.59
-     - 2.60
-     - 1.13
-     - 2.10
-     - 2.02
+     - 1.69
+     - 2.81
+     - 1.21
+     - 2.21
+     - 2.17
      - macro
    * - read access of the drawn column, CLK to Q (ns)
      - at most 7
-     - 1.60
-     - 2.60
-     - 1.14
-     - 2.10
-     - 2.03
+     - 1.69
+     - 2.81
+     - 1.21
+     - 2.21
+     - 2.18
      - slice
    * - CLK to SE, calibrated (ns)
      -
-     - 1.27
-     - 2.07
-     - 0.89
-     - 1.64
-     - 1.62
+     - 1.37
+     - 2.28
+     - 0.97
+     - 1.76
+     - 1.78
      - macro
    * - wake to first valid read (ns)
      - at most 1000
-     - 348.6
-     - 349.6
-     - 348.1
-     - 349.1
-     - 349.0
+     - 348.7
+     - 349.8
+     - 348.2
+     - 349.2
+     - 349.2
      - macro
    * - bits read back right, two wakes
      - 512 or more, 0 errors
@@ -236,57 +237,74 @@ the extracted column pair unless the last column says otherwise.
      - 624, 0
      - 624, 0
      - macro
+   * - bits wrong with CE, WE, A and D valid only from 1 ns before the rising edge to 1 ns after
+       the falling edge
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - macro
+   * - setup and hold of those inputs at the pins (ns)
+     -
+     - 0.86, 0.97
+     - 0.82, 0.93
+     - 0.87, 0.98
+     - 0.82, 0.93
+     - 0.87, 0.99
+     - macro
    * - calibrated code
      - 2 to 13
-     - 3
+     - 4
      - 3
      - 4
      - 5
-     - 3
+     - 4
      - macro and slice
    * - TRIP time over the column's crossing time
      - at least 1.45
      - 1.57
-     - 1.65
-     - 1.58
-     - 1.73
-     - 1.52
+     - 1.60
+     - 1.56
+     - 1.63
+     - 1.55
      - slice
    * - read margin, no mismatch (mV)
      -
-     - 790
-     - 680
-     - 846
-     - 639
-     - 712
+     - 789
+     - 689
+     - 874
+     - 636
+     - 715
      - slice
    * - read margin, mean minus 3 sigma of 30 samples (mV)
      - at least 120
      -
      -
-     - 658
+     - 729
      -
      -
      - margin
-   * - bits wrong after writes with inputs moving at the 1 ns hold time
-     - 0
-     -
-     - 0
-     -
-     - 0
-     -
-     - write_hold
+   * - highest wordline runt in a low phase (% of VDD)
+     - at most 10
+     - 1.7
+     - 1.3
+     - 2.3
+     - 1.2
+     - 2.4
+     - macro
    * - standby current, clock stopped low (uA)
      - at most 10 (2, stretch)
      -
      -
-     - 1.87
+     - 1.88
      -
      -
      - standby, schematic controller cells
    * - standby current, clock stopped high, mean over 2 s (uA)
      - at most 10
-     - 0.003
+     -
      - 0.0004
      - 4.14
      - 0.0003
@@ -294,7 +312,7 @@ the extracted column pair unless the last column says otherwise.
      - standby_high
    * - read energy, all-zero word (pJ)
      - at most 5
-     - 4.33
+     - 4.62
      -
      -
      -
@@ -303,11 +321,13 @@ the extracted column pair unless the last column says otherwise.
 
 The standby figures are the whole macro's supply current with the controller as its mapping onto
 sky130_fd_sc_hd cells from the kit's SPICE, held asleep. With the clock stopped high the read
-bitlines stay within 0.03 mV of VDD over 2 s of sleep at every corner.
+bitlines stay within 0.035 mV of VDD over 2 s of sleep at every corner.
 
-Over the 30 mismatch samples at ff_hot the margin's mean is 822.4 mV and its sigma 54.8 mV (zero
-gap 837.3 mV with a sigma of 71.1 mV, leaking one 871.9 mV with 4.4 mV, sense trip point sigma
-3.9 mV), and the samples searched codes 3 to 6.
+Over the 30 mismatch samples at ff_hot the margin's mean is 847.7 mV and its sigma 39.5 mV (zero
+gap 865.4 mV with a sigma of 59.0 mV, leaking one 878.6 mV with 6.0 mV, sense trip point sigma
+5.9 mV), and the samples searched codes 2 to 6. Their replica_ratio is 1.459 at least and 1.577
+on average. At ff, 1.98 V and -40 C, outside the sign-off corners, the margin without mismatch is
+846.2 mV at code 4 (`signoff sim` margin --corner ff_hot --at temp=-40 --samples 0).
 
 The controller (stock OpenROAD flow, sky130_fd_sc_hd, 50 MHz) routes with no violation. Its worst
 slack with a 5% derate is 0.575 ns at the slow corner and 0.175 ns at the fast corner, both hold
@@ -320,7 +340,7 @@ The calibration holds SE one guard step after the replica's TRIP. The replica's 
 discharge a bitline of 1.58 to 1.66 columns' capacitance each (alpha, the replica's discharge
 capacitance over the selected column's, model bench), above the 1.5 that the plan set for the
 load, because the wordline crossings drawn over every column slowed column 0 more than the
-replica and three trim columns restored the timing ratio. In time the replica runs @@RATIO@@ times
+replica and three trim columns restored the timing ratio. In time the replica runs 1.55 to 1.63 times
 later than a selected column's sense output (replica_ratio, at least 1.45). The guard step adds
 one step of the delay line, 2 to 4% of the calibrated delay.
 
@@ -328,9 +348,8 @@ The timing model (levwake/model.py) predicts the same code from block simulation
 TRIP is computed from its parts, t_WL + alpha C_RBL (VDD - V_trip) / (d I_cell) + t_inv, each
 measured in a block run of its own, and no term is read back from the replica's crossing in the
 race. The equations and the runs behind each term are in doc/design.rst (Timing model). The
-figures below are from `signoff sim` model at each corner on the tree of this datasheet (model
-from the block simulations, transistors from the margin deck's slice with no mismatch, both on
-the extracted column pair). Each run also calibrates at the other end of the junction range
+figures below are from the model bench in the CI run (model from the block simulations,
+transistors from the margin deck's slice with no mismatch, both on the extracted column pair). Each run also calibrates at the other end of the junction range
 (-40 C for the hot corners, 125 C for the cold ones), and the model's code equals the slice's at
 all ten points.
 
@@ -400,7 +419,7 @@ all ten points.
    * - drift of the right code at the corner (codes per K), model
      - 0.0013
      - 0.0026
-     - 0.0024
+     - 0.0026
      - 0.0024
      - 0.0034
    * - heating that one guard step covers from any calibration temperature (K), model
@@ -424,7 +443,7 @@ rise stays under the covered heating above. At every corner the model's right co
 most one step over the whole junction range, so one guard step covers any heating from -40 to
 125 C. For example, with R_th = 20 K/W a change of 1 W moves the code by 0.07 codes at fs_hot.
 
-Thermal check on transistors (thermal bench, @@THERMALRUN@@, ff process at 1.98 V): the slice
+Thermal check on transistors (thermal bench, CI run, ff process at 1.98 V): the slice
 calibrated at -40 C, then read at 125 C with that code held.
 
 .. list-table::
@@ -434,21 +453,21 @@ calibrated at -40 C, then read at 125 C with that code held.
      - transistors
      - model
    * - code calibrated at -40 C
-     - @@TCODE@@
-     - @@TMCODE@@
+     - 4
+     - 4
    * - selected-zero gap at 125 C (mV)
-     - @@TZERO@@
-     - @@TMZERO@@
+     - 885.5
+     - 1002.3
    * - leaking-one gap at 125 C (mV)
-     - @@TONE@@
-     - @@TMONE@@
+     - 877.9
+     - 829.1
    * - margin of 120 mV met
      - yes
      - yes
 
-The model predicts pass where the transistors pass. Its zero gap is @@TZERR@@ mV high, mostly
+The model predicts pass where the transistors pass. Its zero gap is 117 mV high, mostly
 because its block run reads row 0, whose read wordline rises ahead of TWL, where the slice reads
-row 6, the latest (doc/notes/model-zero-gap.md). Its one gap is @@TOERR@@ mV low because the
+row 6, the latest (doc/notes/model-zero-gap.md). Its one gap is 49 mV low because the
 slice's unselected bitline is lifted above VDD at SE by the rising read wordline through the
 read-access devices' overlap capacitance, which the model leaves out.
 
@@ -533,24 +552,24 @@ test command, in CI:
      - verdict in the CI run
    * - signoff/colpair.toml
      - the drawn column pair: Magic and KLayout DRC, netgen LVS, extraction, and the slice bench on
-       the extraction at the five corners (read access, replica_ratio, search_in_range); two
-       planted faults
+       the extraction at the five corners (read access, replica_ratio, search_in_range, wrong
+       reads); four planted faults
      - SIGNOFF PASS
    * - signoff/levwake.toml
      - the whole macro with the extracted column pair, at the five corners: macro, margin (30
-       mismatch samples at ff_hot), write_hold, standby, standby_high, energy, model and thermal
-       benches, the controller's testbench, reset test and flow; two planted faults
+       mismatch samples at ff_hot), standby, standby_high, energy, model and thermal benches, the
+       controller's testbench, reset test and flow; two planted faults
      - SIGNOFF PASS
 
 The runs behind the figures:
 
-* CI run: `bash .ci/run` in a clean clone with an empty HOME on 2026-12-24, at the commit that
-  added the thermal bench's cold run without the trip sweep. Its wall time was 99 minutes (5957 s).
-* Model runs: `signoff sim signoff/levwake.toml model --corner CORNER` at each corner on the final
-  tree, which adds the covered heating and the model's delay and TRIP at every code. Their figures
-  and the CI run's margin and thermal figures (its logs copied to build/signoff/ci_levwake) are
-  collected in doc/datasheet/figures.csv by scripts/collect_figures.py, and the plots are drawn
-  from that file by scripts/plot_datasheet.py (`make datasheet-figures`).
+* CI run: `bash .ci/run` in a clean clone with an empty HOME on 2026-12-25, at the commit that
+  added the design text on the wordline tracks and the model's replica terms. Its wall time was
+  53 minutes (3189 s). Its logs, copied to build/signoff/ci_levwake and build/signoff/ci_colpair,
+  are collected in doc/datasheet/figures.csv by scripts/collect_figures.py, and the plots are
+  drawn from that file by scripts/plot_datasheet.py (`make datasheet-figures`).
+* The margin at ff, 1.98 V and -40 C: `signoff sim signoff/levwake.toml margin --corner ff_hot
+  --at temp=-40 --samples 0` on the same drawing and delay line.
 
 .. image:: datasheet/delay_code.png
 
@@ -575,7 +594,6 @@ What is not signed off:
 * ngspice simulates no device noise in a transient, so the sense path's noise is not included.
 * The macro has no feedback amplifier and no self-biased block, so no stability or start-up row
   applies.
-* No release is cut yet. signoff/pending is empty. `signoff run --release signoff/colpair.toml`
-  on the final tree ended SIGNOFF PASS. `signoff run --release signoff/levwake.toml` was not run,
-  because a whole run of that configuration takes about 100 minutes, more than was left after the
-  CI run; it is the step before a release.
+* No release is cut yet. signoff/pending lists the cells, the planted array fault, the modes and
+  the variant of the plan that are not built yet. The release runs of both configurations have
+  not been made on this tree.

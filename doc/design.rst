@@ -118,20 +118,20 @@ both benches on the extracted column pair:
      - sf_cold
      - fs_hot
    * - macro (both searches)
-     - 3
+     - 4
      - 3
      - 4
      - 5
-     - 3
+     - 4
    * - slice in the colpair configuration (margin deck, no mismatch)
-     - 3
+     - 4
      - 3
      - 4
      - 5
-     - 3
+     - 4
 
 The figures come from the clean-clone CI run recorded in README.md. The 30 mismatch samples of
-the margin bench at ff_hot searched codes 3 to 6 in the same run.
+the margin bench at ff_hot searched codes 2 to 6 in the same run.
 
 Margin bench run time
 ---------------------
@@ -398,11 +398,113 @@ the clock-low standby bench set gmin to 1e-15 S, because the default 1 pS on eac
 carries more current than the devices leak at the cold corners.
 
 The write drivers follow the clock-qualified write enable, and the write bitlines float at the
-written levels while WWL closes. They are tri-stated in sleep. The write_hold bench writes every
-row with CE, WE, A and D moving 1 ns after the falling edge that ends the write, to the complement
-data, and reads every word back (own row write_hold_errors at ss_cold and sf_cold). At the
-macro's pins the inputs move 0.93 ns after the clock at ss_cold, because the bench's clock buffer
-is slower than its data buffers, and the written WWL falls below 10% of VDD 0.84 ns after the
-clock at ss_cold and 0.47 ns at ff_hot (extracted column pair). All 512 bits read back right at
-ss_cold and ff_hot, and also at ss_cold with the inputs moving 0.43 ns after the clock, so the
-hold time has at least 0.5 ns of margin there.
+written levels while WWL closes. They are tri-stated in sleep. The macro bench's checkerboard
+cycles give CE, WE, A and D the complement of their values in the low phase and make them valid
+only from 1 ns before the rising edge to 1 ns after the falling edge, so the stated setup and
+hold times are simulated at every corner (own rows setup_errors at every corner and
+write_hold_errors at ss_cold and sf_cold). At the macro's pins the inputs arrive 0.82 to 0.87 ns
+before the rising edge and move 0.93 to 0.98 ns after the falling edge, because the bench's clock
+buffer is slower than its data buffers, so the check is slightly stricter than the stated times
+(`signoff sim` macro at tt, ss_cold and ff_hot, extracted column pair). No bit was wrong in those
+runs. The write_hold bench, which writes every row with the inputs moving at the hold time and
+reads every word back, runs at the crossings of bench/crossings.toml outside CI (`make
+crossings`). Before the macro bench held these cases it showed all 512 bits right at ss_cold and
+ff_hot, also with the inputs moving 0.43 ns after the clock at ss_cold, so the hold time had at
+least 0.5 ns of margin there.
+
+Simulation time
+---------------
+
+CI runs both configurations on one machine of 8 cores and 23 GB. A whole-macro run holds 3.1 to
+3.4 GB from its first step, because the kit's model cards are copied for each transistor, so
+`make check` takes one sign-off job for every 4 GB of memory available, at most five and no more
+than the cores, and runs signoff/colpair.toml beside them when a core and 1.5 GB are left over.
+The five macro runs start first and the shorter benches fill the cores as they end. No
+whole-macro run waits for another: the write and hold cases are part of the macro bench's
+schedule, and standby_high runs at the four corners its reasons name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 16 14 14 16
+
+   * - bench
+     - runs in CI
+     - CPU a run (min)
+     - peak memory (GB)
+     - CPU in CI (min)
+     - source
+   * - macro
+     - five corners
+     - 18.6 to 22.8
+     - 3.1
+     - about 100
+     - tt, ss_cold, ff_hot
+   * - margin
+     - ff_hot, 30 samples and the plain run
+     - 1.1 to 1.5
+     - 1.4
+     - 40.5
+     - ff_hot, -j 2
+   * - model
+     - five corners, each at two temperatures
+     - 7.4 to 8.1
+     - 2.5
+     - 38
+     - every corner
+   * - thermal
+     - ff_hot
+     - 7.3
+     - 2.5
+     - 7.3
+     - ff_hot
+   * - standby_high
+     - ss_cold, sf_cold, fs_hot, ff_hot
+     - 1.1 to 3.4
+     - 3.7
+     - 8.9
+     - every corner
+   * - standby
+     - ff_hot
+     - 3.4
+     - 3.7
+     - 3.4
+     - ff_hot
+   * - energy
+     - tt
+     - 8.6
+     - 3.1
+     - 8.6
+     - tt
+   * - controller checks
+     - bench, reset test, flow
+     - 1.3 (flow)
+     - 0.6
+     - 1.3
+     - one run
+   * - signoff/colpair.toml
+     - DRC, LVS, extraction, slice at five corners, four faults
+     - 16.5 whole
+     - 1.4
+     - 16.5
+     - one run, -j 2
+   * - faults of signoff/levwake.toml
+     - starving bank (model at tt), guard step skipped (controller bench)
+     - 5.8 and under 0.1
+     - 2.5
+     - 5.9
+     - one run each
+   * - build and tests
+     -
+     - 0.7
+     - 0.3
+     - 0.7
+     - one run
+
+The figures are `/usr/bin/time -v` totals of `signoff sim` or `signoff run` at the corners named
+under source, each with other simulations beside it. They add up to about 231 CPU minutes, over
+the plan's aim of about 220 by the model bench, whose replica terms added the held read, the
+discharge deck and the gate sweep of the cell (3 to 3.5 CPU minutes a corner before, 7.4 to 8.1
+now). The clean-clone CI run recorded in README.md took 53 minutes of wall time on this machine
+and 242 CPU minutes, user and system time of all its processes, so on a machine of 2 cores it
+would take about two hours, at CI's limit there. The model bench's added decks are the first
+place to cut to bring it under the aim.

@@ -249,3 +249,155 @@ Review of the layout, model and controller plan
      - serious
      - pcb is an AOI21 of the buffered clock, awake (READY or FIRE) and TWL, so the precharge is on in sleep whatever the clock level.
      - standby_high bench at every corner over milliseconds of sleep. Before the fix the bitlines at ss_cold and sf_cold fell by 1.2 V in 2 s and the supply peaked at 16 uA at sf_cold; after it, droop at most 0.03 mV and 4.1 uA at ff_hot (sim standby_high, schematic, doc/notes/precharge-clock-high.md).
+
+Review of the drawn column pair, the model and the datasheet
+------------------------------------------------------------
+
+The landed design was read and run again: a clean-clone CI run, the layout checks and extraction
+of levwake_colpair with LVS mutants, the slice with one coupling capacitor moved to ground, the
+model bench at five temperature and supply crossings, the thermal bench at the slow corner, a
+newcomer's run of the README and a profile of the macro bench. Findings R5-13, R5-14, R5-16 and
+R5-17 came from a fresh reading of the plan's last section and concern parts not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, state
+   * - R5-1
+     - TWL ran on the replica column's write-bitline track, 0.25 um from rblr along the whole
+       column: 4.00 fF of rblr's 49.4 fF. Moving that one capacitor to ground moved the tt code
+       from 3 to 5, so two codes of the calibration followed TWL's edge, not the cell current.
+     - serious
+     - TWL runs on metal4 over the replica's vdd rail with vias at the four firing rows; the
+       replica's write-bitline track is a vss shield, as quiet as column 0's write bitline.
+     - Extraction of levwake_colpair (`signoff run signoff/colpair.toml --only lvs,pex`): rblr to
+       twl 0.77 fF, the four firing cells' own wordline crossings; rbl to twl 0.017 fF. Every
+       switching neighbour of rbl and rblr is in the README's coupling table. Done.
+   * - R5-2
+     - No wordline metal was drawn, so no bitline carried its wordline crossings, and the
+       replica's trim was tuned to a wire that an array does not have.
+     - serious
+     - RWL and WWL run as continuous metal3 tracks over column 0, the replica and every load and
+       trim column. The replica's trim went from one trim column to three, and the delay line's
+       ramp from four columns' load to six, which brought the code back into the line's range.
+     - Extraction: rbl 10.6 to 13.2 fF, rblr 49.4 to 86.1 fF. Slice at five corners and
+       replica_ratio's least value over the 30 mismatch samples at ff_hot: at tt, ss_cold, ff_hot, sf_cold and fs_hot the slice searched codes 4, 3, 4, 5 and 4 with replica_ratio 1.554 to 1.625 (signoff run signoff/colpair.toml), and the 30 mismatch samples at ff_hot gave 1.459 at least, mean 1.577, none under 1.45 (`signoff sim` margin --corner ff_hot). Done.
+       doc/notes/replica-trim-wordline-crossings.md, doc/notes/delay-line-range-after-crossings.md.
+   * - R5-3
+     - LVS merged the replica's 96 parallel load ports and allowed 1%, so one missing port failed
+       by only 0.04%.
+     - moderate
+     - Each load column's drains reach the replica strap on a stub of their own, as a read stack,
+       so a port left out changes a compared device.
+     - LVS of levwake_colpair and [[fault]] load_port (one read stack left out of the drawing
+       alone): refused by LVS, 508 devices in the layout against 510 in the schematic. Done.
+   * - R5-4
+     - The model's timing-path deck started its transient from a failed operating point at ff,
+       1.98 V, -40 C, so its code was 6 where the slice searched 4, and the datasheet's covered
+       heating at ff_hot came from it.
+     - serious
+     - Every block deck gives its first edge at 6 ns and fails the bench when a precharged
+       bitline or the line's ramp is below 99% of VDD as TWL rises.
+     - model bench at the five corners, each also at the other end of the junction range: no run starts from a failed state, and the model's code equals the slice's at all ten points (`signoff sim` model at each corner). Done.
+   * - R5-5
+     - The block deck timed a read while the search decides in fire cycles, where SE comes 5 to
+       15 ps earlier at the same code.
+     - serious
+     - The race and the line are timed in a fire cycle (FIRE high, READY low, no RWL). The bench
+       prints SE minus TRIP at the model's code and the next, the model's own error, and a tie
+       flag when a decision is closer than that error.
+     - model bench as for R5-4. Done; SE less TRIP at the model's code is 4.4 to 41.7 ps at the five corners, with the model's own error of 1 to 8 ps beside it.
+   * - R5-6
+     - The margin bench's trip-point sweep aborted at ff, 1.98 V, -40 C beside the controller's
+       bridges, and the thermal bench had dropped the sweep instead.
+     - serious
+     - The trip point comes from a DC deck of levwake_sense alone, run by the margin and thermal
+       benches' scripts with the run's models, temperature, supply and a mismatch seed of its own.
+     - `signoff sim signoff/levwake.toml margin --corner ff_hot --at temp=-40 --samples 0`: trip
+       point 948.1 mV, margin 846.2 mV, code 4 (extracted column pair). Done.
+   * - R5-7
+     - The model's replica term was an identity: t_WL was the measured crossing less the term
+       that t_R then added back, so scaling I_cell, C_RBL or V_trip left the code unchanged.
+     - moderate
+     - TRIP is computed from parts, each from a block run of its own: t_WL + alpha C_RBL
+       (VDD - V_trip) / (d I_cell) + t_inv (doc/design.rst, Timing model).
+     - tests/test_model.py scales I_cell, the replica's capacitance and V_trip and sees the code
+       move the right way. The model's code equals the slice's at all ten points, its TRIP 1 to 8 ps before the race's (doc/notes/model-replica-parts.md). Done.
+   * - R5-8
+     - The SE agreement row compared the model and the slice at their own codes.
+     - moderate
+     - se_error_pct is taken at the slice's code; model_code judges the code.
+     - model bench: 0.20 to 1.14% at the five corners at the slice's code. Done.
+   * - R5-9
+     - CI took 73 and 99 minutes with 14 whole-macro runs of 3.2 GB; write_hold waited for the
+       macro runs, and the starving-bank fault reran the model at five corners.
+     - serious
+     - The starving-bank fault aims at an own row, model_code_tt, at tt alone; the transient's
+       maximum step is 2 ns; signoff's -j follows the memory available at 4 GB a run, at most
+       five; write_hold runs at the crossing corners only, its setup and hold cases folded into
+       the macro schedule; standby_high runs at the corners its reasons name.
+     - CI wall time and phases in the README: the clean-clone CI run took 53 minutes on 8 cores with both configurations SIGNOFF PASS, the starving bank caught by model_code_tt in 5.9 CPU minutes. Its 242 CPU minutes are over the aim of about 220, most of the excess the model bench's new decks; open.
+   * - R5-10
+     - Any XSPICE device lowers trtol to 1 for the whole circuit, so the benches with the
+       controller ran at 1 and the standby benches at 7, unstated.
+     - moderate
+     - [spice] options set trtol=1 xtrtol=1 for every bench; a run at a tenth of the default
+       reltol chose between them.
+     - Margin bench at tt in three settings (doc/notes/transient-tolerance.md): trtol 7 searched
+       code 7 and read 32 ps later; trtol 1 and the tighter reltol agree on code 3 and within
+       6 ps of access. Done.
+   * - R5-11
+     - The datasheet's "TWL to SE" row was CLK to SE, its out-of-range text was reversed, reads
+       with FAULT high were not described, and the 1 ns setup time was never simulated.
+     - serious
+     - Relabelled and corrected; reads with FAULT high are not guaranteed; a Views section;
+       setup cases with CE, WE, A and D arriving 1 ns before the rising edge at the slow corners.
+     - datasheet; macro bench setup cases with an own row (setup_errors): 0 bits wrong at every corner in the CI run, inputs arriving 0.82 to 0.87 ns before the rising edge at the pins. Done.
+   * - R5-12
+     - The main job was killed out of memory beside CI and said only "ngspice: exit code -9";
+       the Use section gave no time, memory or set-up step.
+     - moderate
+     - `make macro-tt` and `make check` check the memory available first and say plainly when it
+       is too little; the Use section gives a set-up command and each command's CPU time and
+       memory.
+     - README, Use. Done.
+   * - R5-13
+     - The column pair's tap rows make its row pitch uneven, so a row-driver strip at a uniform
+       pitch puts row 8's RWL inside the middle tap row, and each leaf alone passes DRC and LVS.
+     - serious
+     - The array and the row-driver strip take their row heights from one list of row slots.
+     - DRC and LVS of the array and of the macro assembly. Pending (levwake_array,
+       levwake_rowdrv).
+   * - R5-14
+     - With leaves alone listed, nothing checks the joins between abutted leaves or the coupling
+       across a leaf boundary.
+     - serious
+     - The array has a configuration of its own that lists it as one cell; boundary couplings are
+       measured once from the flat extraction; the macro extracted flat gets a row at tt.
+     - Pending (levwake_array, fault_array_rwl_break, levwake_macro_drawn).
+   * - R5-15
+     - Two waves of whole-macro runs already took about 60 minutes before any drawn block added
+       its extraction.
+     - serious
+     - No whole-macro run waits for the macro wave; leaf configurations run beside the macro runs
+       in the memory left.
+     - CI wall time and phases in the README: the five macro runs took 22.6 minutes side by side, the column pair ran beside them, and the other benches followed in 23.6 minutes, with no second wave of whole-macro runs. Done.
+   * - R5-16
+     - A sleep clock gate built from READY or FIRE starves the controller, and a latch gate taken
+       while CLK is low cannot close when CLK stopped high.
+     - serious
+     - The gate is built from CLK and WAKE (a NAND2 as the clock chain's first stage); the
+       controller is clocked ahead of it.
+     - Pending (mode_sleep_clock_gate).
+   * - R5-17
+     - In the 10T variant a retention supply still ramping at wake makes TRIP late and every
+       trial early: FAULT, and READY stays low until the next sleep.
+     - serious
+     - The retention supply is a parameter of the variant's benches only, ramped with WAKE; the
+       search waits for it; the replica stays on the array's supply.
+     - Pending (variant_10t_retention).

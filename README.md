@@ -7,7 +7,7 @@ every cell is a two-transistor stack onto a single-ended read bitline, sensed by
 and captured by a flop on the rising edge of the sense enable SE.
 
 The sense timing is calibrated at every wake. A replica read column, whose four forced-zero cells
-discharge six columns' worth of bitline, races a current-starved delay line whose starving bank
+discharge about six and a half columns' worth of bitline, races a current-starved delay line whose starving bank
 is set by a 4-bit code. A latch arbiter decides which edge came first, and a SystemVerilog
 controller runs a successive-approximation search on the code, lowers the result by one guard
 step and only then raises READY. The replica, the columns and the delay line's final stage are
@@ -44,84 +44,119 @@ temperature that the power stage sets.
 
 The datasheet is doc/datasheet.rst, with its plots in doc/datasheet/.
 
-Column 0 and the replica column are drawn (levwake_colpair, 1012.7 um2), clean in Magic's and the
-kit's KLayout DRC and matching in netgen LVS. Every bench simulates the capacitance-only
+Column 0 and the replica column are drawn (levwake_colpair, 1175.5 um2), with RWL and WWL as
+continuous metal3 tracks over every column and TWL on a metal4 track of its own, clean in Magic's
+and the kit's KLayout DRC and matching in netgen LVS. Every bench simulates the capacitance-only
 extraction of that cell with the rest of the macro as schematic: transistor netlists of this
 repository with estimated wire loads. The controller is cosimulated (Verilator in d_cosim) in the
 macro, margin, write_hold, energy, model and thermal benches, and simulated as its Yosys mapping
 onto sky130_fd_sc_hd cells in the two standby benches.
 
 Every figure below is extracted and comes from one clean-clone CI run (`bash .ci/run`, empty
-HOME) on 2026-12-24 at the commit that added the thermal bench's cold run without the trip sweep,
-except the controller's flow slacks, which are from the same run's ctrl_flow bench, and the
-model's covered heating, which is from `signoff sim` model on the final tree.
+HOME) on 2026-12-25 at the commit that added the design text on the wordline tracks and the
+model's replica terms, with other simulations of this work idle beside it.
 
 | figure | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | bench |
 |---|---|---|---|---|---|---|---|
 | bits read back right after a wake | at least 512 | 624 | 624 | 624 | 624 | 624 | macro |
 | bit errors | 0 | 0 | 0 | 0 | 0 | 0 | macro |
-| read access, CLK to Q (ns) | at most 7 (stretch 4 at tt) | 1.59 | 2.60 | 1.13 | 2.10 | 2.02 | macro |
-| read access of the drawn column, CLK to Q (ns) | at most 7 | 1.60 | 2.60 | 1.14 | 2.10 | 2.03 | slice (colpair) |
-| TRIP time over the column's crossing time | at least 1.45 | 1.57 | 1.65 | 1.58 | 1.73 | 1.52 | slice (colpair) |
-| wake to first valid read (ns) | at most 1000 | 348.6 | 349.6 | 348.1 | 349.1 | 349.0 | macro |
-| calibrated code, macro, slice and model alike | 2 to 13 (plan) | 3 | 3 | 4 | 5 | 3 | macro, slice, model |
-| every search saw an early and a late trial | 1 | 1 | 1 | 1 | 1 | 1 | macro, slice |
+| bits wrong with inputs valid only 1 ns before the rising and after the falling edge | 0 | 0 | 0 | 0 | 0 | 0 | macro |
+| read access, CLK to Q (ns) | at most 7 (stretch 4 at tt) | 1.69 | 2.81 | 1.21 | 2.21 | 2.17 | macro |
+| read access of the drawn column, CLK to Q (ns) | at most 7 | 1.69 | 2.81 | 1.21 | 2.21 | 2.18 | slice (colpair) |
+| TRIP time over the column's crossing time | at least 1.45 | 1.566 | 1.604 | 1.559 | 1.625 | 1.554 | slice (colpair) |
+| wake to first valid read (ns) | at most 1000 | 348.7 | 349.8 | 348.2 | 349.2 | 349.2 | macro |
+| calibrated code, macro, slice and model alike | 2 to 13 (plan) | 4 | 3 | 4 | 5 | 4 | macro, slice, model |
+| every search's bit trials saw an early and a late answer | 1 | 1 | 1 | 1 | 1 | 1 | macro, slice |
 | completed searches, two wakes | 2 | 2 | 2 | 2 | 2 | 2 | macro |
-| read margin, one plain run, no mismatch (mV) | | 790 | 680 | 846 | 639 | 712 | slice (colpair) |
-| read margin, mean minus 3 sigma of 30 mismatch samples (mV) | at least 120 | | | 658 | | | margin |
-| bits wrong after writes with inputs moving at the 1 ns hold time | 0 | | 0 | | 0 | | write_hold |
-| highest predecode-line runt in a low phase (% of VDD) | at most 10 | | 1.3 | | | | write_hold |
-| standby leakage, clock stopped low (uA) | at most 10 (stretch 2) | | | 1.87 | | | standby |
-| standby leakage, clock stopped high, mean over 2 s (uA) | at most 10 | 0.003 | 0.0004 | 4.14 | 0.0003 | 1.84 | standby_high |
-| lowest read bitline below VDD after 2 s, clock high (mV) | at most 50 | 0.00001 | 0.00005 | 0.027 | 0.00003 | 0.003 | standby_high |
-| read energy, all-zero word (pJ) | at most 5 | 4.33 | | | | | energy |
-| model against transistors, calibrated SE delay (%) | at most 10 | 0.36 | 0.34 | 1.02 | 1.11 | 0.46 | model |
-| model's code less the slice's | 0 | 0 | 0 | 0 | 0 | 0 | model |
+| read margin, one plain run, no mismatch (mV) | | 789 | 689 | 874 | 636 | 715 | slice (colpair) |
+| read margin, mean minus 3 sigma of 30 mismatch samples (mV) | at least 120 | | | 729 | | | margin |
+| highest wordline runt in a low phase (% of VDD) | at most 10 | 1.7 | 1.3 | 2.3 | 1.2 | 2.4 | macro |
+| standby leakage, clock stopped low (uA) | at most 10 (stretch 2) | | | 1.88 | | | standby |
+| standby leakage, clock stopped high, mean over 2 s (uA) | at most 10 | | 0.0004 | 4.14 | 0.0003 | 1.84 | standby_high |
+| lowest read bitline below VDD after 2 s, clock high (mV) | at most 50 | | 0.0004 | 0.035 | 0 | 0.004 | standby_high |
+| read energy, all-zero word (pJ) | at most 5 | 4.62 | | | | | energy |
+| model against transistors, calibrated SE delay at the slice's code (%) | at most 10 | 1.14 | 0.20 | 1.11 | 1.10 | 0.81 | model |
+| model's code less the slice's, at the corner and at the other end of the junction range | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | model |
 | delay line monotonic over the 16 codes | 1 | 1 | 1 | 1 | 1 | 1 | model |
-| heating that one guard step covers (K, model) | | whole range | whole range | 27 | whole range | whole range | model |
+| heating that one guard step covers (K, model) | | 165 | 165 | 165 | 165 | 165 | model |
 | thermal: margin met at 125 C with the code held from -40 C, slice and model agree | 1 | | | 1 | | | thermal |
 | controller testbench failures | 0 | 0 | | | | | ctrl_bench |
 | controller output bits unknown after reset | 0 | 0 | | | | | ctrl_reset |
 | controller routing, DRC and antenna violations | 0 | 0 | | | | | ctrl_flow |
 | controller worst slack, slow and fast, 5% derate (ns) | at least 0 | 0.575 / 0.175 | | | | | ctrl_flow |
 
-The 30 mismatch samples at ff_hot searched codes 3 to 6, every search stayed in range, and the
-margin's mean was 822.4 mV with a sigma of 54.8 mV (zero gap 837.3 mV, sigma 71.1 mV; one gap
-871.9 mV, sigma 4.4 mV; trip-point sigma 3.9 mV).
+The model's code is the slice's at all ten points, with TRIP computed from its parts (doc/design.rst,
+Timing model). The 30 mismatch samples at ff_hot searched codes 2 to 6, every search stayed in
+range and no read was wrong. The margin's mean was 847.7 mV with a sigma of 39.5 mV (zero gap
+865.4 mV, sigma 59.0 mV; one gap 878.6 mV, sigma 6.0 mV; trip-point sigma 5.9 mV). Over the same
+samples replica_ratio was 1.459 at least and 1.577 on average, against 1.559 in the plain run at
+ff_hot; it is a figure there, and its row is judged without mismatch.
+
+At ff, 1.98 V and -40 C, which is not a sign-off corner, the margin bench gives a margin of
+846.2 mV (trip point 948.1 mV, code 4) without mismatch (`signoff sim signoff/levwake.toml margin
+--corner ff_hot --at temp=-40 --samples 0`, extracted column pair, run on the same drawing and
+delay line before the last changes to the model and the figure scripts, which the margin deck's
+simulation does not use).
 
 Verdicts of that run: signoff/colpair.toml SIGNOFF PASS; signoff/levwake.toml SIGNOFF PASS.
-signoff/pending is empty. `signoff run --release signoff/colpair.toml` on the final tree also
-ended SIGNOFF PASS; the release run of signoff/levwake.toml, about 100 minutes, has not been made.
+signoff/pending lists only the cells, the planted array fault, the modes and the variant of the
+plan that are not built yet. The release runs have not been made on this tree.
 
-Four planted faults are caught in the same run: firing cells drawn with the read-stack gate on q
-fail LVS; a replica whose five load columns are left out of both the drawing and the schematic
-matches in LVS but fails replica_ratio; a starving bank whose most significant device is one unit
-fails model_code (and the line is no longer monotonic), while the SE agreement row still passes;
-a controller that skips the guard step fails its testbench. The drawn nets' capacitances against
-the estimates they replace (`signoff extract signoff/colpair.toml levwake_colpair`, sums of
-Magic's capacitors):
+Six planted faults are caught in the same run. In the column pair: firing cells drawn with the
+read-stack gate on q fail LVS; one load column's read stack left out of the drawing alone fails
+LVS (508 devices in the layout against 510); a replica whose five load columns are left out of
+both the drawing and the schematic matches in LVS but fails replica_ratio at every corner (0.843
+to 0.958); one load column left out of both fails replica_ratio at two corners (1.426 at fs_hot).
+In the macro: a starving bank whose most significant device is one unit fails model_code_tt (the
+model's code 4 below the slice's, and the line is no longer monotonic); a controller that skips
+the guard step fails its testbench (1802 failures). The drawn nets' capacitances against the
+estimates they replace (`signoff run signoff/colpair.toml`, pex, sums of Magic's capacitors):
 
-| net | extracted (fF) | schematic estimate (fF) |
+| net | extracted (fF) | before the wordline tracks (fF) | schematic estimate (fF) |
+|---|---|---|---|
+| rbl | 13.2 | 10.6 | 8 |
+| wbl | 13.7 | 12.2 | 8 |
+| wblb | 8.6 | 6.9 | 8 |
+| rblr | 86.1 | 49.4 | 48 (six columns) |
+
+The coupling of the two read bitlines to every switching net beside them, from the same
+extraction (`python3 scripts/colpair_coupling.py`, nets under 0.05 fF summed):
+
+| net | rbl (fF) | rblr (fF) |
 |---|---|---|
-| rbl | 10.6 | 8 |
-| wbl | 12.2 | 8 |
-| wblb | 6.9 | 8 |
-| rblr | 49.4 | 48 (six columns) |
+| twl | 0.017 | 0.773 (4.003 before TWL's own track) |
+| rwl0 to rwl15, sum | 2.633 (0.168 at most each) | 7.301 (0.718 at most, rwl0) |
+| wwl0 to wwl15, sum | 1.253 (0.083 at most each) | 7.068 (0.491 at most) |
+| wbl, wblb | 4.485, 0.626 | 0, 0.054 |
+| pcb | 0.099 | 0.101 |
+| so, trip | 0.103, 0.052 | 0, 0.100 |
+| rbl to rblr | 0.128 | 0.128 |
+| ld0 to ld4 | 0 | 0.157 to 0.159 each |
+| vss, vdd | 2.077, 1.236 | 44.329, 23.886 |
 
-CI took 99 minutes (5957 s) on this 8-core machine, with other simulations of this work running
-beside it for about a quarter of that time. That is 64 minutes over the plan's budget of about 35
-minutes and inside CI's limit of two hours. The build and tests took about 2 minutes and
-signoff/colpair.toml about 7. In signoff/levwake.toml the benches took 77 minutes (4647 s): it runs
-five simulations at a time, because a whole-macro run holds 3.2 to 3.8 GB of the machine's 23 GB,
-so the five macro runs go side by side first, then the two write_hold runs of about 27 CPU
-minutes, with the 30 margin samples, the model and thermal benches, the standby runs and the
-controller's checks in the slots beside them. The planted faults took the last 14.5 minutes
-(868 s), most of it the starving bank, which reruns the model bench at five corners. The longest
-bench is the macro bench: in that run each of its five corners took 33 to 37 minutes of wall time
-side by side, the two write_hold runs 22 and 23 minutes, the model bench about 4 minutes a corner
-and the thermal bench about 5 (file times of the run folders). Alone on an idle machine the model
-bench at tt took 5 min 21 s of CPU (`signoff sim` model), and the macro bench at tt 32.6 CPU
-minutes on a loaded machine (1954 s, `signoff sim` macro, the tree of the last stop).
+What is left between rblr and TWL is the four firing cells' own wordline crossings, which a real
+column has for its selected row. The rest of rblr's capacitance is the read ports' junctions, the
+sense-gate copies and the wire of nine columns.
+
+CI took 53 minutes (3189 s of wall time, `/usr/bin/time -v` around `bash .ci/run`) on this
+8-core machine with nothing else running, inside the 60-minute aim, and 242 CPU minutes (14295 s
+user and 205 s system), over the aim of about 220. On a machine of 2 cores that is about two
+hours, at CI's limit there. The phases:
+
+| phase | wall (min) | what ran |
+|---|---|---|
+| build and tests | 0.5 | cosimulation library, kit-cell mapping, drawing, 304 tests |
+| colpair | 20.3, beside the macro runs | DRC, LVS, extraction, slice at five corners (7.8 min), four faults (12.4 min) |
+| macro | 22.6 | the five macro runs side by side |
+| the rest | 23.6 | 31 margin runs, model at five corners, thermal, standby, standby_high at four corners, energy, controller checks |
+| faults | 6.4 | starving bank (model at tt) and the skipped guard step |
+
+signoff/levwake.toml ran at -j 5 from the 23 GB available and signoff/colpair.toml beside it on
+one job. The CPU minutes of each bench are in doc/design.rst (Simulation time). The model bench
+now takes 7.4 to 8.1 CPU minutes a corner, against 3 to 3.5 before, for the held read, the
+replica's discharge deck and the cell's gate sweep behind its replica terms, and the column
+pair's two replica faults rerun the slice at five corners each; these two are most of the excess
+over the CPU aim.
 
 The macro has no feedback amplifier and no self-biased block. The starving bank is switched by
 CODE and nothing is biased by a loop, so no stability or start-up row applies.
@@ -194,7 +229,7 @@ signoff/pending, which is the list of what is not met or not built yet.
 | make build | the controller's cosimulation library and kit-cell mapping, the column pair's drawing | 14 s | 0.3 GB |
 | make test | the Python tests | 27 s | 0.1 GB |
 | make macro-tt | the macro bench at tt | 23 min | 3.1 GB |
-| make check | build, tests and both sign-off configurations | about 200 min, most of it five macro runs of 19 to 23 min | 3.7 GB a job |
+| make check | build, tests and both sign-off configurations | 242 min (53 min of wall time on 8 cores), most of it five macro runs of 19 to 23 min | 4.0 GB a job |
 | make crossings | margin, write_hold and standby_high at the four crossing corners, one run at a time | about 80 min | 3.7 GB |
 | make ctrl-bench | the controller's testbench in Icarus | under 1 s | 0.01 GB |
 | make ctrl-reset | the controller's reset test in Icarus | under 1 s | 0.01 GB |
@@ -202,9 +237,8 @@ signoff/pending, which is the list of what is not met or not built yet.
 | make layout-png | the column pair's drawing and its plot | 2 s | 0.1 GB |
 
 The figures are `/usr/bin/time -v` totals on this 8-core machine with other simulations running
-beside. The figure of `make check` adds up the runs of its benches, one corner at a time, with
-signoff/colpair.toml at the 7 minutes it took in the last CI run. That of `make crossings` takes
-write_hold's 18 minutes a corner from the same run. In CI the five macro runs go side by side and
+beside, except that of `make check`, which is the clean-clone CI run recorded above. That of
+`make crossings` takes write_hold's 18 minutes a corner from an earlier CI run. In CI the five macro runs go side by side and
 the other benches fill the remaining cores.
 
 `make layout` draws the column pair into build/layout/, and `make layout-png` redraws

@@ -11,8 +11,10 @@ Mismatch makes it worse. Of the margin bench's 30 samples at ff_hot, 6 end at co
 high and one never raises READY, because SE is early even at code 0; the other 23 keep code 0 or 1
 after the guard step.
 
-The slice's search_in_range figure is 1 at all five corners all the same: the comparison repeated
-at code 0 is counted as the late trial that a search in range must see.
+The slice's search_in_range figure was 1 at all five corners all the same, because the comparison
+repeated at code 0 was counted as the late trial that a search in range must see. The figure now
+judges the four bit trials alone (levwake/figures.py), so a search whose bit trials were all early
+gives 0.
 
 Cause: the delay line's ramp carries four columns' load, which was set against the replica as
 extracted before the crossings were drawn. The replica now needs more load to stay 1.45 times
@@ -20,10 +22,10 @@ slower than column 0 (replica-trim-wordline-crossings.md), so TRIP comes later a
 line and the code falls. With one trim column the code was still 2 at tt and 1 at fs_hot, but the
 ratio missed its row at fs_hot.
 
-The trim cannot fix both rows, and the ramp's load belongs to the delay line, so the fix is not
-made with this change. Runs in copies of the tree with three trim columns show how far the ramp
-must move. Five ramp loads gave code 2 at tt. Six gave the figures below, with the codes back
-inside 2 to 13 and the ratio still met (slice bench, extracted, no mismatch).
+The trim cannot fix both rows, so the fix is in the delay line: its ramp carries six columns'
+load (netlist/levwake_delay_line.sp). Five gave code 2 at tt. With six the codes are back inside 2
+to 13 and the ratio is still met (slice bench, extracted, no mismatch, runs in copies of the tree
+before the change was made here).
 
 | corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
@@ -35,3 +37,7 @@ inside 2 to 13 and the ratio still met (slice bench, extracted, no mismatch).
 The whole-macro bench at tt (`signoff sim signoff/levwake.toml macro --corner tt`) confirms it.
 With four ramp loads FAULT is high after both wakes and all 592 judged bits are counted wrong.
 With six, 624 bits read back right, with no error, code 4 and 1.687 ns access.
+
+In the tree with six ramp loads the 30 mismatch samples at ff_hot searched codes 2 to 6, every
+search stayed in range, none raised FAULT, and replica_ratio was 1.459 at least (`signoff sim`
+margin --corner ff_hot, extracted).

@@ -10,7 +10,11 @@ which is no catch. At ff_hot and sf_cold the runs complete with replica_ratio at
 and search_in_range at 0 (`signoff run signoff/colpair.toml`, fault replica_load).
 
 The design is not at fault here: a replica that fast is exactly what the replica_ratio row exists
-to refuse, and the slice shows it as a wrong read. The five-column fault stays in and is reported
-as not caught. A second fault, tests/faults/replica_load_column.patch, leaves out one load column
-alone. Its reads still work, and it fails replica_ratio at three corners (1.413 to 1.495 over the
-five corners, against 1.556 to 1.632 without it) in the same run.
+to refuse, and the slice shows it as a wrong read. Fix: the figure script counts a read whose Q
+still holds the wrong level at the end of its cycle as reads_wrong, judged by an own row of the
+colpair configuration (slice_reads_wrong, at most 0), and goes on to print replica_ratio. With
+that, the five-column fault fails replica_ratio at every corner (0.843 to 0.958), and signoff run
+signoff/colpair.toml catches all four faults, on the tree with six loads on the delay line's ramp.
+A second fault, tests/faults/replica_load_column.patch, leaves out one load column alone. Its
+reads still work, and in the same run it fails replica_ratio at two corners (1.426 to 1.515 over
+the five corners, against 1.554 to 1.625 without it).
