@@ -205,16 +205,7 @@ def errors_where(macro, judged, chosen):
 
 def write_ends(macro):
     """(entry, falling CLK edge) of every write whose clock falls inside the data."""
-    falls = falling(macro.time, macro.wave["clk"], macro.threshold)
-    ends = []
-    for index, entry in enumerate(macro.cycles):
-        if entry.op != "write":
-            continue
-        start, _ = macro.window(index)
-        later = falls[falls > start]
-        if len(later):
-            ends.append((entry, later[0]))
-    return ends
+    return cycle_falls(macro, lambda entry: entry.op == "write")
 
 
 def hold_times(macro, pins, ends):

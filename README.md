@@ -187,7 +187,7 @@ Setup and hold of CE, WE, A and D are 1 ns before the rising and after the falli
 | flow/ | the controller's configuration and constraints for the stock OpenROAD flow |
 | bench/ | ngspice decks, the controller bridge, the bench harness, the generated stimulus and the crossing corners; bench/ctrl/ holds the controller's testbench and reset test |
 | levwake/ | the Python package: stimulus generator, the access-time, pattern, margin, wordline and energy extractors, the timing model and its model and thermal benches |
-| scripts/ | sizing sweeps over the kit's models, the netlist generators, the column pair's drawing and plot, the controller's kit-cell mapping and flow script, and the datasheet's figure collector and plots |
+| scripts/ | sizing sweeps over the kit's models, the netlist generators, the column pair's drawing, plot and coupling table, the controller's kit-cell mapping and flow script, and the datasheet's figure collector and plots |
 | tables/ | sizing tables written by scripts/table_*.py |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | tests/ | extractor and generator tests, their stored cases, and the planted faults |
