@@ -152,7 +152,9 @@ hours, at CI's limit there. The phases:
 | faults | 6.4 | starving bank (model at tt) and the skipped guard step |
 
 signoff/levwake.toml ran at -j 5 from the 23 GB available and signoff/colpair.toml beside it on
-one job. The CPU minutes of each bench are in doc/design.rst (Simulation time). The model bench
+one job. The longest bench is the macro bench: 18.6 to 22.8 CPU minutes a corner and 3.1 GB peak
+(`signoff sim` macro at tt, ss_cold and ff_hot with other simulations beside it, extracted column
+pair), and its five corners took 20 to 23 minutes of wall time side by side in the CI run. The CPU minutes of each bench are in doc/design.rst (Simulation time). The model bench
 now takes 7.4 to 8.1 CPU minutes a corner, against 3 to 3.5 before, for the held read, the
 replica's discharge deck and the cell's gate sweep behind its replica terms, and the column
 pair's two replica faults rerun the slice at five corners each; these two are most of the excess
