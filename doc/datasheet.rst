@@ -429,8 +429,8 @@ all ten points.
      - 165
      - 165
 
-The model's TRIP comes 1 to 8 ps before the race's (model bench, codes 0 and 15 at the ten
-points), and the bench flags a decision closer than that error as a tie. At fs_hot and sf_cold the
+The model's TRIP comes 1 to 8 ps before the race's (model bench in the CI run, codes 0 and 15
+at the ten points), and the bench flags a decision closer than that error as a tie. At fs_hot and sf_cold the
 SE less TRIP at the calibrated code is under 5 ps, so the model's code there rests on a margin
 comparable with its own error. The code is still the slice's at every point. The remaining error
 is TWL's sag while the replica bitline falls, which a block run with the bitline held cannot show
