@@ -505,6 +505,7 @@ under source, each with other simulations beside it. They add up to about 231 CP
 the plan's aim of about 220 by the model bench, whose replica terms added the held read, the
 discharge deck and the gate sweep of the cell (3 to 3.5 CPU minutes a corner before, 7.4 to 8.1
 now). The clean-clone CI run recorded in README.md took 53 minutes of wall time on this machine
-and 242 CPU minutes, user and system time of all its processes, so on a machine of 2 cores it
-would take about two hours, at CI's limit there. The model bench's added decks are the first
+and 242 CPU minutes, user and system time of all its processes; a second one on the final tree
+took 60 minutes and 257 CPU minutes. On a machine of 2 cores that is about two hours, at CI's
+limit there. The model bench's added decks are the first
 place to cut to bring it under the aim.

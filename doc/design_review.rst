@@ -341,7 +341,7 @@ R5-17 came from a fresh reading of the plan's last section and concern parts not
        maximum step is 2 ns; signoff's -j follows the memory available at 4 GB a run, at most
        five; write_hold runs at the crossing corners only, its setup and hold cases folded into
        the macro schedule; standby_high runs at the corners its reasons name.
-     - CI wall time and phases in the README: the clean-clone CI run took 53 minutes on 8 cores with both configurations SIGNOFF PASS, the starving bank caught by model_code_tt in 5.9 CPU minutes. Its 242 CPU minutes are over the aim of about 220, most of the excess the model bench's new decks; open.
+     - CI wall time and phases in the README: two clean-clone CI runs took 53 and 60 minutes on 8 cores with both configurations SIGNOFF PASS, the starving bank caught by model_code_tt in 5.9 CPU minutes. Their 242 and 257 CPU minutes are over the aim of about 220, most of the excess the model bench's new decks; open.
    * - R5-10
      - Any XSPICE device lowers trtol to 1 for the whole circuit, so the benches with the
        controller ran at 1 and the standby benches at 7, unstated.

@@ -141,7 +141,11 @@ sense-gate copies and the wire of nine columns.
 CI took 53 minutes (3189 s of wall time, `/usr/bin/time -v` around `bash .ci/run`) on this
 8-core machine with nothing else running, inside the 60-minute aim, and 242 CPU minutes (14295 s
 user and 205 s system), over the aim of about 220. On a machine of 2 cores that is about two
-hours, at CI's limit there. The phases:
+hours, at CI's limit there. A second clean-clone run on the final tree (`bash .ci/run` in a fresh
+clone of main with an empty HOME, with no simulated file changed since the first) also ended
+SIGNOFF PASS for both configurations, in 60 minutes (3609 s) and 257 CPU minutes (15223 s user
+and 210 s system), so the wall time sits at the 60-minute aim rather than safely under it. The
+phases of the first run:
 
 | phase | wall (min) | what ran |
 |---|---|---|
