@@ -123,7 +123,7 @@ def dc_deck(settings, temperatures):
         "* the drawn column pair, precharge and wordlines off, for the bitline capacitances",
         "vca acrbl 0 dc {vdd} ac 0",
         "vcr acrblr 0 dc {vdd} ac 0",
-        f"xca vdd vdd acrbl acso {zeros} {zeros} 0 vdd acrblr actrip vdd 0 levwake_colpair",
+        f"xca vdd vdd acrbl acso {zeros} {zeros} 0 vdd acrblr actrip vdd vdd 0 levwake_colpair",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -230,7 +230,10 @@ def path_deck(settings, plan, cycle):
     lines += ["* precharge gates of the 15 other columns on pcb"]
     lines += [f"xpg{column} vdd pcb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"
               for column in range(1, ROWS)]
-    lines += [f"xcp vdd vdd rbl so {rwl} {wwl} twl pcb rblr trip vdd 0 levwake_colpair"]
+    lines += ["* the firing cells' lower read gates follow fire, as in the macro",
+              "xwlf fire 0 vdd firing wwlf vdd 0 levwake_wl_driver",
+              "cwfi firing 0 10f",
+              f"xcp vdd vdd rbl so {rwl} {wwl} twl pcb rblr trip firing vdd 0 levwake_colpair"]
     if held:
         lines += ["* both read bitlines held at vdd", "vhold_rbl rbl 0 {vdd}", "vhold_rblr rblr 0 {vdd}"]
     lines += [
@@ -245,7 +248,7 @@ def path_deck(settings, plan, cycle):
     lines += ["xsf0 so se rdy q0 vdd 0 levwake_sense_flop"] + sense_gate_copies("rdy")
     lines += [
         f"varb arbrst 0 pwl(0 {{vdd}} {rise - 0.3}n {{vdd}} {rise - 0.2}n 0)",
-        "xarb se trip arbrst early vdd 0 levwake_arbiter",
+        "xarb se trip twl arbrst early vdd 0 levwake_arbiter",
         "* row 0 holds the selected zero and every other row the leakiest data, 0",
     ]
     lines += [f".ic v(xcp.c{row}_q)=0 v(xcp.c{row}_qb)={{vdd}}" for row in range(ROWS)]
@@ -284,10 +287,10 @@ def inverter_deck(settings, sinks):
         lines += [f"ven_{name} en_{name} 0 0",
                   f"bsink_{name} rblr 0 i = v(en_{name}) * (time > {start}n) * pwl(v(rblr), {points})"]
     lines += [
-        f"xcp vdd vdd rbl so {zeros} {zeros} 0 pcb rblr trip vdd 0 levwake_colpair",
+        f"xcp vdd vdd rbl so {zeros} {zeros} 0 pcb rblr trip vdd vdd 0 levwake_colpair",
         "* trip drives the arbiter's input, as in the race, with se held low",
         f"varb arbrst 0 pwl(0 {{vdd}} {start - 0.3}n {{vdd}} {start - 0.2}n 0)",
-        "xarb 0 trip arbrst early vdd 0 levwake_arbiter",
+        "xarb 0 trip vdd arbrst early vdd 0 levwake_arbiter",
         ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
         "save rblr xarb.tripd",
     ]
@@ -342,7 +345,7 @@ def line_deck(settings, temperature):
         "vtrip trip 0 0",
         "xsf0 vdd se rdy q0 vdd 0 levwake_sense_flop",
     ] + sense_gate_copies("rdy") + [
-        "xarb se trip vdd early vdd 0 levwake_arbiter",
+        "xarb se trip twl vdd early vdd 0 levwake_arbiter",
         ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
         "save twl se xarb.sed xdl.ramp",
         f"option temp={temperature}",

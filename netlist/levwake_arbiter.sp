@@ -1,8 +1,10 @@
-* levwake_arbiter: decides whether se or trip rose first and holds the decision until rst
+* levwake_arbiter: decides whether se or trip rose first and holds the decision until twl falls
 * early is high when se came first. Each input is caught by its own latch, so the mutex keeps
-* its decision after the inputs fall or when trip never comes
+* its decision after the inputs fall or when trip never comes. The latches are reset while twl is
+* low or rst is high, so a decision lasts from its fire cycle's race until twl falls after the
+* clock edge that samples it, and the arbiter stays idle in reads, where rst is high
 
-.subckt levwake_arbiter se trip rst early vdd vss
+.subckt levwake_arbiter se trip twl rst early vdd vss
 
 * input buffers
 * the first inverter on trip is the load that levwake_delay_line puts on its own sx, so the two
@@ -27,12 +29,17 @@ xtin1 tripb trip vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xtip2 tripd tripb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtin2 tripd tripb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* reset buffer
-* minimum pair, rst comes from a bridge and only has to beat the next fire by half a clock
+* reset gate
+* rsti = nand(rstb, twl). Its release at twl's rise must come before se or trip reaches a latch,
+* a whole delay line or replica discharge later, so one small gate serves and twl's extra load
+* stays at two gates
 xrp1 rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrn1 rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrp2 rsti rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrn2 rsti rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrp3 rsti twl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* stacked pair at twice the single device's width
+xrn2 rsti twl rx vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.12
+xrn3 rx rstb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2436 pd=1.12 ps=2.26
 
 * request latches
 * nor latches in which reset wins, because rst rises while se and trip are still high

@@ -21,7 +21,7 @@ LOAD_COLUMNS = 5
 TRIM_COLUMNS = 3
 
 PORTS = (["wbl", "wblb", "rbl", "so"] + [f"rwl{row}" for row in range(ROWS)] + [f"wwl{row}" for row in range(ROWS)]
-         + ["twl", "pcb", "rblr", "trip", "vdd", "vss"])
+         + ["twl", "pcb", "rblr", "trip", "firing", "vdd", "vss"])
 
 
 def subckt(name):
@@ -55,6 +55,23 @@ def place(block, prefix, nets, only=None):
     return lines
 
 
+def firing_gate(lines, prefix):
+    """A firing cell's lines with its lower read device's gate moved from the storage node to firing."""
+    device = f"x{prefix}_rd"
+    moved = []
+    for line in lines:
+        fields = line.split()
+        if fields[0] == device:
+            if fields[2] != f"{prefix}_qb":
+                raise SystemExit(f"{device}: gate on {fields[2]}, expected the storage node {prefix}_qb")
+            fields[2] = "firing"
+            line = " ".join(fields)
+        moved.append(line)
+    if moved == lines:
+        raise SystemExit(f"{device} not found in the bitcell")
+    return moved
+
+
 def cell_nets(wbl, wblb, rbl, wwl, rwl):
     return {"wbl": wbl, "wblb": wblb, "rbl": rbl, "wwl": wwl, "rwl": rwl, "vdd": "vdd", "vss": "vss"}
 
@@ -76,11 +93,16 @@ def colpair():
     lines += place(sense, "cs", {"rbl": "rbl", "pcb": "pcb", "so": "so", "vdd": "vdd", "vss": "vss"})
 
     lines += ["", "* replica column, every cell forced to 0 through its write port",
-              "* the firing cells' read gates are on twl, the idle and dummy cells' on vss"]
+              "* the firing cells' access gates are on twl and their lower read gates on firing, which is high",
+              "* only while the controller calibrates, so rblr stays precharged in reads",
+              "* the idle and dummy cells' access gates are on vss"]
     forced = cell_nets("vss", "vdd", "rblr", "vdd", "vss")
     lines += place(bitcell, "rd0", forced)
     for row in range(ROWS):
-        lines += place(bitcell, f"r{row}", {**forced, "rwl": "twl" if row in FIRING_ROWS else "vss"})
+        if row in FIRING_ROWS:
+            lines += firing_gate(place(bitcell, f"r{row}", {**forced, "rwl": "twl"}), f"r{row}")
+        else:
+            lines += place(bitcell, f"r{row}", {**forced, "rwl": "vss"})
     lines += place(bitcell, "rd1", forced)
     lines += ["* replica sense"]
     lines += place(sense, "rs", {"rbl": "rblr", "pcb": "pcb", "so": "trip", "vdd": "vdd", "vss": "vss"})

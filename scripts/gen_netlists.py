@@ -51,20 +51,24 @@ def rows_and_timing(lines, wire_rows=True):
         lines += [f"cwtl tl vss {WIRE['line']}f"]
         lines += [f"cwo{index} row{index} vss {WIRE['row']}f" for index in range(4)]
         lines += [f"cwpc pcb vss {WIRE['pcb']}f", f"cwse se vss {WIRE['se']}f", f"cwen wen vss {WIRE['wen']}f",
-                  f"cwenb wenb vss {WIRE['wen']}f", f"cwrdy rdy vss {WIRE['rdy']}f"]
+                  f"cwenb wenb vss {WIRE['wen']}f", f"cwrdy rdy vss {WIRE['rdy']}f",
+                  f"cwfi firing vss {WIRE['line']}f"]
 
 
 PREDECODER = ("xpre clk ce we a0 a1 a2 a3 ready fire twl rl0 rl1 rl2 rl3 tl wl0 wl1 wl2 wl3 "
               "row0 row1 row2 row3 pcb wen wenb rdy vdd vss levwake_predecoder")
 TIMING = ["", "* calibration path",
           "xdl twl code0 code1 code2 code3 se vdd vss levwake_delay_line",
-          "xarb se trip arb_rst early vdd vss levwake_arbiter"]
+          "xarb se trip twl arb_rst early vdd vss levwake_arbiter",
+          "* the firing cells' lower read gates: a copy of a row's read driver on fire, so the firing",
+          "* stacks see a full gate level from a whole low phase before the fire cycle's twl",
+          "xwlf fire vss vdd firing wwlf vdd vss levwake_wl_driver"]
 
 
 def column_pair(lines, q):
     """Column 0 and the replica as the drawn cell, with column 0's flop and write-bitline loads."""
     lines += ["", "* column 0 and the replica column, drawn as one cell",
-              f"xcp wbl0 wblb0 rbl0 so0 {words('rwl', ROWS)} {words('wwl', ROWS)} twl pcb rblr trip vdd vss levwake_colpair",
+              f"xcp wbl0 wblb0 rbl0 so0 {words('rwl', ROWS)} {words('wwl', ROWS)} twl pcb rblr trip firing vdd vss levwake_colpair",
               f"xsf0 so0 se rdy {q} vdd vss levwake_sense_flop"]
     if not COLPAIR_DRAWN:
         lines += ["* wire estimates of the drawn nets, six columns' worth on the replica bitline",

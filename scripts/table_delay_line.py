@@ -41,7 +41,7 @@ def body(vdd):
                   kit.device(f"nn{column}", "nfet", f"nand{column}", "se", f"nm{column}", "0", 0.84, 0.15),
                   kit.device(f"nr{column}", "nfet", f"nm{column}", "vdd", "0", "0", 0.84, 0.15)]
 
-    lines += ["xarbiter se trip rst early vdd 0 levwake_arbiter"]
+    lines += ["xarbiter se trip twl rst early vdd 0 levwake_arbiter"]
 
     # one transient for each code
     lines += [".control"]
