@@ -14,7 +14,7 @@ vvdrv vdrv 0 {vdd}
 
 xh vdd vdrv clk_src wake_src ce_src we_src a0_src a1_src a2_src a3_src
 + d0_src d1_src d2_src d3_src d4_src d5_src d6_src d7_src d8_src d9_src d10_src d11_src d12_src d13_src d14_src d15_src
-+ clk wake ready fault cal code0 code1 code2 code3
++ clk wake ready fault fire code0 code1 code2 code3
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 levwake_harness
 
 * row 0 holds 0x0000
@@ -41,7 +41,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save i(vvdd)
-tran 0.1n 792n
+tran 0.1n 392n
 let isupply = i(vvdd)
 wrdata energy_wave.txt isupply
 .endc

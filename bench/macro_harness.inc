@@ -4,7 +4,7 @@
 
 .subckt levwake_harness vdd vdrv clk_src wake_src ce_src we_src a0_src a1_src a2_src a3_src
 + d0_src d1_src d2_src d3_src d4_src d5_src d6_src d7_src d8_src d9_src d10_src d11_src d12_src d13_src d14_src d15_src
-+ clk wake ready fault cal code0 code1 code2 code3 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ clk wake ready fault fire code0 code1 code2 code3 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 
 * input drivers, kit buffers with real edges and output resistance
 xdrv_clk clk_src 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
@@ -33,7 +33,7 @@ xdrv_d14 d14_src 0 0 vdrv vdrv d14 sky130_fd_sc_hd__buf_2
 xdrv_d15 d15_src 0 0 vdrv vdrv d15 sky130_fd_sc_hd__buf_2
 
 * controller
-xctrl vdrv 0 clk wake early code0 code1 code2 code3 cal fire ready fault arb_rst levwake_ctrl_bridge
+xctrl vdrv 0 clk wake early code0 code1 code2 code3 fire ready fault arb_rst levwake_ctrl_bridge
 
 * macro
 xmacro vdd 0 clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15

@@ -29,7 +29,7 @@ xdrv_a1 a1_src 0 0 vdrv vdrv a1 sky130_fd_sc_hd__buf_2
 xdrv_a2 a2_src 0 0 vdrv vdrv a2 sky130_fd_sc_hd__buf_2
 xdrv_a3 a3_src 0 0 vdrv vdrv a3 sky130_fd_sc_hd__buf_2
 
-xctrl vdrv 0 clk wake early code0 code1 code2 code3 cal fire ready fault arb_rst levwake_ctrl_bridge
+xctrl vdrv 0 clk wake early code0 code1 code2 code3 fire ready fault arb_rst levwake_ctrl_bridge
 xs vdd 0 clk ce we a0 a1 a2 a3 q code0 code1 code2 code3 fire ready arb_rst early rbl twl trip levwake_slice
 xload 0 q 0 0 vdrv vdrv qload sky130_fd_sc_hd__dfxtp_1
 croute q 0 20f
@@ -62,7 +62,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save clk ready rbl code0 code1 code2 code3 xs.se xs.so0 q twl trip fire early
-tran 0.5n 672n
+tran 0.5n 272n
 let se = xs.se
 let so = xs.so0
 wrdata margin_wave.txt se rbl ready code0 code1 code2 code3 clk q twl trip so fire early

@@ -32,7 +32,7 @@ xdrv_d14 0 0 0 vdrv vdrv d14 sky130_fd_sc_hd__buf_2
 xdrv_d15 0 0 0 vdrv vdrv d15 sky130_fd_sc_hd__buf_2
 xdrv_wake 0 0 0 vdrv vdrv wake sky130_fd_sc_hd__buf_2
 
-xctrl vdd 0 clk wake early code0 code1 code2 code3 cal fire ready fault arb_rst levwake_ctrl_cells
+xctrl vdd 0 clk wake early code0 code1 code2 code3 fire ready fault arb_rst levwake_ctrl_cells
 xmacro vdd 0 clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + code0 code1 code2 code3 fire ready arb_rst early levwake_macro
 xload0 0 q0 0 0 vdrv vdrv qload0 sky130_fd_sc_hd__dfxtp_1

@@ -78,17 +78,41 @@ def code_at(wave, t, threshold):
 
 
 def searches(wave, threshold, after):
-    """READY rising crossings later than after (the first wake) and the code at each."""
+    """READY rising crossings later than after (the first wake) and the code that the next rising
+    CLK edge sees. CODE takes its guard step on the edge that raises READY, so it is still moving at
+    READY's crossing."""
     times = rising(wave.time, wave["ready"], threshold)
     times = times[times > after]
-    return times, [code_at(wave, t, threshold) for t in times]
+    clock = rising(wave.time, wave["clk"], threshold)
+    codes = []
+    for t in times:
+        later = clock[clock > t]
+        if not len(later):
+            raise WaveError(f"{wave.path}: no rising CLK edge after READY rose at {t / NS:.3f} ns")
+        codes.append(code_at(wave, later[0], threshold))
+    return times, codes
+
+
+def fire_cycles(wave, threshold, start, stop):
+    """(rising, falling) CLK edges of every fire cycle between start and stop: a high phase that
+    begins with FIRE high. The falling edge samples the arbiter's decision."""
+    rises = rising(wave.time, wave["clk"], threshold)
+    falls = falling(wave.time, wave["clk"], threshold)
+    cycles = []
+    for rise in rises[(rises > start) & (rises < stop)]:
+        if sample(wave.time, wave["fire"], rise, wave.path) <= threshold:
+            continue
+        later = falls[falls > rise]
+        if len(later) and later[0] < stop:
+            cycles.append((float(rise), float(later[0])))
+    return cycles
 
 
 def search_trials(wave, threshold, start, stop):
-    """The arbiter's decision at the end of every FIRE between start and stop, 1 for an early SE."""
-    ends = falling(wave.time, wave["fire"], threshold)
-    ends = ends[(ends > start) & (ends < stop)]
-    return [int(sample(wave.time, wave["early"], t, wave.path) > threshold) for t in ends]
+    """The arbiter's decision at the end of every fire cycle between start and stop, 1 for an
+    early SE, taken at the falling CLK edge that samples it."""
+    return [int(sample(wave.time, wave["early"], fall, wave.path) > threshold)
+            for _, fall in fire_cycles(wave, threshold, start, stop)]
 
 
 def add_search_range(report, searches_trials):

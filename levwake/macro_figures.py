@@ -4,15 +4,15 @@ from pathlib import Path
 
 import numpy as np
 
-from levwake.figures import (NS, InputError, Report, add_search_range, check_span, load, match_edges, run,
-                             search_trials, searches)
+from levwake.figures import (CODE_BITS, NS, InputError, Report, add_search_range, check_span, fire_cycles, load,
+                             match_edges, run, search_trials, searches)
 from levwake.schedule import ROWS, WORD_BITS
 from levwake.waves import WaveError, crossings, falling, rising, sample, window_max
 from levwake.wordlines import LOW_FRACTION, highest_runt, rwl_lags
 
 WAVE_FILE = "macro_wave.txt"
 BASE_COLUMNS = (
-    ["clk", "wake", "ready", "fault", "cal"]
+    ["clk", "wake", "ready", "fault"]
     + [f"code{bit}" for bit in range(4)]
     + ["se", "fire", "early"]
     + [f"q{bit}" for bit in range(WORD_BITS)]
@@ -301,6 +301,46 @@ def add_wordline_figures(macro, report, vdd):
             report.add(f"row{row}_lag_ps", worst[row].lag / PS)
 
 
+def add_search_timing(macro, report, spans):
+    """early_settle_ns, early_hold_ns and code_settle_ns over the fire cycles of the searches in spans.
+
+    EARLY must be settled at the falling edge that samples it and held after it until TWL's fall
+    resets the arbiter; CODE must be settled at the starving bank before the fire cycle's TWL.
+    An EARLY that does not move in a fire cycle counts as settled from the cycle's rising edge.
+    """
+    wave, threshold = macro.wave, macro.threshold
+    early_moves, _ = crossings(macro.time, wave["early"], threshold)
+    code_moves = np.sort(np.concatenate([crossings(macro.time, wave[f"code{bit}"], threshold)[0]
+                                         for bit in range(CODE_BITS)]))
+    twl_rises = rising(macro.time, wave["twl"], threshold)
+    half = macro.schedule.period_ns / 2 * NS
+    settles, holds, code_settles = [], [], []
+    for start, stop in spans:
+        for rise, fall in fire_cycles(wave, threshold, start, stop):
+            moves = early_moves[(early_moves > rise) & (early_moves <= fall)]
+            settles.append(fall - (moves[-1] if len(moves) else rise))
+            if macro.high("early", fall):
+                later = early_moves[early_moves > fall]
+                if not len(later):
+                    raise WaveError(f"{wave.path}: EARLY never falls after the sampling edge at {fall / NS:.3f} ns")
+                holds.append(later[0] - fall)
+
+            twl = twl_rises[(twl_rises > rise) & (twl_rises < fall)]
+            if not len(twl):
+                raise WaveError(f"{wave.path}: no TWL rise in the fire cycle at {rise / NS:.3f} ns")
+            moves = code_moves[(code_moves > rise - half) & (code_moves < twl[0])]
+            code_settles.append(twl[0] - (moves[-1] if len(moves) else rise - half))
+    if not settles:
+        report.missing("early_settle_ns", "no fire cycle in a completed search")
+        return
+    report.add("early_settle_ns", min(settles) / NS)
+    if holds:
+        report.add("early_hold_ns", min(holds) / NS)
+    else:
+        report.missing("early_hold_ns", "no fire cycle ended with EARLY high")
+    report.add("code_settle_ns", min(code_settles) / NS)
+
+
 def measure(signoff_dir, schedule, vdd):
     wave = load(Path(signoff_dir) / WAVE_FILE, COLUMNS)
     check_span(wave, schedule)
@@ -333,11 +373,11 @@ def measure(signoff_dir, schedule, vdd):
     for code in codes:
         report.add("code", code)
     report.add("searches", len(ready_rises))
-    trials = [search_trials(wave, macro.threshold, macro.wake_rises[macro.wake_rises < ready][-1], ready)
-              for ready in ready_rises]
-    add_search_range(report, trials)
+    spans = [(macro.wake_rises[macro.wake_rises < ready][-1], ready) for ready in ready_rises]
+    add_search_range(report, [search_trials(wave, macro.threshold, start, stop) for start, stop in spans])
+    add_search_timing(macro, report, spans)
 
-    aborts = [t for t in macro.wake_falls if macro.high("cal", t)]
+    aborts = [t for t in macro.wake_falls if macro.high("fire", t)]
     report.add("aborted", len(aborts))
     for t in aborts:
         report.add("se_at_abort", int(macro.high("se", t)))

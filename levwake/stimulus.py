@@ -11,15 +11,18 @@ PERIOD_NS = 20.0
 FIRST_RISE_NS = 50.0
 EDGE_NS = 0.1
 SETTLE_NS = 3.0  # inputs and WAKE move this long after a falling edge
-POWER_UP_CYCLES = 3
-CALIBRATION_CYCLES = 24
+# one falling edge with WAKE low resets the controller
+POWER_UP_CYCLES = 1
+# READY rises on the 7th falling edge after WAKE, the 8th after a check of code 0
+CALIBRATION_CYCLES = 8
 STOPPED_PERIODS = 2
-SLEEP_NS = 200.0
+SLEEP_NS = 40.0
 ABORT_RISE = 5  # WAKE falls on this rising edge after the aborted wake rises
 ABORT_DELAY_NS = 3.0
-ABORT_LOW_CYCLES = 3
-WARM_UP_READS = 24
-END_CYCLES = 2
+ABORT_LOW_CYCLES = 2
+# two reads after READY repeat one word, so Q is seen to hold
+WARM_UP_READS = CALIBRATION_CYCLES + 2
+END_CYCLES = 0
 ENERGY_READS = 8
 HOLD_NS = 1.0  # the datasheet's hold time after the falling edge
 # the datasheet's setup time is 1 ns. The bench's clock buffer is slower than its data buffers,

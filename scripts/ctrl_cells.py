@@ -10,7 +10,7 @@ from pathlib import Path
 TOP = "levwake_ctrl"
 SUBCKT = "levwake_ctrl_cells"
 PORTS = ["vdd", "vss", "clk", "wake", "early", "code0", "code1", "code2", "code3",
-         "cal", "fire", "ready", "fault", "arb_rst"]
+         "fire", "ready", "fault", "arb_rst"]
 SUPPLY_PINS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 CELL_PREFIX = "sky130_fd_sc_hd__"
 
@@ -77,7 +77,7 @@ def convert(mapped_json, kit_spice):
     if module is None:
         sys.exit(f"{mapped_json} holds no module {TOP}")
 
-    expected = {"clk", "wake", "early", "code", "cal", "fire", "ready", "fault", "arb_rst"}
+    expected = {"clk", "wake", "early", "code", "fire", "ready", "fault", "arb_rst"}
     if set(module["ports"]) != expected:
         sys.exit(f"ports of {TOP} are {sorted(module['ports'])}, expected {sorted(expected)}")
 

@@ -53,7 +53,7 @@ drc_metric=$(python3 -c 'import json, sys; print(int(json.load(open(sys.argv[1])
 # corners
 # one library a session, so that neither corner's clock latency leaks into the other
 declare -A library=([slow]=sky130_fd_sc_hd__ss_100C_1v60 [fast]=sky130_fd_sc_hd__ff_n40C_1v95)
-declare -A slack electrical antennas
+declare -A slack electrical antennas early_setup early_hold code_out
 for corner in slow fast; do
     log=$work/timing_$corner.log
     LIB=$kit_lib/${library[$corner]}.lib ODB=$results/6_final.odb SPEF=$results/6_final.spef \
@@ -64,6 +64,9 @@ for corner in slow fast; do
     setup=$(value "$log" setup_ns)
     hold=$(value "$log" hold_ns)
     slack[$corner]=$(awk -v s="$setup" -v h="$hold" 'BEGIN { printf "%.4f", (s < h) ? s : h }')
+    early_setup[$corner]=$(value "$log" early_setup_ns)
+    early_hold[$corner]=$(value "$log" early_hold_ns)
+    code_out[$corner]=$(value "$log" code_clock_to_output_ns)
     electrical[$corner]=$(value "$log" electrical)
     antennas[$corner]=$(value "$log" antennas)
     awk -v c="$corner" -v s="$setup" -v h="$hold" \
@@ -78,3 +81,7 @@ echo "routing drc $drc, antennas ${antennas[slow]}, slew, capacitance and fanout
 echo "violations = $violations"
 echo "slack_slow_ns = ${slack[slow]}"
 echo "slack_fast_ns = ${slack[fast]}"
+
+# the arbiter's decision and the code against the bounds that the constraints take from the macro bench
+awk -v s="${early_setup[slow]}" -v h="${early_hold[fast]}" -v c="${code_out[slow]}" 'BEGIN {
+    printf "early_setup_slack_slow_ns = %.4f\nearly_hold_slack_fast_ns = %.4f\ncode_clock_to_output_slow_ns = %.4f\n", s, h, c }'

@@ -75,7 +75,8 @@ def test_bad_window(tmp_path):
 def test_reads_not_back_to_back():
     schedule = stimulus.macro_schedule()
     assert energy.read_window(schedule, "checker_read")[2] == 16
-    schedule.entries = [entry for entry in schedule.entries if entry.cycle != 50]
+    gap = schedule.reads("checker_read")[5].cycle
+    schedule.entries = [entry for entry in schedule.entries if entry.cycle != gap]
     with pytest.raises(ScheduleError, match="not back to back"):
         energy.read_window(schedule, "checker_read")
     with pytest.raises(ScheduleError, match="no reads"):

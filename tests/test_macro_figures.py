@@ -12,12 +12,16 @@ from levwake import macro_figures, stimulus
 from levwake.schedule import ROOT
 
 VDD = 1.8
+# the decks run 2 ns past the schedule, so the last cycle ends inside the data
+TRAN_TAIL_NS = 2.0
 DRIVER_NS = 0.3
 RAMP_NS = 0.1
 Q_RAMP_NS = 0.2
-READY_AFTER_WAKE_NS = 337.2
-CAL_AFTER_WAKE_NS = 57.2
+CONTROLLER_NS = 0.2
 RESET_NS = 0.3
+# early rises this long after the clock in a fire cycle, and falls this long after the clock falls
+EARLY_NS = 3.0
+EARLY_HOLD_NS = 0.55
 SE_NS = 1.8
 SE_LOW_NS = 10.5
 WORDLINE_NS = 0.6
@@ -28,7 +32,18 @@ READS = {entry.cycle: entry for entry in SCHEDULE.reads()}
 WINDOW_READS = [cycle for cycle, entry in READS.items() if entry.inputs == "window"]
 HOLD_READS = [cycle for cycle, entry in READS.items() if entry.phase == "inverse_read"]
 WAKE2_RISE_NS = next(entry.t_ns for entry in SCHEDULE.events if entry.op == "wake_up" and entry.phase == "wake2") + DRIVER_NS
-FIRST_AFTER_WAKE2 = min(cycle for cycle, entry in READS.items() if entry.t_ns > WAKE2_RISE_NS + READY_AFTER_WAKE_NS)
+FALLS_NS = [entry.t_ns + SCHEDULE.period_ns / 2 + DRIVER_NS for entry in SCHEDULE.cycles]
+
+
+def search_edges(rise, trials=4):
+    """Falling edges that set the first trial and end each trial, for a wake rising at rise: the
+    controller acts on the third falling edge after WAKE and takes one cycle a trial."""
+    later = [fall for fall in FALLS_NS if fall > rise]
+    return later[2:3 + trials]
+
+
+FIRST_AFTER_WAKE2 = min(cycle for cycle, entry in READS.items()
+                        if entry.t_ns + DRIVER_NS > search_edges(WAKE2_RISE_NS)[-1])
 
 
 def access_default(bit):
@@ -47,7 +62,7 @@ class FakeMacro:
     toggles: list = field(default_factory=list)
     fault: list = field(default_factory=list)
     wake2_ready: bool = True
-    cal_in_abort: bool = True
+    fire_in_abort: bool = True
     se_at_abort: bool = False
     q_start: int = 0x0F0F
     level: float = VDD
@@ -75,7 +90,9 @@ class FakeMacro:
             put("clk", entry.t_ns + d + self.clock_shift_ns, 1)
             put("clk", entry.t_ns + SCHEDULE.period_ns / 2 + d + self.clock_shift_ns, 0)
 
-        # controller: a search that ends 17 cycles after WAKE rises
+        # controller: FIRE from the third falling edge after WAKE, one cycle a trial, READY on the
+        # edge that ends the last trial
+        half = SCHEDULE.period_ns / 2
         wakes = [entry for entry in SCHEDULE.events if entry.op in ("wake_up", "wake_down")]
         ready_spans = []
         completed = 0
@@ -85,21 +102,24 @@ class FakeMacro:
                 continue
             rise = entry.t_ns + d
             down = wakes[index + 1].t_ns + d if index + 1 < len(wakes) else None
-            ready = rise + READY_AFTER_WAKE_NS
-            start = rise + CAL_AFTER_WAKE_NS
+            edges = search_edges(rise, len(self.decisions))
+            start = edges[0] + CONTROLLER_NS
+            ready = edges[-1] + CONTROLLER_NS
             second = completed == 1
             if (down is None or down > ready) and (self.wake2_ready or not second):
-                put("cal", start, 1)
-                put_code(start, 8)
+                put("fire", start, 1)
+                code = 8
                 for step, decision in enumerate(self.decisions):
-                    fire = start + 2.8 + 60 * step
-                    put("fire", fire, 1)
-                    put("fire", fire + 20, 0)
+                    put_code(edges[step] + CONTROLLER_NS, code)
+                    cycle = edges[step] + half
+                    put("twl", cycle + WORDLINE_NS, 1)
+                    put("twl", cycle + half + WORDLINE_NS, 0)
                     if decision:
-                        put("early", fire + 14, 1)
-                        put("early", fire + 40, 0)
-                put_code(ready - 20, CODES[completed])
-                put("cal", ready, 0)
+                        put("early", cycle + EARLY_NS, 1)
+                        put("early", cycle + half + EARLY_HOLD_NS, 0)
+                    code = (code & ~(8 >> step) if decision else code) | (4 >> step)
+                put_code(ready, CODES[completed])
+                put("fire", ready, 0)
                 put("ready", ready, 1)
                 ready_spans.append((ready, down if down is not None else np.inf))
                 completed += 1
@@ -107,9 +127,9 @@ class FakeMacro:
                     put("ready", down + RESET_NS, 0)
                     put_code(down + RESET_NS, 0)
             elif down is not None and down > start:
-                if self.cal_in_abort:
-                    put("cal", start, 1)
-                    put("cal", down + RESET_NS, 0)
+                if self.fire_in_abort:
+                    put("fire", start, 1)
+                    put("fire", down + RESET_NS, 0)
                 put_code(start, 8)
                 put_code(down + RESET_NS, 0)
                 if self.se_at_abort:
@@ -185,7 +205,7 @@ class FakeMacro:
                 times += [t_ns - ramp / 2, t_ns + ramp / 2]
                 values += [value, new]
                 value = new
-            times.append(SCHEDULE.duration_ns)
+            times.append(SCHEDULE.duration_ns + TRAN_TAIL_NS)
             values.append(value)
             traces[name] = (np.array(times), np.array(values, dtype=float) * self.level)
         for name, t_ns, height in self.runts:
@@ -195,7 +215,7 @@ class FakeMacro:
             order = np.argsort(np.concatenate([times, spike]), kind="stable")
             traces[name] = (np.concatenate([times, spike])[order], np.concatenate([values, [low, height, low]])[order])
         grid = np.unique(np.round(np.concatenate([times for times, _ in traces.values()]), 6))
-        grid = grid[(grid >= 0) & (grid <= SCHEDULE.duration_ns)]
+        grid = grid[(grid >= 0) & (grid <= SCHEDULE.duration_ns + TRAN_TAIL_NS)]
         self.grid = grid * 1e-9
         self.columns = {name: np.interp(grid, *trace) for name, trace in traces.items()}
         return self
@@ -236,7 +256,9 @@ def measured(tmp_path, fake=None, **keywords):
     return run(tmp_path, **keywords)
 
 
-ALL_BITS = 39 * 16
+# 16 checkerboard reads, the read before sleep, the three warm-up reads after READY and 15 inverse reads
+JUDGED_READS = 35
+ALL_BITS = JUDGED_READS * 16
 
 
 def test_clean_run(tmp_path):
@@ -244,7 +266,7 @@ def test_clean_run(tmp_path):
     fake.write(tmp_path)
     status, figures, stderr = run(tmp_path)
     assert status == 0, stderr
-    assert len(fake.judged) == 39
+    assert len(fake.judged) == JUDGED_READS
     assert figures["bits_correct"] == [ALL_BITS]
     assert figures["bit_errors"] == [0]
     assert figures["access_ns"][0] == pytest.approx(2.15, abs=1e-3)
@@ -268,16 +290,21 @@ def test_clean_run(tmp_path):
     assert [figures[f"row{row}_lag_ps"][0] for row in range(16)] == pytest.approx(
         [1000 * lag_default(row) for row in range(16)], abs=0.5
     )
+    assert figures["early_settle_ns"][0] == pytest.approx(SCHEDULE.period_ns / 2 - EARLY_NS, abs=1e-3)
+    assert figures["early_hold_ns"][0] == pytest.approx(EARLY_HOLD_NS, abs=1e-3)
+    assert figures["code_settle_ns"][0] == pytest.approx(SCHEDULE.period_ns / 2 + WORDLINE_NS - CONTROLLER_NS,
+                                                         abs=1e-3)
     assert list(figures) == [
         "bits_correct", "bit_errors", "access_ns", "wake_to_read_ns", "code",
-        "searches", "search_in_range", "aborted", "se_at_abort", "fault", "se_ns",
+        "searches", "search_in_range", "early_settle_ns", "early_hold_ns", "code_settle_ns",
+        "aborted", "se_at_abort", "fault", "se_ns",
         "hold_errors", "setup_errors", "window_access_ns", "hold_ns", "setup_ns",
         "wwl_close_ns", "runt_pct", "rwl_lag_ps", "latest_row",
     ] + [f"row{row}_lag_ps" for row in range(16)]
 
 
 def test_read_groups():
-    assert WINDOW_READS == list(range(43, 59))
+    assert WINDOW_READS == list(range(25, 41))
     assert len(HOLD_READS) == 15
     assert {READS[cycle].inputs for cycle in HOLD_READS} == {"hold"}
 
@@ -375,8 +402,12 @@ def test_garbled_input_timing(tmp_path):
 def test_search_in_range(tmp_path, decisions, in_range):
     FakeMacro(decisions=decisions).build().write(tmp_path)
     status, figures, stderr = run(tmp_path)
-    assert status == 0, stderr
     assert figures["search_in_range"] == [in_range]
+    # a search without an early trial leaves EARLY's hold unmeasured
+    if any(decisions):
+        assert status == 0, stderr
+    else:
+        assert status == 1 and "early_hold_ns not measured" in stderr
 
 
 def test_search_with_too_few_fires(tmp_path):
@@ -389,8 +420,8 @@ def test_search_with_too_few_fires(tmp_path):
 
 def test_first_read_after_second_wake_follows_ready():
     entry = READS[FIRST_AFTER_WAKE2]
-    assert entry.t_ns == pytest.approx(2330.0) and entry.phase == "wake2_read"
-    assert entry.data == READS[75].data ^ 0xFFFF
+    assert entry.t_ns == pytest.approx(1590.0) and entry.phase == "wake2_read"
+    assert entry.data == READS[57].data ^ 0xFFFF
 
 
 @pytest.mark.parametrize("style", ["vector", "upper"])
@@ -410,7 +441,7 @@ def test_low_supply(tmp_path):
 
 @pytest.mark.parametrize("first, second", [(2.6, 2.4), (2.4, 2.6)])
 def test_worst_access_in_either_order(tmp_path, first, second):
-    fake = FakeMacro(access={(75, 3): first, (110, 12): second})
+    fake = FakeMacro(access={(57, 3): first, (77, 12): second})
     status, figures, _ = measured(tmp_path, fake)
     assert status == 0
     assert figures["access_ns"][0] == pytest.approx(2.6, abs=1e-3)
@@ -436,11 +467,11 @@ def test_se_delay_is_a_mean(tmp_path):
 
 
 def test_bit_expected_to_change_that_never_does(tmp_path):
-    status, figures, stderr = measured(tmp_path, FakeMacro(stuck={(45, 3)}))
+    status, figures, stderr = measured(tmp_path, FakeMacro(stuck={(27, 3)}))
     assert status == 0
     assert figures["bit_errors"] == [1]
     assert figures["bits_correct"] == [ALL_BITS - 1]
-    assert "cycle 45" in stderr and "q3 wrong" in stderr
+    assert "cycle 27" in stderr and "q3 wrong" in stderr
 
 
 def test_missing_change_in_the_first_read_after_wake(tmp_path):
@@ -452,13 +483,13 @@ def test_missing_change_in_the_first_read_after_wake(tmp_path):
 
 
 def test_bit_that_settles_after_se_is_wrong(tmp_path):
-    status, figures, _ = measured(tmp_path, FakeMacro(access={(45, 3): 3.5}))
+    status, figures, _ = measured(tmp_path, FakeMacro(access={(27, 3): 3.5}))
     assert figures["bit_errors"] == [1]
     assert figures["access_ns"][0] == pytest.approx(2.15, abs=1e-3)
 
 
 def test_bit_crossing_three_times_gives_no_access_time(tmp_path):
-    t_clk = READS[45].t_ns + DRIVER_NS
+    t_clk = READS[27].t_ns + DRIVER_NS
     fake = FakeMacro(toggles=[(t_clk + 5.0, 4), (t_clk + 6.0, 4)])
     status, figures, _ = measured(tmp_path, fake)
     assert figures["bit_errors"] == [1]
@@ -466,7 +497,7 @@ def test_bit_crossing_three_times_gives_no_access_time(tmp_path):
 
 
 def test_bit_that_moves_back_late_in_the_cycle(tmp_path):
-    t_clk = READS[45].t_ns + DRIVER_NS
+    t_clk = READS[27].t_ns + DRIVER_NS
     status, figures, _ = measured(tmp_path, FakeMacro(toggles=[(t_clk + 12.0, 4)]))
     assert figures["bit_errors"] == [1]
     assert figures["bits_correct"] == [ALL_BITS - 1]
@@ -474,43 +505,43 @@ def test_bit_that_moves_back_late_in_the_cycle(tmp_path):
 
 @pytest.mark.parametrize("offsets", [(4.0, 4.5), (4.0,)])
 def test_bit_that_should_hold_moves(tmp_path, offsets):
-    assert READS[103].data == READS[102].data
-    t_clk = READS[103].t_ns + DRIVER_NS
+    assert READS[75].data == READS[74].data
+    t_clk = READS[75].t_ns + DRIVER_NS
     status, figures, _ = measured(tmp_path, FakeMacro(toggles=[(t_clk + offset, 6) for offset in offsets]))
     assert figures["bit_errors"] == [1]
     assert figures["bits_correct"] == [ALL_BITS - 1]
 
 
 def test_no_access_time_from_the_first_read(tmp_path):
-    assert (0x0F0F >> 1) & 1 != (READS[43].data >> 1) & 1
-    status, figures, _ = measured(tmp_path, FakeMacro(q_start=0x0F0F, access={(43, 1): 2.7}))
+    assert (0x0F0F >> 1) & 1 != (READS[25].data >> 1) & 1
+    status, figures, _ = measured(tmp_path, FakeMacro(q_start=0x0F0F, access={(25, 1): 2.7}))
     assert figures["bit_errors"] == [0]
     assert figures["access_ns"][0] == pytest.approx(2.15, abs=1e-3)
 
 
 def test_q_moves_while_not_judged(tmp_path):
-    warm_up = READS[85].t_ns + DRIVER_NS
-    fake = FakeMacro(toggles=[(warm_up + 5.0, 2), (warm_up + 6.0, 2), (1700.0, 0), (1900.0, 9)])
+    warm_up = READS[66].t_ns + DRIVER_NS
+    fake = FakeMacro(toggles=[(warm_up + 5.0, 2), (warm_up + 6.0, 2), (1300.0, 0), (1420.0, 9)])
     status, figures, stderr = measured(tmp_path, fake)
     assert status == 0
     assert figures["bit_errors"] == [4]
     assert figures["bits_correct"] == [ALL_BITS]
-    assert "q0 moved at 1700.000 ns" in stderr
+    assert "q0 moved at 1300.000 ns" in stderr
 
 
 def test_fault_during_reads(tmp_path):
-    fake = FakeMacro(fault=[(2300.0, 2785.0)]).build()
+    fake = FakeMacro(fault=[(1651.0, 1945.0)]).build()
     fake.write(tmp_path)
     status, figures, _ = run(tmp_path)
-    counted = sum(1 for cycle in fake.judged if READS[cycle].t_ns > 2290) * 16
-    assert counted == 22 * 16
+    counted = sum(1 for cycle in fake.judged if READS[cycle].t_ns > 1640) * 16
+    assert counted == 15 * 16
     assert figures["bit_errors"] == [counted]
     assert figures["bits_correct"] == [ALL_BITS - counted]
     assert figures["fault"] == [1]
 
 
 def test_fault_outside_reads(tmp_path):
-    status, figures, _ = measured(tmp_path, FakeMacro(fault=[(700.0, 705.0)]))
+    status, figures, _ = measured(tmp_path, FakeMacro(fault=[(1260.0, 1265.0)]))
     assert figures["fault"] == [1]
     assert figures["bit_errors"] == [0]
 
@@ -532,7 +563,7 @@ def test_se_high_at_abort(tmp_path):
 
 
 def test_abort_with_cal_low(tmp_path):
-    status, figures, _ = measured(tmp_path, FakeMacro(cal_in_abort=False))
+    status, figures, _ = measured(tmp_path, FakeMacro(fire_in_abort=False))
     assert figures["aborted"] == [0]
     assert "se_at_abort" not in figures
 

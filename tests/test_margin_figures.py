@@ -23,10 +23,15 @@ def ramp(points, t_ns, old, new, width=0.1):
 
 
 TWL_NS = 1.2
-FIRES = (150.0, 210.0, 270.0, 330.0)
+# the controller sets FIRE on the third falling edge after WAKE, and each of the four bit trials
+# takes one cycle
+WAKE = next(entry.t_ns for entry in SCHEDULE.events if entry.op == "wake_up")
+FALLS = [entry.t_ns + SCHEDULE.period_ns / 2 for entry in SCHEDULE.cycles]
+FIRES = tuple(fall + SCHEDULE.period_ns / 2 for fall in [fall for fall in FALLS if fall > WAKE][2:6])
+READY_NS = FIRES[-1] + SCHEDULE.period_ns / 2 + 0.5
 
 
-def write_wave(folder, zero_at_se=0.675, one_at_se=1.785, ready_ns=440.5, se_in_one=True, code=7,
+def write_wave(folder, zero_at_se=0.675, one_at_se=1.785, ready_ns=READY_NS, se_in_one=True, code=7,
                trip_ns=2.3, column_ns=1.7, q_ns=(3.1, 2.9), q_start=VDD, decisions=(1, 0, 0, 1), fires=FIRES):
     traces = {name: [(0.0, 0.0)] for name in margin_figures.COLUMNS}
     ramp(traces["ready"], ready_ns, 0, VDD)
@@ -61,16 +66,17 @@ def write_wave(folder, zero_at_se=0.675, one_at_se=1.785, ready_ns=440.5, se_in_
         ramp(traces["q"], ZERO + q_ns[0], VDD, 0)
     ramp(traces["q"], ONE + q_ns[1], 0, VDD)
 
-    # each fire's decision is held on early until the next fire
+    # fire stays high through the search; each decision is held on early until twl falls
+    if fires:
+        ramp(traces["fire"], fires[0] - 9.5, 0, VDD)
+        ramp(traces["fire"], fires[-1] + 10.5, VDD, 0)
     for t_ns, decision in zip(fires, decisions):
-        ramp(traces["fire"], t_ns - 7, 0, VDD)
-        ramp(traces["fire"], t_ns + 13, VDD, 0)
         if decision:
             ramp(traces["early"], t_ns + 4, 0, VDD)
-            ramp(traces["early"], t_ns + 16, VDD, 0)
+            ramp(traces["early"], t_ns + 10.6, VDD, 0)
 
     end = SCHEDULE.duration_ns
-    grid = np.unique(np.concatenate([[t for t, _ in points] + [end] for points in traces.values()]))
+    grid = np.unique(np.round(np.concatenate([[t for t, _ in points] + [end] for points in traces.values()]), 6))
     columns = []
     for name in margin_figures.COLUMNS:
         times, values = zip(*traces[name])
@@ -148,7 +154,7 @@ def test_trip_point_not_found(tmp_path, outputs, message):
 
 
 def test_ready_low_at_the_zero_read(tmp_path):
-    write_wave(tmp_path, ready_ns=600.0)
+    write_wave(tmp_path, ready_ns=ZERO + 10.0)
     write_trip(tmp_path)
     status, figures, stderr = run(tmp_path)
     assert status == 1
@@ -173,7 +179,7 @@ def test_no_sense_enable(tmp_path):
         ("no_wave", "margin_wave.txt: file not found"),
         ("truncated", "file truncated"),
         ("garbled", "non-numeric field"),
-        ("short", "before the schedule's 670.000 ns"),
+        ("short", f"before the schedule's {SCHEDULE.duration_ns:.3f} ns"),
         ("no_column", "missing columns rbl"),
     ],
 )

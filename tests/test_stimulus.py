@@ -117,13 +117,13 @@ def test_macro_sequence():
 
     assert cycles[0].t_ns == 50.0
     assert [(entry.op, entry.t_ns, entry.phase) for entry in events] == [
-        ("wake_up", 103.0, "wake1"),
-        ("clock_stop", 1560.0, "sleep"),
-        ("wake_down", 1603.0, "sleep"),
-        ("clock_start", 1810.0, "abort"),
-        ("wake_up", 1823.0, "abort"),
-        ("wake_down", 1913.0, "abort"),
-        ("wake_up", 1983.0, "wake2"),
+        ("wake_up", 63.0, "wake1"),
+        ("clock_stop", 1200.0, "sleep"),
+        ("wake_down", 1243.0, "sleep"),
+        ("clock_start", 1290.0, "abort"),
+        ("wake_up", 1303.0, "abort"),
+        ("wake_down", 1393.0, "abort"),
+        ("wake_up", 1443.0, "wake2"),
     ]
     for entry in events:
         if entry.op == "wake_up":
@@ -131,7 +131,8 @@ def test_macro_sequence():
 
     # calibration time, then writes before reads
     wake1 = next(index for index, entry in enumerate(entries) if entry.op == "wake_up")
-    assert [entry.op for entry in entries[wake1 + 1 : wake1 + 25]] == ["idle"] * 24
+    assert [entry.op for entry in entries[wake1 + 1 : wake1 + 9]] == ["idle"] * 8
+    assert entries[wake1 + 9].op == "write"
     memory = {}
     for entry in cycles:
         if entry.op == "write":
@@ -145,23 +146,23 @@ def test_macro_sequence():
     # sleep with the clock stopped
     stop, down, start = events[1].t_ns, events[2].t_ns, events[3].t_ns
     assert down - stop >= 2 * period
-    assert start - down >= 200.0
+    assert start - down >= stimulus.SLEEP_NS
     assert not [entry for entry in cycles if stop < entry.t_ns < start]
 
-    # abort on the fourth rising edge after WAKE rises, WAKE low three cycles
+    # abort on the fifth rising edge after WAKE rises, WAKE low two cycles
     abort = [entry for entry in cycles if entry.op == "abort"]
     assert len(abort) == 1
     rises = [entry.t_ns for entry in cycles if entry.t_ns > events[4].t_ns]
     assert abort[0].t_ns == rises[stimulus.ABORT_RISE - 1]
     assert events[5].t_ns == abort[0].t_ns + 3.0
-    assert len([entry for entry in cycles if events[5].t_ns < entry.t_ns < events[6].t_ns]) == 3
+    assert len([entry for entry in cycles if events[5].t_ns < entry.t_ns < events[6].t_ns]) == 2
 
     # second wake reads at once, and every bit of its first word moves
     after = [entry for entry in cycles if entry.t_ns > events[6].t_ns]
-    assert [entry.address for entry in after if entry.op == "read"] == [0] * 24 + list(range(1, 16))
+    assert [entry.address for entry in after if entry.op == "read"] == [0] * 10 + list(range(1, 16))
     assert after[0].t_ns - events[6].t_ns == period / 2 - 3.0
     assert after[0].data == schedule.reads("pre_sleep_read")[0].data ^ 0xFFFF
-    assert [entry.op for entry in after[-2:]] == ["idle", "idle"]
+    assert after[-1].op == "read"
     assert schedule.duration_ns == cycles[-1].t_ns + period
 
     # the checkerboard in window cycles, the inverse and every read after it at the hold time
@@ -242,8 +243,8 @@ def test_energy_and_margin_sequences():
         ("selected_one", 14, 0xFFFF),
     ]
     for schedule in (energy, margin):
-        assert schedule.events[0].t_ns == 103.0
-        assert len([entry for entry in schedule.cycles if entry.op == "idle" and entry.phase == "wake1"]) == 24
+        assert schedule.events[0].t_ns == 63.0
+        assert len([entry for entry in schedule.cycles if entry.op == "idle" and entry.phase == "wake1"]) == 8
 
 
 @pytest.mark.parametrize("name", BUILDERS)
@@ -294,8 +295,8 @@ def test_write_hold_moves_inputs_at_the_hold_time(hold_ns):
 def test_write_hold_sequence():
     schedule = stimulus.write_hold_schedule()
     assert schedule.hold_ns == 1.0
-    assert schedule.events[0].t_ns == 103.0
-    assert len([entry for entry in schedule.cycles if entry.op == "idle" and entry.phase == "wake1"]) == 24
+    assert schedule.events[0].t_ns == 63.0
+    assert len([entry for entry in schedule.cycles if entry.op == "idle" and entry.phase == "wake1"]) == 8
     assert schedule.duration_ns < 2000.0
 
     # every written word read back before it is written again, and all 16 rows read
@@ -328,27 +329,27 @@ def test_hold_outside_the_low_phase():
 @pytest.mark.parametrize(
     "old, new, message",
     [
-        ("# duration_ns = 2810.000\n", "", "no duration_ns line"),
+        ("# duration_ns = 1950.000\n", "", "no duration_ns line"),
         ("# period_ns = 20\n", "# period_ns = twenty\n", "bad value"),
         ("cycle,t_ns,op", "cycle,time,op", "columns must be"),
         ("3,110.000,idle", "4,110.000,idle", "cycle 4, expected 3"),
         ("3,110.000,idle,,,wake1", "3,110.000,idle,,wake1", "6 fields"),
         ("3,110.000,idle,,,wake1,settle", "3,110.000,idle,,,wake1,late", "bad inputs 'late'"),
         ("3,110.000,idle,,,wake1,settle", "3,110.000,idle,,,wake1,", "bad inputs ''"),
-        (",103.000,wake_up,,,wake1,", ",103.000,wake_up,,,wake1,hold", "takes no inputs"),
+        (",63.000,wake_up,,,wake1,", ",63.000,wake_up,,,wake1,hold", "takes no inputs"),
         ("# setup_ns = 0.9\n", "", "no setup_ns line"),
         ("# setup_ns = 0.9\n", "# setup_ns = 12\n", "setup_ns must lie inside the low phase"),
         ("# hold_ns = 1\n", "# hold_ns = 9.5\n", "leave no low phase between windows"),
-        ("27,590.000,write,0,5555", "27,590.000,write,16,5555", "bad address '16'"),
-        ("27,590.000,write,0,5555", "27,590.000,write,0,55G5", "bad data '55G5'"),
-        ("27,590.000,write,0,5555", "27,590.000,write,0,0x55", "bad data '0x55'"),
+        ("9,230.000,write,0,5555", "9,230.000,write,16,5555", "bad address '16'"),
+        ("9,230.000,write,0,5555", "9,230.000,write,0,55G5", "bad data '55G5'"),
+        ("9,230.000,write,0,5555", "9,230.000,write,0,0x55", "bad data '0x55'"),
         ("3,110.000,idle,,,", "3,110.000,idle,2,,", "takes no address"),
-        (",103.000,wake_up", "2,103.000,wake_up", "has a cycle number"),
-        (",103.000,wake_up", ",85.000,wake_up", "time goes back"),
+        (",63.000,wake_up", "2,63.000,wake_up", "has a cycle number"),
+        (",63.000,wake_up", ",45.000,wake_up", "time goes back"),
         ("4,130.000,idle", "4,125.000,idle", "shorter than the period"),
         ("4,130.000,idle", "4,130.000,nap", "unknown op 'nap'"),
         ("4,130.000,idle,,,wake1", "4,130.000,idle,,,", "no phase"),
-        ("# duration_ns = 2810.000", "# duration_ns = 2700.000", "ends before the last cycle"),
+        ("# duration_ns = 1950.000", "# duration_ns = 1900.000", "ends before the last cycle"),
     ],
 )
 def test_garbled_schedule(tmp_path, old, new, message):

@@ -12,9 +12,11 @@ from levwake import stimulus, write_hold_figures
 from levwake.schedule import ROOT
 
 VDD = 1.62
+# the decks run 2 ns past the schedule, so the last cycle ends inside the data
+TRAN_TAIL_NS = 2.0
 DRIVER_NS = 0.3
 RAMP_NS = 0.1
-READY_AFTER_WAKE_NS = 337.2
+CONTROLLER_NS = 0.2
 WORDLINE_NS = 0.6
 SE_NS = 1.8
 ACCESS_NS = 2.2
@@ -51,16 +53,18 @@ class FakeBench:
         d = DRIVER_NS
         half = SCHEDULE.period_ns / 2
         wake = next(entry.t_ns for entry in SCHEDULE.events if entry.op == "wake_up") + d
-        ready = wake + READY_AFTER_WAKE_NS
+
+        # FIRE from the third falling edge after WAKE, one cycle a trial, READY on the edge after the last
+        falls = [entry.t_ns + half + d for entry in SCHEDULE.cycles if entry.t_ns + half + d > wake]
+        edges = falls[2:3 + len(self.decisions)]
+        ready = edges[-1] + CONTROLLER_NS
         put("wake", wake, 1)
-        pulse("cal", wake + 60.0, ready)
+        pulse("fire", edges[0] + CONTROLLER_NS, ready)
         for step, decision in enumerate(self.decisions):
-            fire = wake + 62.8 + 60 * step
-            pulse("fire", fire, fire + 20)
             if decision:
-                pulse("early", fire + 14, fire + 40)
+                pulse("early", edges[step] + half + 3.0, edges[step] + 2 * half + 0.5)
         for bit in range(4):
-            put(f"code{bit}", ready - 20.0, (CODE >> bit) & 1)
+            put(f"code{bit}", ready, (CODE >> bit) & 1)
         put("ready", ready, 1)
 
         # inputs at the macro's pins
@@ -99,7 +103,7 @@ class FakeBench:
                     times += [t_ns - RAMP_NS / 2, t_ns + RAMP_NS / 2]
                     values += [value, new]
                     value = new
-            times.append(SCHEDULE.duration_ns)
+            times.append(SCHEDULE.duration_ns + TRAN_TAIL_NS)
             values.append(value)
             traces[name] = (np.array(times), np.array(values, dtype=float) * VDD)
         for name, t_ns, height in self.runts:
@@ -112,7 +116,7 @@ class FakeBench:
             traces[name] = (times, values)
 
         grid = np.unique(np.round(np.concatenate([times for times, _ in traces.values()]), 6))
-        self.grid = grid[(grid >= 0) & (grid <= SCHEDULE.duration_ns)]
+        self.grid = grid[(grid >= 0) & (grid <= SCHEDULE.duration_ns + TRAN_TAIL_NS)]
         self.columns = {name: np.interp(self.grid, *trace) for name, trace in traces.items()}
         return self
 
@@ -200,7 +204,7 @@ def test_early_input_change(tmp_path):
 
 
 def test_late_wwl_close(tmp_path):
-    write = next(entry for entry in SCHEDULE.cycles if entry.op == "write" and entry.cycle > 60)
+    write = next(entry for entry in SCHEDULE.cycles if entry.op == "write" and entry.cycle > 42)
     status, figures, _ = measured(tmp_path, FakeBench(wwl_close={write.cycle: 1.25}))
     assert status == 0
     assert figures["wwl_close_ns"][0] == pytest.approx(1.25 + 0.4 * RAMP_NS, abs=1e-3)

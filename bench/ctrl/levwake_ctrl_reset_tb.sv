@@ -6,7 +6,6 @@ module levwake_ctrl_reset_tb;
   logic       wake;
   logic       early = 1'b0;
   wire  [3:0] code;
-  wire        cal;
   wire        fire;
   wire        ready;
   wire        fault;
@@ -17,7 +16,6 @@ module levwake_ctrl_reset_tb;
       .wake   (wake),
       .early  (early),
       .code   (code),
-      .cal    (cal),
       .fire   (fire),
       .ready  (ready),
       .fault  (fault),
@@ -25,33 +23,33 @@ module levwake_ctrl_reset_tb;
   );
 
   // bit by bit, because $isunknown on a concatenation of nets returns 1 in Icarus 13
-  function automatic int count_unknown(input logic [8:0] bits);
+  function automatic int count_unknown(input logic [7:0] bits);
     int count;
     count = 0;
-    for (int i = 0; i < 9; i++) if (bits[i] !== 1'b0 && bits[i] !== 1'b1) count++;
+    for (int i = 0; i < 8; i++) if (bits[i] !== 1'b0 && bits[i] !== 1'b1) count++;
     return count;
   endfunction
 
-  logic [8:0] outputs;
+  logic [7:0] outputs;
   int         unknown_bits;
 
   initial begin
-    if (count_unknown(9'bx) != 9 || count_unknown(9'b1_0110_1001) != 0
-        || count_unknown(9'b0_z0x0_0000) != 2)
+    if (count_unknown(8'bx) != 8 || count_unknown(8'b0110_1001) != 0
+        || count_unknown(8'b0z0x_0000) != 2)
       $fatal(1, "the unknown-bit count is wrong on known vectors");
 
     // WAKE is unknown while the supply ramps, then low with the clock stopped
     // the RTL resets on an edge of WAKE, which X to 0 gives; the silicon flop resets on the level
     #1;
-    outputs = {arb_rst, fault, ready, fire, cal, code};
+    outputs = {arb_rst, fault, ready, fire, code};
     $display("before reset: %0d unknown output bits", count_unknown(outputs));
     wake = 1'b0;
 
     #50;
-    outputs = {arb_rst, fault, ready, fire, cal, code};
+    outputs = {arb_rst, fault, ready, fire, code};
     unknown_bits = count_unknown(outputs);
-    $display("after reset: arb_rst %b fault %b ready %b fire %b cal %b code %b", outputs[8],
-             outputs[7], outputs[6], outputs[5], outputs[4], outputs[3:0]);
+    $display("after reset: arb_rst %b fault %b ready %b fire %b code %b", outputs[7], outputs[6],
+             outputs[5], outputs[4], outputs[3:0]);
     $display("unknown_bits = %0d", unknown_bits);
     $finish(0);
   end

@@ -4,6 +4,8 @@ module levwake_ctrl_tb;
 
   localparam int HALF_PERIOD = 10;
   localparam int DECISION_NS = 3;
+  // twl falls this long after clk falls, and its fall resets the arbiter
+  localparam real TWL_FALL_NS = 0.4;
   localparam int WAKE_TO_READY_CYCLES = 20;
   localparam int WINDOW = 32;
   localparam int TRACE_CYCLES = 1 << 15;
@@ -12,7 +14,6 @@ module levwake_ctrl_tb;
   logic       wake;
   logic       early = 1'b0;
   wire  [3:0] code;
-  wire        cal;
   wire        fire;
   wire        ready;
   wire        fault;
@@ -23,7 +24,6 @@ module levwake_ctrl_tb;
       .wake   (wake),
       .early  (early),
       .code   (code),
-      .cal    (cal),
       .fire   (fire),
       .ready  (ready),
       .fault  (fault),
@@ -70,7 +70,6 @@ module levwake_ctrl_tb;
   int         falls = 0;
   realtime    last_fall = -1.0;
   logic [3:0] trace_code   [TRACE_CYCLES];
-  logic       trace_cal    [TRACE_CYCLES];
   logic       trace_fire   [TRACE_CYCLES];
   logic       trace_ready  [TRACE_CYCLES];
   logic       trace_fault  [TRACE_CYCLES];
@@ -86,7 +85,6 @@ module levwake_ctrl_tb;
 
   always @(posedge clk) begin
     trace_code[falls]  = code;
-    trace_cal[falls]   = cal;
     trace_fire[falls]  = fire;
     trace_ready[falls] = ready;
     trace_fault[falls] = fault;
@@ -124,13 +122,18 @@ module levwake_ctrl_tb;
     early = 1'b0;
   end
 
+  always @(negedge clk) begin
+    #(TWL_FALL_NS);
+    arbiter_held = 1'b0;
+    early = 1'b0;
+  end
+
   // asleep values
   // WAKE low must reset every output at once, with or without a clock
   task automatic check_asleep(input string when);
-    check(ready === 1'b0 && cal === 1'b0 && fire === 1'b0 && fault === 1'b0 && arb_rst === 1'b1
-          && is_known(code),
-          $sformatf("%s: code %b cal %b fire %b ready %b fault %b arb_rst %b, not the reset values",
-                    when, code, cal, fire, ready, fault, arb_rst));
+    check(ready === 1'b0 && fire === 1'b0 && fault === 1'b0 && arb_rst === 1'b1 && is_known(code),
+          $sformatf("%s: code %b fire %b ready %b fault %b arb_rst %b, not the reset values",
+                    when, code, fire, ready, fault, arb_rst));
   endtask
 
   always @(negedge wake) begin
@@ -145,7 +148,7 @@ module levwake_ctrl_tb;
     end
 
   // while awake, outputs move only on a falling clock edge
-  always @(code or cal or fire or ready or fault or arb_rst)
+  always @(code or fire or ready or fault or arb_rst)
     if (wake === 1'b1 && $realtime != last_fall)
       fail($sformatf("an output moved at %0.1f ns, away from a falling clock edge", $realtime));
 
@@ -248,37 +251,34 @@ module levwake_ctrl_tb;
             $sformatf("trial %0d fired code %b, expected %0d", k, trace_code[fire_at[k]],
                       planned_trials[k]));
     for (int k = 1; k < fire_count; k++)
-      check(fire_at[k] - fire_at[k-1] == 3,
-            $sformatf("trial %0d fired %0d cycles after the one before, expected 3",
+      check(fire_at[k] - fire_at[k-1] == 1,
+            $sformatf("trial %0d fired %0d cycles after the one before, expected 1",
                       k, fire_at[k] - fire_at[k-1]));
+    if (fire_count > 0)
+      check(fire_at[0] == wake_fall + 3,
+            $sformatf("first trial fired in cycle %0d after WAKE, expected 3",
+                      fire_at[0] - wake_fall));
   endtask
 
   // two synchroniser flops: nothing can move before the third falling edge after WAKE
   task automatic judge_release;
     for (int i = first; i <= wake_fall + 2; i++)
-      check(trace_cal[i] === 1'b0 && trace_fire[i] === 1'b0 && trace_ready[i] === 1'b0
+      check(trace_fire[i] === 1'b0 && trace_ready[i] === 1'b0
             && trace_fault[i] === 1'b0 && trace_arb[i] === 1'b1,
             $sformatf("outputs moved in cycle %0d after WAKE, before the synchroniser released",
                       i - wake_fall));
   endtask
 
-  // arbiter released with the fire, held through the sampling edge, reset before the next
+  // arbiter released for the search's fire cycles alone; twl resets it between them
   task automatic judge_arbiter;
-    bit held;
-    for (int k = 0; k < fire_count; k++) begin
-      check(trace_arb[fire_at[k] - 1] === 1'b1,
-            $sformatf("trial %0d fired without the arbiter reset in the cycle before", k));
-      check(trace_arb[fire_at[k]] === 1'b0,
-            $sformatf("trial %0d fired with the arbiter held in reset", k));
-      check(trace_arb[fire_at[k] + 1] === 1'b0,
-            $sformatf("trial %0d: arb_rst rose on the edge that samples the decision", k));
-      check(trace_arb[fire_at[k] + 2] === 1'b1,
-            $sformatf("trial %0d: arbiter not reset two cycles after the fire", k));
-    end
+    bit firing;
+    check(trace_arb[fire_at[0] - 1] === 1'b1, "the first trial fired out of an arbiter not in reset");
     for (int i = first; i <= last; i++) begin
-      held = 1'b0;
-      for (int k = 0; k < fire_count; k++) if (i == fire_at[k] || i == fire_at[k] + 1) held = 1'b1;
-      if (!held && trace_arb[i] !== 1'b1)
+      firing = 1'b0;
+      for (int k = 0; k < fire_count; k++) if (i == fire_at[k]) firing = 1'b1;
+      if (firing && trace_arb[i] !== 1'b0)
+        fail($sformatf("arb_rst %b in the fire cycle %0d after WAKE", trace_arb[i], i - wake_fall));
+      if (!firing && trace_arb[i] !== 1'b1)
         fail($sformatf("arb_rst %b in cycle %0d after WAKE, away from a fire", trace_arb[i],
                        i - wake_fall));
     end
@@ -292,8 +292,8 @@ module levwake_ctrl_tb;
     check(search_end >= 0, $sformatf("neither READY nor FAULT within %0d cycles", WINDOW));
 
     if (search_end >= 0) begin
-      check(search_end > fire_at[fire_count-1] + 2,
-            $sformatf("search ended in cycle %0d, before its last decision was sampled",
+      check(search_end == fire_at[fire_count-1] + 1,
+            $sformatf("search ended in cycle %0d, not on the edge that samples its last decision",
                       search_end - wake_fall));
       check(search_end - wake_fall <= WAKE_TO_READY_CYCLES,
             $sformatf("wake to end of search %0d cycles, limit %0d", search_end - wake_fall,
@@ -307,32 +307,10 @@ module levwake_ctrl_tb;
         check(trace_code[i] === 4'(planned_code),
               $sformatf("final code %b in cycle %0d, expected %0d", trace_code[i],
                         i - wake_fall, planned_code));
-        check(trace_fire[i] === 1'b0 && trace_cal[i] === 1'b0,
-              $sformatf("FIRE %b CAL %b in cycle %0d, after the search ended", trace_fire[i],
-                        trace_cal[i], i - wake_fall));
+        check(trace_fire[i] === 1'b0,
+              $sformatf("FIRE %b in cycle %0d, after the search ended", trace_fire[i],
+                        i - wake_fall));
       end
-    end
-  endtask
-
-  // CAL high from no later than the first fire through the last decision
-  task automatic judge_cal;
-    int cal_rise;
-    int cal_fall;
-    cal_rise = -1;
-    for (int i = last; i >= first; i--) if (trace_cal[i] === 1'b1) cal_rise = i;
-    check(cal_rise >= 0 && cal_rise <= fire_at[0], "CAL not high at the first fire");
-
-    if (cal_rise >= 0) begin
-      cal_fall = cal_rise;
-      while (cal_fall <= last && trace_cal[cal_fall] === 1'b1) cal_fall++;
-      check(cal_fall > fire_at[fire_count-1] + 2,
-            $sformatf("CAL fell in cycle %0d, before the last decision was sampled",
-                      cal_fall - wake_fall));
-      for (int i = first; i < cal_rise; i++)
-        check(trace_cal[i] === 1'b0, "CAL unknown before the search");
-      for (int i = cal_fall; i <= last; i++)
-        check(trace_cal[i] === 1'b0,
-              $sformatf("CAL %b in cycle %0d, after it fell", trace_cal[i], i - wake_fall));
     end
   endtask
 
@@ -353,22 +331,18 @@ module levwake_ctrl_tb;
       judge_release();
       judge_arbiter();
       judge_end();
-      judge_cal();
     end
   endtask
 
   // WAKE dropped once in every state
-  bit dropped_in[8];
+  localparam int STATES = 4;
+  bit dropped_in[STATES];
 
   function automatic string state_name(input int index);
     case (index)
       0: return "ASLEEP";
-      1: return "START";
-      2: return "FIRE";
-      3: return "WAIT1";
-      4: return "WAIT2";
-      5: return "GUARD";
-      6: return "DONE";
+      1: return "SEARCH";
+      2: return "DONE";
       default: return "zero check";
     endcase
   endfunction
@@ -377,7 +351,7 @@ module levwake_ctrl_tb;
     string name;
     name = dut.state.name();
     if (dut.zero_check === 1'b1 && name != "DONE") name = "zero check";
-    for (int i = 0; i < 8; i++) if (name == state_name(i)) dropped_in[i] = 1'b1;
+    for (int i = 0; i < STATES; i++) if (name == state_name(i)) dropped_in[i] = 1'b1;
   endtask
 
   task automatic drop_during_search(input int right, input int cycle, input int offset_ns,
@@ -459,10 +433,10 @@ module levwake_ctrl_tb;
     judge_search(9);
     wait_falls(WINDOW, 0);
     for (int i = wake_fall + WINDOW; i < falls; i++)
-      check(trace_fire[i] === 1'b0 && trace_cal[i] === 1'b0 && trace_ready[i] === 1'b1
+      check(trace_fire[i] === 1'b0 && trace_ready[i] === 1'b1
             && trace_code[i] === 4'(planned_code),
-            $sformatf("cycle %0d after WAKE: FIRE %b CAL %b READY %b code %b", i - wake_fall,
-                      trace_fire[i], trace_cal[i], trace_ready[i], trace_code[i]));
+            $sformatf("cycle %0d after WAKE: FIRE %b READY %b code %b", i - wake_fall,
+                      trace_fire[i], trace_ready[i], trace_code[i]));
 
     // WAKE dropped in every cycle of a search, in the low and the high phase
     for (int cycle = 0; cycle <= 21; cycle++) begin
@@ -472,7 +446,7 @@ module levwake_ctrl_tb;
       drop_during_search(-1, cycle, 15, 13);
     end
     case_name = "drops in every state";
-    for (int i = 0; i < 8; i++)
+    for (int i = 0; i < STATES; i++)
       check(dropped_in[i], $sformatf("WAKE was never dropped in %s", state_name(i)));
 
     // short pulses, clock running
@@ -481,15 +455,15 @@ module levwake_ctrl_tb;
     short_pulse(12, 24, 6, 8.0, 7);
     short_pulse(7, 24, 5, 19.0, 15);
     short_pulse(9, 24, 12, 0.5, 4);
-    short_pulse(10, 10, 12, 3.0, 10);
-    short_pulse(3, 8, 17, 6.0, 14);
+    short_pulse(10, 4, 12, 3.0, 10);
+    short_pulse(3, 5, 17, 6.0, 14);
     short_pulse(0, 17, 12, 5.0, 8);
     short_pulse(-1, 24, 4, 2.0, 6);
 
     // short pulses, clock stopped
     stopped_pulse(9, 24, 1'b0, 5);
     stopped_pulse(9, 24, 1'b1, 13);
-    stopped_pulse(4, 11, 1'b0, 10);
+    stopped_pulse(4, 4, 1'b0, 10);
     stopped_pulse(2, 6, 1'b1, 0);
     stopped_pulse(-1, 24, 1'b0, 16);
 

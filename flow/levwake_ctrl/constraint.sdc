@@ -1,7 +1,7 @@
 current_design levwake_ctrl
 
 set period 20.0
-set outputs [get_ports {code[*] cal fire ready fault arb_rst}]
+set outputs [get_ports {code[*] fire ready fault arb_rst}]
 
 # clock
 create_clock -name clk -period $period [get_ports clk]
@@ -19,18 +19,23 @@ set_output_delay -min -0.2 -clock clk -clock_fall -add_delay $outputs
 # each output drives one small inverter of the macro and a short wire
 set_load 0.005 $outputs
 
-# asynchronous inputs
+# asynchronous input
 # wake low resets every flop at once, and its release passes a two-flop synchroniser. The reset
 # keeps a bound on its spread but no hold or removal check.
 set_max_delay 5.0 -ignore_clock_latency -from [get_ports wake]
 set_false_path -hold -from [get_ports wake]
-# early comes from the analog arbiter at any time and is sampled by two flops. Only its wire to
-# the first stage is bounded.
-set_max_delay 2.0 -ignore_clock_latency -from [get_ports early]
-set_false_path -hold -from [get_ports early]
-# a zero input delay only gives both ports a clock, to keep every endpoint constrained, and the
-# bounds above replace it
-set_input_delay 0.0 -clock clk [get_ports {wake early}]
+# a zero input delay only gives the port a clock, to keep every endpoint constrained, and the
+# bound above replaces it
+set_input_delay 0.0 -clock clk [get_ports wake]
+
+# arbiter decision
+# early is launched by the fire cycle that follows one falling edge and sampled at the next. It
+# settles within 3.0 ns of the rising edge at the slow corner, 13.0 ns after the launching edge,
+# and holds until twl has fallen after the sampling edge and reset the arbiter, at least 0.45 ns
+# at the fast corner (macro bench, early_settle_ns and early_hold_ns). Both bounds keep margin.
+set_input_delay -max 14.0 -clock clk -clock_fall [get_ports early]
+set_input_delay -min 0.35 -clock clk -clock_fall -add_delay [get_ports early]
+
 # edges of a small kit buffer into a short wire
 set_input_transition 0.15 [get_ports {wake early}]
 

@@ -33,6 +33,20 @@ puts "result hold_ns $hold"
 puts "result electrical $electrical"
 # antennas depend on the layout alone
 puts "result antennas [check_antennas]"
+# the arbiter's decision into the search flops; path ends give seconds
+foreach {name delay} {early_setup max early_hold min} {
+  set end [lindex [find_timing_paths -from [get_ports early] -path_delay $delay] 0]
+  if { $end == "" } {
+    error "no $delay path from early"
+  }
+  puts "result ${name}_ns [expr {[$end slack] * 1e9}]"
+}
+
+# the code out to the starving bank, from the falling edge that launches it
+set launch [expr {[get_property [get_clocks clk] period] / 2.0}]
+set end [lindex [find_timing_paths -to [get_ports "code*"] -path_delay max] 0]
+puts "result code_clock_to_output_ns [expr {[$end data_arrival_time] * 1e9 - $launch}]"
+
 foreach delay {max min} {
   set end [lindex [find_timing_paths -path_delay $delay] 0]
   puts "result worst_${delay}_end [get_full_name [$end pin]]"
