@@ -29,9 +29,9 @@ HOLD_NS = 1.0  # the datasheet's hold time after the falling edge
 # so the inputs leave their sources 0.9 ns ahead to arrive no more than 1 ns ahead at the pins
 SETUP_NS = 0.9
 
-# rows whose RWL rose latest against TWL in the write_hold bench at ff_hot, the zero on the latest;
-# the margin deck's .ic lines must store its one on MARGIN_ONE_ROW
-MARGIN_ZERO_ROW = 6
+# the zero is read on the row whose RWL the macro bench finds latest against TWL at ff_hot, where
+# the zero gap is narrowest; the margin deck's .ic lines must store its one on MARGIN_ONE_ROW
+MARGIN_ZERO_ROW = 2
 MARGIN_ONE_ROW = 14
 
 CHECKERBOARD = (0x5555, 0xAAAA)
