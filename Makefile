@@ -10,6 +10,7 @@ include mk/ctrl_checks.mk
 include mk/ctrl_flow.mk
 include mk/datasheet.mk
 include mk/signoff.mk
+include mk/energy_split.mk
 
 # python packages the project imports or tests with
 setup:
