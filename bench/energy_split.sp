@@ -26,7 +26,7 @@ xh vdd vdd_predecoder vdd_wordline vdd_colpair vdd_array vdd_sense
 + vdd_sense_flop vdd_write vdd_delay_line vdd_arbiter
 + vdrv clk_src wake_src ce_src we_src a0_src a1_src a2_src a3_src
 + d0_src d1_src d2_src d3_src d4_src d5_src d6_src d7_src d8_src d9_src d10_src d11_src d12_src d13_src d14_src d15_src
-+ clk wake ready fault cal code0 code1 code2 code3
++ clk wake ready fault fire code0 code1 code2 code3
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 levwake_harness_split
 
 * row 0 holds 0x0000
@@ -53,7 +53,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save i(vvdd) i(vvdd_predecoder) i(vvdd_wordline) i(vvdd_colpair) i(vvdd_array) i(vvdd_sense) i(vvdd_sense_flop) i(vvdd_write) i(vvdd_delay_line) i(vvdd_arbiter)
-tran 0.1n 792n
+tran 0.1n 392n
 let i_ties = i(vvdd)
 let i_predecoder = i(vvdd_predecoder)
 let i_wordline = i(vvdd_wordline)
