@@ -21,7 +21,7 @@ RWL = [f"rwl{row}" for row in range(ROWS)]
 WWL = [f"wwl{row}" for row in range(ROWS)]
 WORDLINES = ["twl"] + RWL + WWL
 PINS = ["pin_ce", "pin_we"] + [f"pin_a{bit}" for bit in range(4)] + [f"pin_d{bit}" for bit in range(WORD_BITS)]
-COLUMNS = BASE_COLUMNS + WORDLINES + PINS
+COLUMNS = BASE_COLUMNS + WORDLINES + ["rblr"] + PINS
 SE_SETTLE_NS = 1.0
 SAMPLE_GUARD_NS = 0.1
 PS = 1e-12
@@ -301,8 +301,9 @@ def add_wordline_figures(macro, report, vdd):
             report.add(f"row{row}_lag_ps", worst[row].lag / PS)
 
 
-def add_search_timing(macro, report, spans):
-    """early_settle_ns, early_hold_ns and code_settle_ns over the fire cycles of the searches in spans.
+def add_search_timing(macro, report, spans, vdd):
+    """early_settle_ns, early_hold_ns, code_settle_ns and rblr_fire_start_pct over the fire cycles of
+    the searches in spans.
 
     EARLY must be settled at the falling edge that samples it and held after it until TWL's fall
     resets the arbiter; CODE must be settled at the starving bank before the fire cycle's TWL.
@@ -314,7 +315,7 @@ def add_search_timing(macro, report, spans):
                                          for bit in range(CODE_BITS)]))
     twl_rises = rising(macro.time, wave["twl"], threshold)
     half = macro.schedule.period_ns / 2 * NS
-    settles, holds, code_settles = [], [], []
+    settles, holds, code_settles, starts = [], [], [], []
     for start, stop in spans:
         for rise, fall in fire_cycles(wave, threshold, start, stop):
             moves = early_moves[(early_moves > rise) & (early_moves <= fall)]
@@ -328,10 +329,12 @@ def add_search_timing(macro, report, spans):
             twl = twl_rises[(twl_rises > rise) & (twl_rises < fall)]
             if not len(twl):
                 raise WaveError(f"{wave.path}: no TWL rise in the fire cycle at {rise / NS:.3f} ns")
+            starts.append(vdd - sample(macro.time, wave["rblr"], twl[0], wave.path))
             moves = code_moves[(code_moves > rise - half) & (code_moves < twl[0])]
             code_settles.append(twl[0] - (moves[-1] if len(moves) else rise - half))
     if not settles:
         report.missing("early_settle_ns", "no fire cycle in a completed search")
+        report.missing("rblr_fire_start_pct", "no fire cycle in a completed search")
         return
     report.add("early_settle_ns", min(settles) / NS)
     if holds:
@@ -339,6 +342,16 @@ def add_search_timing(macro, report, spans):
     else:
         report.missing("early_hold_ns", "no fire cycle ended with EARLY high")
     report.add("code_settle_ns", min(code_settles) / NS)
+    report.add("rblr_fire_start_pct", 100 * max(starts) / vdd)
+
+
+def add_replica_rest(macro, report, judged, vdd):
+    """rblr_read_droop_pct: the replica bitline's lowest level in any judged read, below vdd."""
+    if not judged:
+        report.missing("rblr_read_droop_pct", "no judged read")
+        return
+    lowest = min(-window_max(macro.time, -macro.wave["rblr"], read.start, read.stop) for read in judged)
+    report.add("rblr_read_droop_pct", 100 * (vdd - lowest) / vdd)
 
 
 def measure(signoff_dir, schedule, vdd):
@@ -375,7 +388,8 @@ def measure(signoff_dir, schedule, vdd):
     report.add("searches", len(ready_rises))
     spans = [(macro.wake_rises[macro.wake_rises < ready][-1], ready) for ready in ready_rises]
     add_search_range(report, [search_trials(wave, macro.threshold, start, stop) for start, stop in spans])
-    add_search_timing(macro, report, spans)
+    add_search_timing(macro, report, spans, vdd)
+    add_replica_rest(macro, report, judged, vdd)
 
     aborts = [t for t in macro.wake_falls if macro.high("fire", t)]
     report.add("aborted", len(aborts))

@@ -13,7 +13,7 @@ EDGE_NS = 0.1
 SETTLE_NS = 3.0  # inputs and WAKE move this long after a falling edge
 # one falling edge with WAKE low resets the controller
 POWER_UP_CYCLES = 1
-# READY rises on the 7th falling edge after WAKE, the 8th after a check of code 0
+# READY rises on the 8th falling edge after WAKE, the 10th after a check of code 0
 CALIBRATION_CYCLES = 8
 STOPPED_PERIODS = 2
 SLEEP_NS = 40.0

@@ -36,10 +36,11 @@ FALLS_NS = [entry.t_ns + SCHEDULE.period_ns / 2 + DRIVER_NS for entry in SCHEDUL
 
 
 def search_edges(rise, trials=4):
-    """Falling edges that set the first trial and end each trial, for a wake rising at rise: the
-    controller acts on the third falling edge after WAKE and takes one cycle a trial."""
+    """Falling edges that set the first trial, end each trial and raise READY, for a wake rising at
+    rise: the controller acts on the third falling edge after WAKE, takes one cycle a trial and
+    raises READY one cycle after the last."""
     later = [fall for fall in FALLS_NS if fall > rise]
-    return later[2:3 + trials]
+    return later[2:4 + trials]
 
 
 FIRST_AFTER_WAKE2 = min(cycle for cycle, entry in READS.items()
@@ -74,6 +75,9 @@ class FakeMacro:
     lags: dict = field(default_factory=dict)
     wwl_close: dict = field(default_factory=dict)
     runts: list = field(default_factory=list)
+    # rblr's level at each fire cycle's TWL rise after the first, and its dip in one read cycle
+    rblr_recovered: float = 1.0
+    rblr_read_dip: tuple = ()
 
     def build(self):
         d = DRIVER_NS
@@ -104,6 +108,7 @@ class FakeMacro:
             down = wakes[index + 1].t_ns + d if index + 1 < len(wakes) else None
             edges = search_edges(rise, len(self.decisions))
             start = edges[0] + CONTROLLER_NS
+            fire_end = edges[-2] + CONTROLLER_NS
             ready = edges[-1] + CONTROLLER_NS
             second = completed == 1
             if (down is None or down > ready) and (self.wake2_ready or not second):
@@ -114,12 +119,14 @@ class FakeMacro:
                     cycle = edges[step] + half
                     put("twl", cycle + WORDLINE_NS, 1)
                     put("twl", cycle + half + WORDLINE_NS, 0)
+                    put("rblr", cycle + WORDLINE_NS + 1.0, 0)
+                    put("rblr", cycle + half + WORDLINE_NS + 2.0, self.rblr_recovered)
                     if decision:
                         put("early", cycle + EARLY_NS, 1)
                         put("early", cycle + half + EARLY_HOLD_NS, 0)
                     code = (code & ~(8 >> step) if decision else code) | (4 >> step)
                 put_code(ready, CODES[completed])
-                put("fire", ready, 0)
+                put("fire", fire_end, 0)
                 put("ready", ready, 1)
                 ready_spans.append((ready, down if down is not None else np.inf))
                 completed += 1
@@ -168,6 +175,10 @@ class FakeMacro:
         for low, high in self.fault:
             put("fault", low, 1)
             put("fault", high, 0)
+        if self.rblr_read_dip:
+            cycle, level = self.rblr_read_dip
+            put("rblr", READS[cycle].t_ns + d + 2.0, level)
+            put("rblr", READS[cycle].t_ns + d + 12.0, 1)
 
         # wordlines of every cycle, read or refused
         half = SCHEDULE.period_ns / 2
@@ -191,7 +202,7 @@ class FakeMacro:
                 for t_ns, value in changes:
                     put(f"pin_{pin}", t_ns + d, value)
 
-        starts = {"clk": 1 if self.invert_clock else 0}
+        starts = {"clk": 1 if self.invert_clock else 0, "rblr": 1}
         starts.update({f"q{bit}": (self.q_start >> bit) & 1 for bit in range(16)})
         traces = {}
         for name, items in events.items():
@@ -256,8 +267,8 @@ def measured(tmp_path, fake=None, **keywords):
     return run(tmp_path, **keywords)
 
 
-# 16 checkerboard reads, the read before sleep, the three warm-up reads after READY and 15 inverse reads
-JUDGED_READS = 35
+# 16 checkerboard reads, the read before sleep, the two warm-up reads after READY and 15 inverse reads
+JUDGED_READS = 34
 ALL_BITS = JUDGED_READS * 16
 
 
@@ -294,9 +305,12 @@ def test_clean_run(tmp_path):
     assert figures["early_hold_ns"][0] == pytest.approx(EARLY_HOLD_NS, abs=1e-3)
     assert figures["code_settle_ns"][0] == pytest.approx(SCHEDULE.period_ns / 2 + WORDLINE_NS - CONTROLLER_NS,
                                                          abs=1e-3)
+    assert figures["rblr_fire_start_pct"][0] == pytest.approx(0.0, abs=1e-6)
+    assert figures["rblr_read_droop_pct"][0] == pytest.approx(0.0, abs=1e-6)
     assert list(figures) == [
         "bits_correct", "bit_errors", "access_ns", "wake_to_read_ns", "code",
         "searches", "search_in_range", "early_settle_ns", "early_hold_ns", "code_settle_ns",
+        "rblr_fire_start_pct", "rblr_read_droop_pct",
         "aborted", "se_at_abort", "fault", "se_ns",
         "hold_errors", "setup_errors", "window_access_ns", "hold_ns", "setup_ns",
         "wwl_close_ns", "runt_pct", "rwl_lag_ps", "latest_row",
@@ -420,7 +434,7 @@ def test_search_with_too_few_fires(tmp_path):
 
 def test_first_read_after_second_wake_follows_ready():
     entry = READS[FIRST_AFTER_WAKE2]
-    assert entry.t_ns == pytest.approx(1590.0) and entry.phase == "wake2_read"
+    assert entry.t_ns == pytest.approx(1610.0) and entry.phase == "wake2_read"
     assert entry.data == READS[57].data ^ 0xFFFF
 
 
@@ -457,10 +471,10 @@ def test_wake_to_read_takes_the_last_bit(tmp_path, slow_bit):
 
 
 def test_se_delay_is_a_mean(tmp_path):
-    fake = FakeMacro(se_delay={cycle: 1.2 if cycle % 2 else 2.4 for cycle in READS}).build()
+    fake = FakeMacro(se_delay={cycle: 1.2 if cycle % 3 else 2.4 for cycle in READS}).build()
     fake.write(tmp_path)
     status, figures, _ = run(tmp_path)
-    expected = np.mean([1.2 if cycle % 2 else 2.4 for cycle in fake.judged])
+    expected = np.mean([1.2 if cycle % 3 else 2.4 for cycle in fake.judged])
     assert status == 0
     assert figures["se_ns"][0] == pytest.approx(expected, abs=1e-3)
     assert abs(expected - 1.8) > 0.01
@@ -677,3 +691,27 @@ def test_ready_before_the_first_wake_is_no_search(tmp_path):
     assert np.any(early)
     assert figures["searches"] == [2]
     assert figures["code"] == CODES
+
+
+def test_replica_not_recovered_between_fire_cycles(tmp_path):
+    status, figures, _ = measured(tmp_path, FakeMacro(rblr_recovered=0.97))
+    assert status == 0
+    assert figures["rblr_fire_start_pct"][0] == pytest.approx(3.0, abs=1e-3)
+    assert figures["rblr_read_droop_pct"][0] == pytest.approx(3.0, abs=1e-3)
+
+
+def test_replica_discharged_in_a_read(tmp_path):
+    status, figures, _ = measured(tmp_path, FakeMacro(rblr_read_dip=(WINDOW_READS[4], 0.6)))
+    assert status == 0
+    assert figures["rblr_read_droop_pct"][0] == pytest.approx(40.0, abs=1e-3)
+    assert figures["rblr_fire_start_pct"][0] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("settle, hold", [(2.0, 0.3), (6.5, 1.1)])
+def test_early_timing_of_known_edges(tmp_path, settle, hold, monkeypatch):
+    monkeypatch.setattr(sys.modules[__name__], "EARLY_NS", SCHEDULE.period_ns / 2 - settle)
+    monkeypatch.setattr(sys.modules[__name__], "EARLY_HOLD_NS", hold)
+    status, figures, _ = measured(tmp_path)
+    assert status == 0
+    assert figures["early_settle_ns"][0] == pytest.approx(settle, abs=1e-3)
+    assert figures["early_hold_ns"][0] == pytest.approx(hold, abs=1e-3)

@@ -23,12 +23,12 @@ def ramp(points, t_ns, old, new, width=0.1):
 
 
 TWL_NS = 1.2
-# the controller sets FIRE on the third falling edge after WAKE, and each of the four bit trials
-# takes one cycle
+# the controller sets FIRE on the third falling edge after WAKE, each of the four bit trials takes
+# one cycle, and READY rises one cycle after the last
 WAKE = next(entry.t_ns for entry in SCHEDULE.events if entry.op == "wake_up")
 FALLS = [entry.t_ns + SCHEDULE.period_ns / 2 for entry in SCHEDULE.cycles]
 FIRES = tuple(fall + SCHEDULE.period_ns / 2 for fall in [fall for fall in FALLS if fall > WAKE][2:6])
-READY_NS = FIRES[-1] + SCHEDULE.period_ns / 2 + 0.5
+READY_NS = FIRES[-1] + 1.5 * SCHEDULE.period_ns + 0.5
 
 
 def write_wave(folder, zero_at_se=0.675, one_at_se=1.785, ready_ns=READY_NS, se_in_one=True, code=7,

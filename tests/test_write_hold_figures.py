@@ -54,12 +54,12 @@ class FakeBench:
         half = SCHEDULE.period_ns / 2
         wake = next(entry.t_ns for entry in SCHEDULE.events if entry.op == "wake_up") + d
 
-        # FIRE from the third falling edge after WAKE, one cycle a trial, READY on the edge after the last
+        # FIRE from the third falling edge after WAKE, one cycle a trial, READY one cycle after the last
         falls = [entry.t_ns + half + d for entry in SCHEDULE.cycles if entry.t_ns + half + d > wake]
-        edges = falls[2:3 + len(self.decisions)]
+        edges = falls[2:4 + len(self.decisions)]
         ready = edges[-1] + CONTROLLER_NS
         put("wake", wake, 1)
-        pulse("fire", edges[0] + CONTROLLER_NS, ready)
+        pulse("fire", edges[0] + CONTROLLER_NS, edges[-2] + CONTROLLER_NS)
         for step, decision in enumerate(self.decisions):
             if decision:
                 pulse("early", edges[step] + half + 3.0, edges[step] + 2 * half + 0.5)

@@ -250,10 +250,11 @@ module levwake_ctrl_tb;
       check(trace_code[fire_at[k]] === 4'(planned_trials[k]),
             $sformatf("trial %0d fired code %b, expected %0d", k, trace_code[fire_at[k]],
                       planned_trials[k]));
+    // the four bit trials run back to back; a check of code 0 fires after one cycle without a fire
     for (int k = 1; k < fire_count; k++)
-      check(fire_at[k] - fire_at[k-1] == 1,
-            $sformatf("trial %0d fired %0d cycles after the one before, expected 1",
-                      k, fire_at[k] - fire_at[k-1]));
+      check(fire_at[k] - fire_at[k-1] == (k < 4 ? 1 : 2),
+            $sformatf("trial %0d fired %0d cycles after the one before, expected %0d",
+                      k, fire_at[k] - fire_at[k-1], k < 4 ? 1 : 2));
     if (fire_count > 0)
       check(fire_at[0] == wake_fall + 3,
             $sformatf("first trial fired in cycle %0d after WAKE, expected 3",
@@ -285,16 +286,24 @@ module levwake_ctrl_tb;
   endtask
 
   // end of the search: READY, or FAULT alone
+  // READY rises on the second edge after the last fire cycle, never while its SE may be high;
+  // FAULT on the edge that samples a check of code 0
   task automatic judge_end;
-    search_end = -1;
+    int settled;
+    settled = -1;
     for (int i = last; i >= first; i--)
-      if (trace_ready[i] !== 1'b0 || trace_fault[i] !== 1'b0) search_end = i;
-    check(search_end >= 0, $sformatf("neither READY nor FAULT within %0d cycles", WINDOW));
+      if (trace_ready[i] !== 1'b0 || trace_fault[i] !== 1'b0) settled = i;
+    check(settled >= 0, $sformatf("neither READY nor FAULT within %0d cycles", WINDOW));
+    search_end = fire_at[fire_count-1] + 2;
 
-    if (search_end >= 0) begin
-      check(search_end == fire_at[fire_count-1] + 1,
-            $sformatf("search ended in cycle %0d, not on the edge that samples its last decision",
-                      search_end - wake_fall));
+    if (settled >= 0) begin
+      check(settled == search_end - (planned_fault ? 1 : 0),
+            $sformatf("READY or FAULT first in cycle %0d, expected %0d", settled - wake_fall,
+                      search_end - (planned_fault ? 1 : 0) - wake_fall));
+      for (int i = first; i < search_end; i++)
+        check(trace_ready[i] === 1'b0,
+              $sformatf("READY %b in cycle %0d, before the search ended", trace_ready[i],
+                        i - wake_fall));
       check(search_end - wake_fall <= WAKE_TO_READY_CYCLES,
             $sformatf("wake to end of search %0d cycles, limit %0d", search_end - wake_fall,
                       WAKE_TO_READY_CYCLES));
@@ -335,22 +344,23 @@ module levwake_ctrl_tb;
   endtask
 
   // WAKE dropped once in every state
-  localparam int STATES = 4;
+  localparam int STATES = 6;
   bit dropped_in[STATES];
 
   function automatic string state_name(input int index);
     case (index)
       0: return "ASLEEP";
       1: return "SEARCH";
-      2: return "DONE";
-      default: return "zero check";
+      2: return "GUARD";
+      3: return "ZERO_CHECK";
+      4: return "FINISH";
+      default: return "DONE";
     endcase
   endfunction
 
   task automatic note_state;
     string name;
     name = dut.state.name();
-    if (dut.zero_check === 1'b1 && name != "DONE") name = "zero check";
     for (int i = 0; i < STATES; i++) if (name == state_name(i)) dropped_in[i] = 1'b1;
   endtask
 

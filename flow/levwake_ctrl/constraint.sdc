@@ -29,11 +29,11 @@ set_false_path -hold -from [get_ports wake]
 set_input_delay 0.0 -clock clk [get_ports wake]
 
 # arbiter decision
-# early is launched by the fire cycle that follows one falling edge and sampled at the next. It
-# settles within 3.0 ns of the rising edge at the slow corner, 13.0 ns after the launching edge,
-# and holds until twl has fallen after the sampling edge and reset the arbiter, at least 0.45 ns
-# at the fast corner (macro bench, early_settle_ns and early_hold_ns). Both bounds keep margin.
-set_input_delay -max 14.0 -clock clk -clock_fall [get_ports early]
+# early is launched by the fire cycle that follows one falling edge and sampled at the next. The
+# macro bench's rows hold it settled 4.5 ns before the sampling edge at ss_cold, 15.5 ns after the
+# launching edge, which leaves room for a slow tie at the hot slow crossing, and held 0.35 ns
+# after it at ff_hot, until twl has fallen and reset the arbiter.
+set_input_delay -max 15.5 -clock clk -clock_fall [get_ports early]
 set_input_delay -min 0.35 -clock clk -clock_fall -add_delay [get_ports early]
 
 # edges of a small kit buffer into a short wire
