@@ -204,20 +204,40 @@ rows 14 and 6 again the latest against TWL.
 Controller timing
 -----------------
 
-The controller acts on the falling edge of CLK. Every output (CODE, CAL, FIRE, READY, FAULT and
-the arbiter reset) therefore changes in the middle of the low phase and is stable through the
+The controller acts on the falling edge of CLK. Every output (CODE, FIRE, READY, FAULT and the
+arbiter reset) therefore changes in the middle of the low phase and is stable through the
 following high phase, in which the predecoder ANDs FIRE and READY with the clock. A controller on
 the rising edge would change FIRE and READY while the clock is already high, and the timing line
 would glitch at the end of every fire cycle.
 
-A search step takes three cycles: a fire cycle, then two cycles in which the arbiter's decision
-passes two flip-flops. The first flop samples at the falling edge that ends the fire cycle and the
-second one edge later. The trial code, FIRE and the release of the arbiter reset change on the
-same falling edge, half a cycle before the timing wordline rises. The arbiter reset is low through
-the fire cycle and the first sampling cycle, so it never rises on the edge that samples the
-arbiter, and high through the second sampling cycle, from controller reset until the first fire,
-and after the search. READY rises on the 17th falling edge after WAKE rises (code 0 path: 19th).
-CAL is high for the whole search.
+A search step takes one cycle. WAKE passes two synchroniser flops, and the edge that sees the
+synchronised WAKE sets the first trial code (1000), raises FIRE and releases the arbiter reset.
+Each following falling edge ends a fire cycle: it takes EARLY straight from the arbiter, clears
+the trial bit when EARLY is high and sets the next trial bit, so CODE has the whole low phase to
+settle at the starving bank before the next TWL. The arbiter's latches and metastability filter
+take the place of a synchroniser. Inputs 5 ps apart resolve within 0.91 ns at ss_cold, and EARLY
+settles about 3 ns after the rising edge there, several nanoseconds before the edge that samples
+it. The arbiter is reset while TWL is low and while the arbiter reset is high, so a decision lasts
+from its race until TWL falls after the sampling edge, and the arbiter stays idle in reads.
+
+The edge that samples the fourth trial stores that bit, lowers FIRE and raises the arbiter reset.
+The next edge, after a cycle without a fire, applies the guard step and raises READY, which is
+the 8th falling edge after WAKE. READY must not rise at the edge that ends a fire cycle, because
+SE is still high after it and each column gates its flop clock with READY
+(doc/notes/ready-during-last-fire.md). EARLY enters one flop at every edge, so a decision that
+resolves at the edge cannot leave a code that no trial chose. A search that ends at code 0 fires
+code 0 on the next cycle, raises FAULT on the edge that samples it and READY, if that trial was
+late, one edge later (10th edge). CAL, which was high for the whole search, is the same signal as
+FIRE in this scheme and was removed.
+
+The hold of EARLY at its sampling edge runs through TWL's fall and the analog arbiter, so no
+timing analysis sees it. The macro bench therefore measures both sides of the sampling edge, and
+the controller's constraints (flow/levwake_ctrl/constraint.sdc) take EARLY as an input that
+settles 4.5 ns before the sampling edge and holds 0.35 ns after it. Own rows of signoff/levwake.toml
+hold the macro to those bounds: early_settled at ss_cold and early_held at ff_hot. The flow then
+shows what the controller itself needs (ctrl_flow's early_setup_slack_slow_ns and
+early_hold_slack_fast_ns) and how long CODE takes from its edge (code_clock_to_output_slow_ns).
+The figures of the recorded runs are in the Timing section of doc/datasheet.rst.
 
 Timing model
 ------------
@@ -308,8 +328,8 @@ Controller checks
 
 The controller's own testbench (bench/ctrl/levwake_ctrl_tb.sv, Icarus) drives the RTL with a
 behavioural replica race. A trial at code c is early when c is above the right code R, the
-largest code whose SE still comes after TRIP, and the arbiter's decision is held until its reset
-rises or WAKE falls. The bench works out every expected trial, code and flag from the search rules
+largest code whose SE still comes after TRIP, and the arbiter's decision is held until TWL falls
+0.4 ns after the clock, its reset rises or WAKE falls. The bench works out every expected trial, code and flag from the search rules
 and not from the RTL, and counts each check that fails:
 
 * every right code from 0 to 15, and a replica that is early or late at every code. A right code
@@ -317,23 +337,23 @@ and not from the RTL, and counts each check that fails:
   and FAULT high; always early keeps READY low and raises FAULT; always late ends at code 14 with
   READY high, the same as R = 15, because the search_in_range rows of the analog benches catch a
   line out of range;
-* WAKE dropped in each state of the search (asleep, start, fire, both sampling cycles, guard,
-  done and the zero check) and raised again, after which a whole new search must give the right
-  code;
-* WAKE low pulses shorter than a clock period, with the clock running and stopped. READY, CAL,
-  FIRE and FAULT must fall and the arbiter reset rise at once, with or without a clock;
-* at most 20 clock cycles from WAKE to READY, exactly three cycles a step, and CAL high through the
-  search.
+* WAKE dropped in each state (asleep, search, guard, zero check, finish and done) and raised
+  again, after which a whole new search must give the right code;
+* WAKE low pulses shorter than a clock period, with the clock running and stopped. READY, FIRE
+  and FAULT must fall and the arbiter reset rise at once, with or without a clock;
+* the first trial on the third falling edge after WAKE, the four bit trials in consecutive
+  cycles, a check of code 0 two cycles after the last, the arbiter reset low in exactly the fire
+  cycles, READY never on an edge that ends a fire cycle, and at most 20 clock cycles from WAKE to
+  READY.
 
-`make ctrl-bench` printed 12546 checks in 121 searches and no failure; the controller with the
-guard step left out (tests/faults/ctrl_skip_guard.patch, applied to a copy) gave 1802 failures.
-Ten further hand-made mutants of the controller were caught; a controller with one flop less in
-the EARLY synchroniser was not, because the race model has no metastability.
+`make ctrl-bench` printed 12665 checks in 121 searches and no failure, with READY or FAULT at most
+10 cycles after WAKE; the controller with the guard step left out
+(tests/faults/ctrl_skip_guard.patch, applied to a copy) gave 2864 failures. The race model has no
+metastability, so it cannot show a decision that resolves at the sampling edge.
 
 The reset test (bench/ctrl/levwake_ctrl_reset_tb.sv) starts with WAKE unknown and the clock
 stopped, lowers WAKE at 1 ns, because the RTL's reset is written on WAKE's falling edge, and counts
-every one of the nine output bits still unknown after it: 0 (`make ctrl-reset`). A clock-only reset
-gives 9 and READY left out of the reset gives 1.
+every one of the eight output bits still unknown after it: 0 (`make ctrl-reset`).
 
 scripts/ctrl_flow.sh runs the stock OpenROAD flow (flow/levwake_ctrl/) on the controller with
 sky130_fd_sc_hd at 50 MHz, repaired at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
@@ -341,12 +361,16 @@ libraries, then times the routed design at each corner alone with a 5% derate an
 parasitics. It counts the detailed router's DRC entries, the antenna violations and any slew,
 capacitance or fanout violation at either corner. The constraints are in
 flow/levwake_ctrl/constraint.sdc: outputs settle 1 ns before the rising edge, hold nothing within
-0.2 ns of the falling edge, and drive 5 fF; WAKE and EARLY are bounded only to their first flops.
+0.2 ns of the falling edge, and drive 5 fF. WAKE is bounded only to its first flop, and EARLY is
+timed against the falling edge that samples it with the bounds that the macro bench holds (see
+Controller timing).
 The kit's list of cells that fail its own layout rules is passed to the flow as cells not to use,
 because hold repair otherwise picks clkdlybuf4s15_1, which Magic's DRC refuses. The run of the
-flow recorded here gave no violation and worst slacks of 0.575 ns (slow, hold at the WAKE
-synchroniser) and 0.175 ns (fast, the same path), in about 100 CPU seconds (ctrl_flow in the CI
-run named in README.md, and `signoff sim` ctrl_flow before it, alike).
+flow recorded here gave no violation and worst slacks of 0.562 ns (slow, hold at the WAKE
+synchroniser) and 0.174 ns (fast, the same path), in about 80 CPU seconds (`make ctrl-flow` on the
+one-cycle controller). EARLY's own slacks were 2.75 ns of setup at the slow corner and 0.40 ns of
+hold at the fast corner, and CODE left the controller 2.11 ns after its falling edge at the slow
+corner.
 Both corners are timed on the flow's one nominal extraction.
 
 Sense enable and the held word
@@ -356,8 +380,10 @@ SE from the delay line drives every column ungated. Each column ANDs it with REA
 own flop. The arbiter judges SE after a copy of that gate with its READY input tied high, so it
 sees the edge that clocks the column flops. A calibration
 fire and a WAKE fall that drops READY while SE is high give the column flops no rising edge, so
-Q holds through calibration, sleep and an aborted calibration. READY only rises two cycles after
-the last fire, when SE has long fallen.
+Q holds through calibration, sleep and an aborted calibration. READY rises one cycle after the
+last fire, when that fire's SE has fallen; the first one-cycle controller raised it on the edge
+that ended the last fire, and every column took the precharged bitline
+(doc/notes/ready-during-last-fire.md).
 
 Predecode and the timing line
 -----------------------------
