@@ -9,8 +9,8 @@ the precharged value on every wake. The macro bench counts such a move as a stra
 the word held across sleep would be lost. The old search raised READY three cycles after its last
 fire, so nothing showed it. A reviewer found it on the plan, and a macro run at tt with the
 schematic column pair, already under way, showed it: every Q bit moved at 201.0 ns, 0.6 ns after
-READY rose at the end of the first search, and again at the second wake (`signoff sim` macro
---corner tt --schematic).
+READY rose at the end of the first search, and again at the second wake (`signoff sim` macro at tt
+with a copy of signoff/levwake.toml whose column pair had no layout key).
 
 The same edge also fed EARLY into all four CODE flops through the guard step's decrement, so a
 decision still resolving at the edge could leave a code that no trial chose.
