@@ -22,7 +22,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save clk wake ready fault fire code0 code1 code2 code3 xh.xmacro.se xh.early q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-save xh.xmacro.twl xh.xmacro.rblr
+save xh.xmacro.twl xh.xmacro.rblr xh.xmacro.wen xh.xmacro.wenb
 save xh.xmacro.rwl0 xh.xmacro.rwl1 xh.xmacro.rwl2 xh.xmacro.rwl3 xh.xmacro.rwl4 xh.xmacro.rwl5 xh.xmacro.rwl6 xh.xmacro.rwl7 xh.xmacro.rwl8 xh.xmacro.rwl9 xh.xmacro.rwl10 xh.xmacro.rwl11 xh.xmacro.rwl12 xh.xmacro.rwl13 xh.xmacro.rwl14 xh.xmacro.rwl15
 save xh.xmacro.wwl0 xh.xmacro.wwl1 xh.xmacro.wwl2 xh.xmacro.wwl3 xh.xmacro.wwl4 xh.xmacro.wwl5 xh.xmacro.wwl6 xh.xmacro.wwl7 xh.xmacro.wwl8 xh.xmacro.wwl9 xh.xmacro.wwl10 xh.xmacro.wwl11 xh.xmacro.wwl12 xh.xmacro.wwl13 xh.xmacro.wwl14 xh.xmacro.wwl15
 save xh.ce xh.we xh.a0 xh.a1 xh.a2 xh.a3 xh.d0 xh.d1 xh.d2 xh.d3 xh.d4 xh.d5 xh.d6 xh.d7 xh.d8 xh.d9 xh.d10 xh.d11 xh.d12 xh.d13 xh.d14 xh.d15
@@ -32,6 +32,8 @@ let se = xh.xmacro.se
 let early = xh.early
 let twl = xh.xmacro.twl
 let rblr = xh.xmacro.rblr
+let wen = xh.xmacro.wen
+let wenb = xh.xmacro.wenb
 let rwl0 = xh.xmacro.rwl0
 let rwl1 = xh.xmacro.rwl1
 let rwl2 = xh.xmacro.rwl2
@@ -86,6 +88,6 @@ let pin_d12 = xh.d12
 let pin_d13 = xh.d13
 let pin_d14 = xh.d14
 let pin_d15 = xh.d15
-wrdata macro_wave.txt clk wake ready fault code0 code1 code2 code3 se fire early q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 twl rblr rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 pin_ce pin_we pin_a0 pin_a1 pin_a2 pin_a3 pin_d0 pin_d1 pin_d2 pin_d3 pin_d4 pin_d5 pin_d6 pin_d7 pin_d8 pin_d9 pin_d10 pin_d11 pin_d12 pin_d13 pin_d14 pin_d15
+wrdata macro_wave.txt clk wake ready fault code0 code1 code2 code3 se fire early q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 twl rblr wen wenb rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 pin_ce pin_we pin_a0 pin_a1 pin_a2 pin_a3 pin_d0 pin_d1 pin_d2 pin_d3 pin_d4 pin_d5 pin_d6 pin_d7 pin_d8 pin_d9 pin_d10 pin_d11 pin_d12 pin_d13 pin_d14 pin_d15
 .endc
 .end

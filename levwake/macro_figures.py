@@ -21,7 +21,7 @@ RWL = [f"rwl{row}" for row in range(ROWS)]
 WWL = [f"wwl{row}" for row in range(ROWS)]
 WORDLINES = ["twl"] + RWL + WWL
 PINS = ["pin_ce", "pin_we"] + [f"pin_a{bit}" for bit in range(4)] + [f"pin_d{bit}" for bit in range(WORD_BITS)]
-COLUMNS = BASE_COLUMNS + WORDLINES + ["rblr"] + PINS
+COLUMNS = BASE_COLUMNS + WORDLINES + ["rblr", "wen", "wenb"] + PINS
 SE_SETTLE_NS = 1.0
 SAMPLE_GUARD_NS = 0.1
 PS = 1e-12
@@ -261,6 +261,20 @@ def wwl_close_times(macro, vdd):
     return closes
 
 
+def driver_off_times(macro):
+    """Time from the falling edge that ends each write to the later of wen's fall and wenb's rise,
+    where the write drivers let go of the bitlines."""
+    wen = falling(macro.time, macro.wave["wen"], macro.threshold)
+    wenb = rising(macro.time, macro.wave["wenb"], macro.threshold)
+    offs = []
+    for entry, fall in write_ends(macro):
+        later = [edges[edges > fall] for edges in (wen, wenb)]
+        if not all(len(edges) for edges in later):
+            raise WaveError(f"{macro.wave.path}: the write drivers stay on after the write in cycle {entry.cycle}")
+        offs.append(max(edges[0] for edges in later) - fall)
+    return offs
+
+
 def add_wordline_figures(macro, report, vdd):
     """runt_pct, wwl_close_ns and the TWL to RWL delay of every row."""
     wave = macro.wave
@@ -443,6 +457,13 @@ def measure(signoff_dir, schedule, vdd):
         report.missing("setup_ns", "no input moved in the low phase before a window cycle")
 
     add_wordline_figures(macro, report, vdd)
+
+    # the drivers' earliest turn-off beside WWL's latest close, so that their order shows
+    offs = driver_off_times(macro)
+    if offs:
+        report.add("driver_off_ns", min(offs) / NS)
+    else:
+        report.missing("driver_off_ns", "no write in the data")
     return report
 
 

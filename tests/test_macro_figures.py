@@ -22,6 +22,7 @@ RESET_NS = 0.3
 # early rises this long after the clock in a fire cycle, and falls this long after the clock falls
 EARLY_NS = 3.0
 EARLY_HOLD_NS = 0.55
+DRIVER_OFF_NS = 0.8
 SE_NS = 1.8
 SE_LOW_NS = 10.5
 WORDLINE_NS = 0.6
@@ -74,6 +75,7 @@ class FakeMacro:
     setup_ns: float = stimulus.SETUP_NS
     lags: dict = field(default_factory=dict)
     wwl_close: dict = field(default_factory=dict)
+    driver_off: dict = field(default_factory=dict)
     runts: list = field(default_factory=list)
     # rblr's level at each fire cycle's TWL rise after the first, and its dip in one read cycle
     rblr_recovered: float = 1.0
@@ -188,6 +190,11 @@ class FakeMacro:
                 close = self.wwl_close.get(entry.cycle, WORDLINE_NS)
                 put(f"wwl{entry.address}", t_clk + WORDLINE_NS, 1)
                 put(f"wwl{entry.address}", t_clk + half + close, 0)
+                off = self.driver_off.get(entry.cycle, DRIVER_OFF_NS)
+                put("wen", t_clk + WORDLINE_NS, 1)
+                put("wen", t_clk + half + off, 0)
+                put("wenb", t_clk + WORDLINE_NS, 0)
+                put("wenb", t_clk + half + off, 1)
             elif entry.op == "read":
                 lag = self.lags.get(entry.address, lag_default(entry.address))
                 put("twl", t_clk + WORDLINE_NS, 1)
@@ -202,7 +209,7 @@ class FakeMacro:
                 for t_ns, value in changes:
                     put(f"pin_{pin}", t_ns + d, value)
 
-        starts = {"clk": 1 if self.invert_clock else 0, "rblr": 1}
+        starts = {"clk": 1 if self.invert_clock else 0, "rblr": 1, "wenb": 1}
         starts.update({f"q{bit}": (self.q_start >> bit) & 1 for bit in range(16)})
         traces = {}
         for name, items in events.items():
@@ -314,7 +321,8 @@ def test_clean_run(tmp_path):
         "aborted", "se_at_abort", "fault", "se_ns",
         "hold_errors", "setup_errors", "window_access_ns", "hold_ns", "setup_ns",
         "wwl_close_ns", "runt_pct", "rwl_lag_ps", "latest_row",
-    ] + [f"row{row}_lag_ps" for row in range(16)]
+    ] + [f"row{row}_lag_ps" for row in range(16)] + ["driver_off_ns"]
+    assert figures["driver_off_ns"][0] == pytest.approx(DRIVER_OFF_NS, abs=1e-3)
 
 
 def test_read_groups():
@@ -715,3 +723,21 @@ def test_early_timing_of_known_edges(tmp_path, settle, hold, monkeypatch):
     assert status == 0
     assert figures["early_settle_ns"][0] == pytest.approx(settle, abs=1e-3)
     assert figures["early_hold_ns"][0] == pytest.approx(hold, abs=1e-3)
+
+
+def test_driver_off_is_the_earliest(tmp_path):
+    writes = [entry.cycle for entry in SCHEDULE.cycles if entry.op == "write"]
+    status, figures, _ = measured(tmp_path, FakeMacro(driver_off={writes[3]: 0.45, writes[9]: 1.3}))
+    assert status == 0
+    assert figures["driver_off_ns"][0] == pytest.approx(0.45, abs=1e-3)
+
+
+def test_driver_that_never_turns_off_fails(tmp_path):
+    fake = FakeMacro().build()
+    last = max(entry.t_ns for entry in SCHEDULE.cycles if entry.op == "write") + DRIVER_NS
+    fake.columns["wen"][fake.grid > (last + 5) * 1e-9] = VDD
+    fake.columns["wenb"][fake.grid > (last + 5) * 1e-9] = 0.0
+    fake.write(tmp_path)
+    status, figures, stderr = run(tmp_path)
+    assert status == 1
+    assert "write drivers stay on" in stderr
