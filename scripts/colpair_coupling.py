@@ -13,6 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 DEFAULTS = [ROOT / "build" / "signoff" / "colpair" / "netlists" / "levwake_colpair.spice",
             ROOT / "build" / "extracted" / "levwake_colpair.spice"]
 SUPPLIES = ("vdd", "vss", "0")
+# the replica's own gate lines: listed whatever their size, and at zero where no capacitor reaches them
+LISTED = ("twl", "firing")
 SUFFIXES = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "meg": 1e6}
 
 
@@ -92,6 +94,9 @@ def report(path, victims, least=0.0):
     """The coupling table; nets under least (farads) to every victim are summed per kind."""
     ports, capacitors = read_extraction(path)
     table = coupling(capacitors, victims)
+    for net in LISTED:
+        if net in ports and net not in victims:
+            table.setdefault(net, dict.fromkeys(victims, 0.0))
     width = max([len(net) for net in table] + [len(f"{len(table)} smaller")]) + 2
     head = f"{'net':<{width}}{'kind':<10}" + "".join(f"{victim + ' (fF)':>12}" for victim in victims)
     lines = [f"coupling from {path}", head]
@@ -99,7 +104,7 @@ def report(path, victims, least=0.0):
                                            -max(table[net].values()), net))
     small = {}
     for net in order:
-        if max(table[net].values()) < least:
+        if net not in LISTED and max(table[net].values()) < least:
             small.setdefault(kind(net, ports), []).append(net)
             continue
         values = "".join(f"{table[net][victim] * 1e15:>12.3f}" for victim in victims)

@@ -107,6 +107,15 @@ Y = {"a8": 0.28, "a7": 0.495, "a5": 0.895, "a4": 1.11, "a3": 1.325, "a2": 1.54, 
 TRACK_RWL, TRACK_WWL, TRACK_W = 0.67, Y["wwl"], 0.3
 XRV, TWL_DROP = 1.75, 1.31
 
+# replica firing cells: the lower read gate (A5) is cut from qb and bent round the left of A to a
+# contact of its own between A4's vss li and the wbl pad. Metal1 takes it under rblr to a via at XFV,
+# metal2 over the vdd rail to XF2 and metal3 to the firing track on metal4 at the column's right edge,
+# as far from rblr and twl as the column allows. The twl stack sits at XTW to leave room for the via.
+FIRING_POLY = 0.12
+XF, XFM, YF = 0.285, 0.52, 1.48
+XFV, XTW, XF2, XFT = 1.46, 1.91, 3.2, 4.05
+FIRING_JOG = (1.64, 1.9)
+
 
 def rails(cell, width, height, vdd=True):
     """Vertical metal1 rails: vss at both side edges (shared with the neighbour), vdd over B."""
@@ -120,8 +129,8 @@ def gate(cell, x0, x1, yc, length):
     rect(cell, POLY, x0, yc - length / 2, x1, yc + length / 2)
 
 
-def bitcell():
-    c = gdstk.Cell("levwake_colpair_bit")
+def bitcell(firing=False):
+    c = gdstk.Cell("levwake_colpair_bitfire" if firing else "levwake_colpair_bit")
     rect(c, DIFF, AL, 0.135, AR, 2.115)
     rect(c, DIFF, BL, 0.385, BR, 1.735)
     rect(c, DIFF, CL, 0.105, CR, 1.255)
@@ -140,8 +149,16 @@ def bitcell():
     poly_contact(c, XWBL, Y["rwl"])
     gate(c, AL - 0.13, XQ, Y["a3"], 0.15)
     gate(c, XQ - 0.135, BR + 0.13, Y["b3"], 0.25)
-    gate(c, AL - 0.13, XQ, Y["a5"], 0.15)
-    rect(c, POLY, XQ - 0.135, Y["a5"] - 0.075, XQ + 0.135, Y["a3"] + 0.075)
+    if firing:
+        gate(c, FIRING_POLY, AR + 0.13, Y["a5"], 0.15)
+        rect(c, POLY, FIRING_POLY, Y["a5"] - 0.075, FIRING_POLY + 0.15, YF)
+        poly_contact(c, XF, YF)
+        rect(c, LI, XF - 0.165, YF - 0.085, XFM + 0.085, YF + 0.085)
+        mcon(c, XFM, YF)
+        rect(c, POLY, XQ - 0.135, Y["qb"], XQ + 0.135, Y["a3"] + 0.075)
+    else:
+        gate(c, AL - 0.13, XQ, Y["a5"], 0.15)
+        rect(c, POLY, XQ - 0.135, Y["a5"] - 0.075, XQ + 0.135, Y["a3"] + 0.075)
     poly_contact(c, XQ, Y["qb"], wide_x=False)
     gate(c, BL - 0.13, XP, Y["b5"], 0.25)
     rect(c, POLY, XP - 0.135, Y["c5"] - 0.075, XP + 0.135, Y["q"])
@@ -338,9 +355,10 @@ def build():
     in the middle and above, and a metal1 vss strap over all. vdd meets on the senses' rail."""
     lib = gdstk.Library("levwake", unit=1e-6, precision=1e-9)
     bit, (tap, th), (porttap, _) = bitcell(), bittap(), bittap(WP, ntap=False)
+    bitfire = bitcell(firing=True)
     real, dummy, sen = port(False), port(True), sense()
     top = gdstk.Cell("levwake_colpair")
-    for cell in (bit, tap, porttap, real, dummy, sen):
+    for cell in (bit, bitfire, tap, porttap, real, dummy, sen):
         lib.add(cell)
     lib.add(top)
 
@@ -367,6 +385,8 @@ def build():
             top.add(gdstk.Reference(tap if bitlike else porttap, (x, yt)))
         for row in cell_rows:
             cell = bit if bitlike else (dummy if isinstance(row, str) else real)
+            if name == "r" and row in FIRING_ROWS:
+                cell = bitfire
             top.add(gdstk.Reference(cell, (x, ys[row])))
         # vss rails up to the top strap
         rect(top, MET1, x, ytop, x + 0.23, ytop + 0.3)
@@ -406,6 +426,7 @@ def build():
 
     # replica: wbl to vss and wwl to vdd in every cell; rwl to twl in the firing rows, else to vss.
     # The wbl track carries the vss shield beside rblr, and twl runs on metal4 over the vdd rail.
+    # The firing cells' lower read gates join the firing track on metal4 at the right edge.
     xr = W
     xtwl = xr + BM
     rect(top, MET2, xr + XWBL - 0.13, y0, xr + XWBL + 0.13, ytop)
@@ -416,16 +437,26 @@ def build():
         via1(top, xr + XWBL, yr + Y["a0"], m2=False)
         rect(top, MET1, xr + XW, yr + Y["wwl"] - 0.09, xr + BM, yr + Y["wwl"] + 0.09)
         if row in FIRING_ROWS:
-            rect(top, MET1, xr + XWBL - 0.145, yr + 0.58, xr + XRV + 0.09, yr + 0.76)
-            rect(top, MET1, xr + XRV - 0.09, yr + 0.58, xr + XRV + 0.09, yr + TWL_DROP)
-            via1(top, xr + XRV, yr + TWL_DROP)
-            via2(top, xr + XRV, yr + TWL_DROP)
-            rect(top, MET3, xr + XRV - 0.165, yr + TWL_DROP - 0.19, xtwl + 0.19, yr + TWL_DROP + 0.19)
+            rect(top, MET1, xr + XWBL - 0.145, yr + 0.58, xr + XTW + 0.09, yr + 0.76)
+            rect(top, MET1, xr + XTW - 0.09, yr + 0.58, xr + XTW + 0.09, yr + TWL_DROP)
+            via1(top, xr + XTW, yr + TWL_DROP)
+            via2(top, xr + XTW, yr + TWL_DROP)
+            rect(top, MET3, xr + XTW - 0.165, yr + TWL_DROP - 0.19, xtwl + 0.19, yr + TWL_DROP + 0.19)
             via3(top, xtwl, yr + TWL_DROP)
+            rect(top, MET1, xr + XFM, yr + YF - 0.08, xr + XFV, yr + YF + 0.08)
+            via1(top, xr + XFV, yr + YF)
+            rect(top, MET2, xr + XFV - 0.13, yr + YF, xr + XFV + 0.13, yr + FIRING_JOG[1])
+            rect(top, MET2, xr + XFV - 0.13, yr + FIRING_JOG[0], xr + XF2 + 0.14, yr + FIRING_JOG[1])
+            rect(top, MET2, xr + XF2 - 0.14, yr + TWL_DROP, xr + XF2 + 0.14, yr + FIRING_JOG[1])
+            via2(top, xr + XF2, yr + TWL_DROP)
+            rect(top, MET3, xr + XF2 - 0.19, yr + TWL_DROP - 0.19, xr + XFT + 0.19, yr + TWL_DROP + 0.19)
+            via3(top, xr + XFT, yr + TWL_DROP)
         else:
             rect(top, MET1, xr + 0.2, yr + Y["rwl"] - 0.09, xr + XWBL, yr + Y["rwl"] + 0.09)
     rect(top, MET4, xtwl - 0.2, ys[min(FIRING_ROWS)] + TWL_DROP - 0.2, xtwl + 0.2, ytop + 0.8)
     label(top, MET4, "twl", xtwl, ytop + 0.55)
+    rect(top, MET4, xr + XFT - 0.165, ys[min(FIRING_ROWS)] + TWL_DROP - 0.2, xr + XFT + 0.165, ytop + 0.8)
+    label(top, MET4, "firing", xr + XFT, ytop + 0.55)
 
     # wordline tracks across every column, ports at the left end
     for row in range(ROWS):

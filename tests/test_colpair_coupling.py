@@ -76,3 +76,27 @@ def test_small_nets_summed():
     assert [float(value) for value in summed.split()[3:]] == pytest.approx([0.0, 0.002])
     total = next(line for line in lines if line.split()[0] == "total" and len(line.split()) == 3)
     assert [float(value) for value in total.split()[1:]] == pytest.approx([2.25, 50.902])
+
+
+def row(text, net):
+    return next(line.split() for line in text.splitlines() if line.split()[0] == net)
+
+
+def test_replica_gate_lines_listed_under_the_minimum(tmp_path):
+    path = tmp_path / "firing.spice"
+    path.write_text(".subckt levwake_colpair rbl rblr twl firing wbl vss\n"
+                    "C0 rbl vss 2f\nC1 rblr vss 40f\nC2 firing rblr 0.02f\nC3 twl rblr 0.03f\n"
+                    "C4 wbl rbl 0.01f\nC5 firing vss 3f\n.ends levwake_colpair\n")
+    text = coupling.report(path, ["rbl", "rblr"], least=0.1e-15)
+    assert row(text, "firing")[1:] == ["port", "0.000", "0.020"]
+    assert row(text, "twl")[1:] == ["port", "0.000", "0.030"]
+    assert not any(line.split()[0] == "wbl" for line in text.splitlines())
+
+
+def test_replica_gate_line_without_coupling_reads_zero(tmp_path):
+    path = tmp_path / "apart.spice"
+    path.write_text(".subckt levwake_colpair rbl rblr firing vss\nC0 rbl vss 2f\nC1 rblr vss 40f\n"
+                    "C2 firing vss 3f\n.ends levwake_colpair\n")
+    text = coupling.report(path, ["rbl", "rblr"])
+    assert row(text, "firing")[1:] == ["port", "0.000", "0.000"]
+    assert not any(line.split()[0] == "twl" for line in text.splitlines())
