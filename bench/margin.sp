@@ -61,10 +61,11 @@ croute q 0 20f
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save clk ready rbl code0 code1 code2 code3 xs.se xs.so0 q twl trip fire early
+save clk ready rbl code0 code1 code2 code3 xs.se xs.so0 q twl trip fire early xs.rblr
 tran 0.5n 672n
 let se = xs.se
 let so = xs.so0
-wrdata margin_wave.txt se rbl ready code0 code1 code2 code3 clk q twl trip so fire early
+let rblr = xs.rblr
+wrdata margin_wave.txt se rbl ready code0 code1 code2 code3 clk q twl trip so fire early rblr
 .endc
 .end

@@ -16,8 +16,10 @@ RUN_DECK = "run.sp"
 # the sweep spans the trip points of every corner, 0.40 to 0.58 of vdd, with room
 SWEEP_SHARES = (0.25, 0.8)
 SEED_OFFSET = 1000
-COLUMNS = ["se", "rbl", "ready"] + [f"code{bit}" for bit in range(4)] + ["clk", "q", "twl", "trip", "so", "fire", "early"]
+COLUMNS = (["se", "rbl", "ready"] + [f"code{bit}" for bit in range(4)]
+           + ["clk", "q", "twl", "trip", "so", "fire", "early", "rblr"])
 MV = 1e3
+PERCENT = 1e2
 READ_PHASES = (("selected_zero", 0), ("selected_one", 1))
 
 
@@ -144,14 +146,44 @@ def access_time(wave, schedule, phase, level, threshold):
     return float(inside[0]) - clock
 
 
-def replica_ratio(wave, schedule, threshold):
-    """TRIP time over column 0's crossing time, both from TWL, in the selected-zero read."""
+def fire_cycles(wave, threshold, start, stop):
+    """TWL rises between start and stop that came while FIRE was high."""
+    rises = rising(wave.time, wave["twl"], threshold)
+    rises = rises[(rises > start) & (rises < stop)]
+    return [float(t) for t in rises if sample(wave.time, wave["fire"], t, wave.path) > threshold]
+
+
+def replica_ratio(wave, schedule, threshold, wake):
+    """TRIP time in the search's last fire cycle over column 0's sense-output time in the
+    selected-zero read, each from its own cycle's TWL rise."""
+    period = schedule.period_ns * NS
+    ready = rising(wave.time, wave["ready"], threshold)
+    ready = ready[ready > wake]
+    if not len(ready):
+        raise ValueError("READY never rose after the wake")
+    cycles = fire_cycles(wave, threshold, wake, ready[0])
+    if not cycles:
+        raise ValueError("no fire cycle before READY rose")
+    fire_twl = cycles[-1]
+    trip = first_after(rising(wave.time, wave["trip"], threshold), fire_twl, fire_twl + period,
+                       "TRIP rise in the search's last fire cycle")
+
     clock, stop = read_cycle(wave, schedule, "selected_zero", threshold)
     twl = first_after(rising(wave.time, wave["twl"], threshold), clock, stop, "TWL rise in the selected_zero read")
-    trip = first_after(rising(wave.time, wave["trip"], threshold), twl, stop, "TRIP rise in the selected_zero read")
     column = first_after(rising(wave.time, wave["so"], threshold), twl, stop,
                          "column sense output rise in the selected_zero read")
-    return (trip - twl) / (column - twl)
+    return (trip - fire_twl) / (column - twl)
+
+
+def rblr_read_droop(wave, schedule, vdd, threshold):
+    """How far rblr fell below vdd in the two read cycles, in percent of vdd."""
+    lowest = vdd
+    for phase, _ in READ_PHASES:
+        clock, stop = read_cycle(wave, schedule, phase, threshold)
+        inside = wave["rblr"][(wave.time >= clock) & (wave.time <= stop)]
+        ends = [sample(wave.time, wave["rblr"], t, wave.path) for t in (clock, stop)]
+        lowest = min(lowest, inside.min(initial=min(ends)))
+    return (vdd - lowest) / vdd * PERCENT
 
 
 def measure(signoff_dir, schedule, vdd, trip_file):
@@ -223,9 +255,14 @@ def measure(signoff_dir, schedule, vdd, trip_file):
             report.missing("access_ns", "Q changed in no read")
 
     try:
-        report.add("replica_ratio", replica_ratio(wave, schedule, threshold))
+        report.add("replica_ratio", replica_ratio(wave, schedule, threshold, wakes[0] * NS))
     except ValueError as error:
         report.missing("replica_ratio", str(error))
+
+    try:
+        report.add("rblr_read_droop_pct", rblr_read_droop(wave, schedule, vdd, threshold))
+    except ValueError as error:
+        report.missing("rblr_read_droop_pct", str(error))
     return report
 
 

@@ -24,10 +24,21 @@ def ramp(points, t_ns, old, new, width=0.1):
 
 TWL_NS = 1.2
 FIRES = (150.0, 210.0, 270.0, 330.0)
+PERIOD_NS = 20.0
+CLOCK_NS = np.arange(50.0, SCHEDULE.duration_ns - 10, PERIOD_NS)
+
+
+def fire_cycles(fire_form, fires, ready_ns):
+    """Clock rises of the fire cycles: one a step, or every cycle from the first trial to READY."""
+    if fire_form == "pulse":
+        return list(fires)
+    return [float(t) for t in CLOCK_NS if fires[0] <= t < ready_ns]
 
 
 def write_wave(folder, zero_at_se=0.675, one_at_se=1.785, ready_ns=440.5, se_in_one=True, code=7,
-               trip_ns=2.3, column_ns=1.7, q_ns=(3.1, 2.9), q_start=VDD, decisions=(1, 0, 0, 1), fires=FIRES):
+               trip_ns=2.3, column_ns=1.7, q_ns=(3.1, 2.9), q_start=VDD, decisions=(1, 0, 0, 1), fires=FIRES,
+               fire_form="pulse", fire_span=(-7.0, 13.0), fire_twl_ns=TWL_NS, read_twl_ns=TWL_NS,
+               earlier_trip_ns=None, read_trip_ns=None, rblr_droops=(0.0, 0.0)):
     traces = {name: [(0.0, 0.0)] for name in margin_figures.COLUMNS}
     ramp(traces["ready"], ready_ns, 0, VDD)
     for bit in range(4):
@@ -42,17 +53,31 @@ def write_wave(folder, zero_at_se=0.675, one_at_se=1.785, ready_ns=440.5, se_in_
         traces["rbl"] += [(t_ns + 1.0, VDD), (t_ns + SE_NS, at_se), (t_ns + 10.5, at_se), (t_ns + 11.0, VDD)]
 
     # clock from 50 ns, 20 ns period
-    for rise in np.arange(50.0, SCHEDULE.duration_ns - 10, 20.0):
+    for rise in CLOCK_NS:
         ramp(traces["clk"], rise, 0, VDD)
         ramp(traces["clk"], rise + 10, VDD, 0)
 
-    # every fire and read raises twl; trip and the column's output follow in the zero read
-    for t_ns in list(fires) + [ZERO, ONE]:
-        ramp(traces["twl"], t_ns + TWL_NS, 0, VDD)
+    # every fire cycle and read raises twl. TRIP rises in the fire cycles, where rblr falls, and only
+    # in a read where read_trip_ns says so; the column's output rises in the zero read
+    cycles = fire_cycles(fire_form, fires, ready_ns)
+    traces["rblr"] = [(0.0, VDD)]
+    for t_ns in sorted(cycles + [ZERO, ONE]):
+        twl = t_ns + (fire_twl_ns if t_ns in cycles else read_twl_ns)
+        ramp(traces["twl"], twl, 0, VDD)
         ramp(traces["twl"], t_ns + 10.6, VDD, 0)
-        ramp(traces["trip"], t_ns + TWL_NS + trip_ns, 0, VDD)
+        if t_ns in cycles:
+            delay = trip_ns if t_ns == cycles[-1] or earlier_trip_ns is None else earlier_trip_ns
+            traces["rblr"] += [(twl + 0.2, VDD), (twl + delay + 1.0, 0.2), (t_ns + 10.5, 0.2), (t_ns + 11.5, VDD)]
+        elif read_trip_ns is None:
+            droop = rblr_droops[0] if t_ns == ZERO else rblr_droops[1]
+            traces["rblr"] += [(twl + 0.2, VDD), (twl + 3.0, VDD - droop), (t_ns + 10.5, VDD - droop),
+                               (t_ns + 11.5, VDD)]
+            continue
+        else:
+            delay = read_trip_ns
+        ramp(traces["trip"], twl + delay, 0, VDD)
         ramp(traces["trip"], t_ns + 11.2, VDD, 0)
-    ramp(traces["so"], ZERO + TWL_NS + column_ns, 0, VDD)
+    ramp(traces["so"], ZERO + read_twl_ns + column_ns, 0, VDD)
     ramp(traces["so"], ZERO + 11.2, VDD, 0)
 
     # q starts at q_start, reads 0 then 1
@@ -62,15 +87,20 @@ def write_wave(folder, zero_at_se=0.675, one_at_se=1.785, ready_ns=440.5, se_in_
     ramp(traces["q"], ONE + q_ns[1], 0, VDD)
 
     # each fire's decision is held on early until the next fire
-    for t_ns, decision in zip(fires, decisions):
-        ramp(traces["fire"], t_ns - 7, 0, VDD)
-        ramp(traces["fire"], t_ns + 13, VDD, 0)
-        if decision:
-            ramp(traces["early"], t_ns + 4, 0, VDD)
-            ramp(traces["early"], t_ns + 16, VDD, 0)
+    if fire_form == "pulse":
+        for t_ns, decision in zip(fires, decisions):
+            ramp(traces["fire"], t_ns + fire_span[0], 0, VDD)
+            ramp(traces["fire"], t_ns + fire_span[1], VDD, 0)
+            if decision:
+                ramp(traces["early"], t_ns + 4, 0, VDD)
+                ramp(traces["early"], t_ns + 16, VDD, 0)
+    else:
+        # FIRE rises on the falling edge that starts the first trial and falls with READY
+        ramp(traces["fire"], fires[0] - 10, 0, VDD)
+        ramp(traces["fire"], ready_ns, VDD, 0)
 
     end = SCHEDULE.duration_ns
-    grid = np.unique(np.concatenate([[t for t, _ in points] + [end] for points in traces.values()]))
+    grid = np.unique(np.round(np.concatenate([[t for t, _ in points] + [end] for points in traces.values()]), 6))
     columns = []
     for name in margin_figures.COLUMNS:
         times, values = zip(*traces[name])
@@ -124,7 +154,7 @@ def test_gaps(tmp_path, zero_at_se, one_at_se, trip, zero_gap, one_gap, margin):
     assert figures["margin_mv"][0] == pytest.approx(margin, abs=0.01)
     assert figures["code"] == [7]
     assert list(figures) == ["trip_mv", "zero_gap_mv", "one_gap_mv", "margin_mv", "code", "search_in_range",
-                             "reads_wrong", "access_ns", "replica_ratio"]
+                             "reads_wrong", "access_ns", "replica_ratio", "rblr_read_droop_pct"]
 
 
 def test_trip_point_interpolates(tmp_path):
@@ -143,7 +173,8 @@ def test_trip_point_not_found(tmp_path, outputs, message):
     write_trip(tmp_path, 0.8, outputs)
     status, figures, stderr = run(tmp_path)
     assert status == 1
-    assert list(figures) == ["code", "search_in_range", "reads_wrong", "access_ns", "replica_ratio"]
+    assert list(figures) == ["code", "search_in_range", "reads_wrong", "access_ns", "replica_ratio",
+                             "rblr_read_droop_pct"]
     assert message in stderr and "margin_mv not measured" in stderr
 
 
@@ -250,6 +281,75 @@ def test_replica_ratio(tmp_path, trip_ns, column_ns, ratio):
     status, figures, stderr = run(tmp_path)
     assert status == 0, stderr
     assert figures["replica_ratio"][0] == pytest.approx(ratio, rel=1e-3)
+
+
+@pytest.mark.parametrize("fire_form", ["pulse", "held"])
+def test_replica_ratio_takes_the_last_fire_cycle(tmp_path, fire_form):
+    write_wave(tmp_path, fire_form=fire_form, trip_ns=2.6, earlier_trip_ns=3.4, column_ns=1.6)
+    write_trip(tmp_path)
+    _, figures, stderr = run(tmp_path)
+    assert figures["replica_ratio"][0] == pytest.approx(2.6 / 1.6, rel=1e-3), stderr
+
+
+def test_held_fire_has_a_fire_cycle_every_clock(tmp_path):
+    # the guard step's edge lowers FIRE with READY, so the trial just before it is the last
+    write_wave(tmp_path, fire_form="held", ready_ns=400.5, trip_ns=2.0, earlier_trip_ns=3.0, column_ns=1.25)
+    write_trip(tmp_path)
+    _, figures, stderr = run(tmp_path)
+    assert figures["replica_ratio"][0] == pytest.approx(2.0 / 1.25, rel=1e-3), stderr
+
+
+@pytest.mark.parametrize("fire_twl_ns, read_twl_ns", [(1.0, 1.6), (1.6, 1.0)])
+def test_replica_ratio_times_each_cycle_from_its_own_twl(tmp_path, fire_twl_ns, read_twl_ns):
+    write_wave(tmp_path, fire_twl_ns=fire_twl_ns, read_twl_ns=read_twl_ns, trip_ns=2.3, column_ns=1.7)
+    write_trip(tmp_path)
+    status, figures, stderr = run(tmp_path)
+    assert status == 0, stderr
+    assert figures["replica_ratio"][0] == pytest.approx(2.3 / 1.7, rel=1e-3)
+
+
+def test_replica_ratio_ignores_trip_in_the_read(tmp_path):
+    write_wave(tmp_path, trip_ns=2.3, column_ns=1.7, read_trip_ns=1.0)
+    write_trip(tmp_path)
+    _, figures, stderr = run(tmp_path)
+    assert figures["replica_ratio"][0] == pytest.approx(2.3 / 1.7, rel=1e-3), stderr
+
+
+def test_fire_rising_after_twl_is_no_fire_cycle(tmp_path):
+    # every FIRE pulse rises 0.3 ns after its cycle's TWL, so no TWL rise comes while FIRE is high
+    write_wave(tmp_path, fires=FIRES, fire_span=(TWL_NS + 0.3, 13.0), trip_ns=2.0, column_ns=1.0)
+    write_trip(tmp_path)
+    status, figures, stderr = run(tmp_path)
+    assert status == 1
+    assert "replica_ratio" not in figures
+    assert "no fire cycle before READY rose" in stderr
+
+
+def test_no_fire_cycle_before_ready(tmp_path):
+    write_wave(tmp_path, fires=(470.0, 490.0, 510.0, 530.0), ready_ns=440.5)
+    write_trip(tmp_path)
+    status, figures, stderr = run(tmp_path)
+    assert status == 1
+    assert "replica_ratio" not in figures
+    assert "replica_ratio not measured: no fire cycle before READY rose" in stderr
+
+
+def test_no_trip_in_the_last_fire_cycle(tmp_path):
+    write_wave(tmp_path, trip_ns=25.0, earlier_trip_ns=2.0)
+    write_trip(tmp_path)
+    status, figures, stderr = run(tmp_path)
+    assert status == 1
+    assert "no TRIP rise in the search's last fire cycle" in stderr
+
+
+@pytest.mark.parametrize("droops, percent", [((0.0, 0.0), 0.0), ((0.009, 0.0027), 0.5), ((0.0045, 0.027), 1.5)])
+def test_rblr_read_droop(tmp_path, droops, percent):
+    # rblr falls to 0.2 V in every fire cycle, which is no read
+    write_wave(tmp_path, rblr_droops=droops)
+    write_trip(tmp_path)
+    status, figures, stderr = run(tmp_path)
+    assert status == 0, stderr
+    assert figures["rblr_read_droop_pct"][0] == pytest.approx(percent, abs=1e-6)
 
 
 @pytest.mark.parametrize("decisions, in_range", [((1, 0, 0, 1), 1), ((0, 0, 0, 0), 0), ((1, 1, 1, 1), 0),
