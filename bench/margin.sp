@@ -36,7 +36,7 @@ croute q 0 20f
 
 * stored data
 * row 14 holds the selected one; every other row holds 0, whose read stack leaks most
-* row 2 holds the selected zero because its RWL rises latest against TWL at ff_hot
+* row 10 holds the selected zero because its RWL rises latest against TWL at ff_hot
 .ic v(xs.xcp.c0_q)=0 v(xs.xcp.c0_qb)={vdd}
 .ic v(xs.xcp.c1_q)=0 v(xs.xcp.c1_qb)={vdd}
 .ic v(xs.xcp.c2_q)=0 v(xs.xcp.c2_qb)={vdd}

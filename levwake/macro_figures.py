@@ -343,7 +343,8 @@ def add_search_timing(macro, report, spans, vdd):
             twl = twl_rises[(twl_rises > rise) & (twl_rises < fall)]
             if not len(twl):
                 raise WaveError(f"{wave.path}: no TWL rise in the fire cycle at {rise / NS:.3f} ns")
-            starts.append(vdd - sample(macro.time, wave["rblr"], twl[0], wave.path))
+            # at the rising edge, before TWL opens the firing cells
+            starts.append(vdd - sample(macro.time, wave["rblr"], rise, wave.path))
             moves = code_moves[(code_moves > rise - half) & (code_moves < twl[0])]
             code_settles.append(twl[0] - (moves[-1] if len(moves) else rise - half))
     if not settles:

@@ -31,7 +31,7 @@ SETUP_NS = 0.9
 
 # the zero is read on the row whose RWL the macro bench finds latest against TWL at ff_hot, where
 # the zero gap is narrowest; the margin deck's .ic lines must store its one on MARGIN_ONE_ROW
-MARGIN_ZERO_ROW = 2
+MARGIN_ZERO_ROW = 10
 MARGIN_ONE_ROW = 14
 
 CHECKERBOARD = (0x5555, 0xAAAA)

@@ -239,7 +239,7 @@ def test_energy_and_margin_sequences():
     assert [entry.phase for entry in energy.reads()] == ["energy_read"] * 8
     margin = stimulus.margin_schedule()
     assert [(entry.phase, entry.address, entry.data) for entry in margin.reads()] == [
-        ("selected_zero", 2, 0x0000),
+        ("selected_zero", 10, 0x0000),
         ("selected_one", 14, 0xFFFF),
     ]
     for schedule in (energy, margin):

@@ -21,7 +21,8 @@ is not loaded by either, so its sense output comes 18 ps sooner after TWL (0.449
 while TRIP comes 10 ps later (0.742 against 0.732 ns). A scratch run with the arbiter's TWL input
 tied high gives 1.595 (slice at tt, extracted).
 
-The row's bar stays at 1.45, and the replica with one of its five load columns left out no longer
-falls below it at any corner (1.521 tt, 1.558 ss_cold, 1.491 ff_hot, 1.612 sf_cold, 1.469 fs_hot,
-slice, extracted). That fault is not caught by replica_ratio as the row stands, which is left open
-here. The replica with all five load columns left out still falls far below the bar (0.918 at tt).
+At the row's old bar of 1.45 the replica with one of its five load columns left out no longer
+failed at any corner (1.521 tt, 1.558 ss_cold, 1.491 ff_hot, 1.612 sf_cold, 1.469 fs_hot, slice,
+extracted). The bar is now 1.5, the plan's least alpha, which the design clears by 0.08 or more at
+every corner (1.584 at fs_hot) and which that fault misses at ff_hot and fs_hot. The replica with
+all five load columns left out still falls far below it (0.918 at tt).
