@@ -401,3 +401,137 @@ R5-17 came from a fresh reading of the plan's last section and concern parts not
      - The retention supply is a parameter of the variant's benches only, ramped with WAKE; the
        search waits for it; the replica stays on the array's supply.
      - Pending (variant_10t_retention).
+
+Review of the one-cycle search and the resting replica
+------------------------------------------------------
+
+The plan's step that makes the search one cycle a step and lets the replica rest in reads was
+reviewed before it was built (R6-1 to R6-10, from one fresh reader of the specification, the plan
+and the landed files). The change as built was reviewed again by a reader who saw only the
+specification and the plan with the built controller's sequence, its arbiter reset and its timing
+constraints written into it, and who worked cases by hand and with a small model of the controller
+(R7-1 to R7-5). R6-4 and R6-6 belong to the sleep and periphery step and are not listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, state
+   * - R6-1
+     - With the firing cells' lower read gates on FIRE, rblr stays at VDD in reads, so
+       replica_ratio, taken in the slice's selected-zero read, reports nothing, the model's held
+       read sees only leakage, and the layout fault on the firing gate has no storage node left.
+     - serious
+     - replica_ratio takes TRIP from the search's last fire cycle, timed from its own TWL
+       (doc/notes/replica-ratio-fire-cycle.md); the model's held read raises FIRE; the layout
+       fault draws the firing rows as plain cells, so their gates stay on the storage node and
+       the firing track lands on nothing. The ratio's bar went from 1.45 to the plan's least alpha
+       of 1.5, because TWL's slower edge raised every ratio by 0.03 to 0.09 and one missing load
+       column no longer fell below 1.45.
+     - Slice on the drawn firing track at five corners: codes 4, 3, 4, 5, 4 as before,
+       replica_ratio 1.584 to 1.711, rblr within 0.80% of VDD in reads. Faults: all five load
+       columns left out 0.875 to 1.020 at every corner; one left out 1.491 at ff_hot and 1.469 at
+       fs_hot; the firing rows drawn as plain cells refused by LVS ("port firing lacks 4
+       nfet_01v8 gate"). Model bench: see the model rows of README.md.
+   * - R6-2
+     - EARLY used at the rising edge that starts the next fire would change CODE while TWL
+       rises, and the controller's clock-to-output at the slow corner (0.59 to 0.80 ns in the
+       kit's Liberty) is longer than CLK to TWL at ff_hot (0.38 ns).
+     - serious
+     - Decisions are taken at the falling edge that ends the fire cycle, and the next code and
+       FIRE change at that edge, so CODE has the low phase. The arbiter is reset while TWL is low
+       and while the arbiter reset is high. EARLY's setup and hold at the sampling edge are rows
+       of the macro bench and input delays of the controller's constraints.
+     - Macro bench (extracted column pair, `signoff sim` macro at each corner): EARLY settled
+       7.03 ns before the sampling edge at ss_cold (row early_settled, at least 4.5) and held
+       0.70 ns after it at ff_hot (row early_held, at least 0.35); CODE settled 10.2 to 10.7 ns
+       before the next TWL. Flow: EARLY needs 1.75 ns of setup at the slow corner (2.75 ns of
+       slack on the 4.5 ns bound) and no hold at the fast corner (0.40 ns of slack on the
+       0.35 ns bound); CODE leaves the controller 2.11 ns after its edge at the slow corner.
+   * - R6-3
+     - A two-cycle fallback was put at 260 ns, leaving out WAKE's phase, the half cycle to the
+       read and the access.
+     - moderate
+     - The first trial is set on the edge that sees the synchronised WAKE; READY rises one cycle
+       after the last trial (R7-1), on the 8th falling edge.
+     - Macro bench wake_to_read_ns: 168.7 ns at tt, 169.9 at ss_cold, 168.2 at ff_hot, against
+       the project's stretch row of 260 ns and the specification's 1000 ns.
+   * - R6-5
+     - The CPU budget did not close once the array's extraction is added: about 250 to 270 CPU
+       minutes, at least 125 minutes on two cores.
+     - moderate
+     - Every bench waits only for the search it has: no idle cycles before WAKE or after the last
+       read, a sleep of two clock periods, eight calibration cycles. The budget table in
+       doc/design.rst is rewritten from the clean-clone run.
+     - CI CPU total and phases in README.md.
+   * - R6-7
+     - The design record said every RWL leads TWL and that rows 6 and 14 rise latest, while the
+       CI figures showed TWL leading and rows 2, 10 and 6 latest.
+     - moderate
+     - The margin bench reads its zero on the row the macro bench finds latest at ff_hot, now
+       row 10; doc/notes/wordline-order.md records why the order changed twice.
+     - Macro bench row lags at every corner: every RWL now leads TWL again, by 3.2 to 20.2 ps,
+       with row 10 latest at tt and ff_hot.
+   * - R6-8
+     - The datasheet's SE less TRIP was labelled at the calibrated code but taken one code
+       above it, its model error range was 1 to 8 ps where the bench printed 5.9 to 14.7, and
+       the ties were not explained.
+     - moderate
+     - The datasheet's model table follows the bench's labels and says what a tie means.
+     - doc/datasheet.rst, Calibration and thermal coverage.
+   * - R6-9
+     - The datasheet stated limits no row judged: the code range, the runt limit at every corner,
+       and the write drivers staying on until WWL has fallen.
+     - minor
+     - Own row calibrated_code (2 to 13 at every corner); the runt row is stated at the corner
+       that judges it; the macro bench prints driver_off_ns beside wwl_close_ns; the Views
+       section says why there is no Liberty view.
+     - Macro bench at five corners; doc/datasheet.rst.
+   * - R6-10
+     - No timing diagram, clock phases, Q load or minimum WAKE low time for an integrator.
+     - minor
+     - A timing diagram from the macro bench's waveform at tt (scripts/plot_timing.py); the
+       phases that were simulated, the Q load and WAKE's low time are stated.
+     - doc/datasheet/timing_diagram.png; doc/datasheet.rst, Timing.
+   * - R7-1
+     - READY rising on the edge that ends the last fire cycle, while that cycle's SE is still
+       high, clocks every column flop, and Q takes the precharged bitline on every wake.
+     - serious
+     - READY rises one cycle after the last fire cycle, which follows a cycle without a fire
+       (doc/notes/ready-during-last-fire.md). The controller bench checks that READY never rises
+       on an edge that ends a fire cycle.
+     - Seen in a macro run at tt with the column pair as schematic before the fix: every Q bit
+       moved 0.6 ns after READY rose, at both wakes. After the fix the macro bench at five
+       corners has no bit error and no stray Q move.
+   * - R7-2
+     - The edge that samples the last trial fed EARLY through the guard step's decrement into all
+       four CODE flops, so a decision resolving at the edge could leave a code no trial chose
+       (a time constant of 0.30 ns at ss_cold would give 4e-9 a wake).
+     - minor
+     - EARLY enters one flop at every edge: the last trial's bit is stored, and the guard step is
+       applied on the next edge from the registers.
+     - RTL and the controller bench (every right code, early and late everywhere).
+   * - R7-3
+     - A constraint of EARLY settled 4 ns after the rising edge left 90 ps against a 5 ps tie at
+       ss_cold, and about 0.9 ns too little at the slow hot crossing.
+     - minor
+     - The constraint takes EARLY as settled 5.5 ns after the rising edge (4.5 ns before the
+       sampling edge), and the row early_settled holds the macro to that bound.
+     - Flow slacks and the macro bench's early_settle_ns, as for R6-2.
+   * - R7-4
+     - Fire cycles now run back to back, so rblr (86 fF) must recover from one trial within one
+       low phase; an incomplete recovery would make later trials see an earlier TRIP.
+     - moderate
+     - The macro bench prints rblr's lowest level at the rising edge of every fire cycle (row
+       replica_recovered, at most 1% below VDD).
+     - Macro bench: 0.0046% at tt, 0.025% at ss_cold, 0.0018% at ff_hot below VDD.
+   * - R7-5
+     - The search that ends at code 0 was read as leaving FIRE high and the arbiter released.
+     - none
+     - The built controller lowers FIRE and raises the arbiter reset on the edge that samples the
+       check of code 0; the controller bench checks FIRE low after every search.
+     - Controller bench, right code 0 and early at every code. No fault.
