@@ -38,7 +38,7 @@ Block diagram
             CODE[3:0]->| delay line  |--------+----------->| arbiter   |--EARLY-->
                        | + starving  |                     +-----------+
                        | bank        |         controller (SystemVerilog):
-                       +-------------+         WAKE, EARLY -> CODE, CAL, FIRE, READY, FAULT
+                       +-------------+         WAKE, EARLY -> CODE, FIRE, READY, FAULT
 
 Ports
 -----
@@ -60,7 +60,8 @@ Ports
    * - WAKE
      - input
      - asynchronous; low resets the controller and the arbiter and puts the macro to sleep; its
-       rising edge starts a calibration; must be low while VDD ramps
+       rising edge starts a calibration; must be low while VDD ramps and, once low, stay low
+       through at least one falling CLK edge
    * - READY
      - output
      - high once the calibration has ended; accesses before it are ignored
@@ -93,20 +94,24 @@ Wake and calibration
 ~~~~~~~~~~~~~~~~~~~~
 
 WAKE rising releases the controller's reset through a two-flop synchroniser. The controller then
-runs a successive-approximation search over the 4-bit delay code, most significant bit first. In
-each step it raises FIRE for one cycle, which raises the timing wordline TWL with the clock. TWL
-starts the four firing cells of the replica column and the current-starved delay line together,
-and the arbiter decides whether the line's SE or the replica's TRIP came first. A higher code
-starves the line less, so SE comes earlier. A trial whose SE comes before TRIP (early) clears the
-bit under trial. After four steps the controller lowers the code by one guard step, so SE comes
-one step after TRIP, and raises READY. Column SE is gated off while READY is low, so calibration
-leaves Q unchanged.
+runs a successive-approximation search over the 4-bit delay code, most significant bit first, one
+clock cycle a step. FIRE rises on the third falling clock edge after WAKE and stays high through
+the four trials. In each high phase with FIRE high the timing wordline TWL rises with the clock
+and starts the four firing cells of the replica column and the current-starved delay line
+together, and the arbiter decides whether the line's SE or the replica's TRIP came first. A
+higher code starves the line less, so SE comes earlier. At the falling edge that ends the cycle
+the controller takes the arbiter's decision: a trial whose SE came before TRIP (early) clears the
+bit under trial, and the next trial code is set for the next cycle. After the fourth trial FIRE
+falls, and one cycle later the controller lowers the code by one guard step, so SE comes one step
+after TRIP, and raises READY: on the 8th falling edge after WAKE. Column SE is gated off while
+READY is low, so calibration leaves Q unchanged. The replica's firing cells conduct only while
+FIRE is high, so the replica bitline stays precharged in reads.
 
-A search that ends at code 0 compares code 0 once more. Late raises READY and FAULT with code 0,
-early keeps READY low and raises FAULT. A replica slower than the line at every code is early at
-every trial, so the search ends at code 0 and FAULT rises. A replica faster than the line at every
-code is late at every trial and gives code 14 with no FAULT, which only the benches'
-search_in_range figure shows.
+A search that ends at code 0 fires code 0 once more in the next cycle but one. If that trial is
+late, READY and FAULT rise with code 0 (on the 10th falling edge); if it is early, READY stays low
+and FAULT rises. A replica slower than the line at every code is early at every trial, so the
+search ends at code 0 and FAULT rises. A replica faster than the line at every code is late at
+every trial and gives code 14 with no FAULT, which only the benches' search_in_range figure shows.
 
 Reads are guaranteed only with READY high and FAULT low. With both high the code sits at 0 with
 no guard step below it, so SE can come before a selected bitline has crossed the sense trip
@@ -114,9 +119,8 @@ point, and the words read are not guaranteed. The benches count every bit read w
 as wrong. The system should treat FAULT as a failed wake: lower WAKE, raise it again for a new
 calibration, and leave the stored words unused until a wake ends with FAULT low.
 
-READY rises on the 17th falling clock edge after WAKE rises, the 19th where the code-0
-comparison runs, and the first read follows in the next cycle: 348 to 350 ns after WAKE at 50 MHz
-in the macro bench.
+The first read follows READY in the next cycle: 168 to 170 ns after WAKE at 50 MHz in the macro
+bench, where WAKE rises 3 ns after a falling edge.
 
 Read
 ~~~~
@@ -533,8 +537,13 @@ Views
    * - controller hard block
      - the stock OpenROAD flow's routed database, GDS and SPEF, routed alone
      - build/ctrl_flow/ (`make ctrl-flow`), not committed
-   * - macro GDS, LEF abstract, Liberty timing, behavioural Verilog model
-     - not made yet; the macro is not assembled
+   * - macro GDS, LEF abstract, behavioural Verilog model
+     - not made yet; they come with the macro's assembly
+     -
+   * - Liberty timing
+     - none planned for now: the sign-off's arc check simulates the whole macro at every arc, a
+       whole-macro run of about 20 CPU minutes each, so a Liberty view waits until its
+       characterisation can run outside CI
      -
 
 Sign-off

@@ -438,6 +438,56 @@ crossings`). Before the macro bench held these cases it showed all 512 bits righ
 ff_hot, also with the inputs moving 0.43 ns after the clock at ss_cold, so the hold time had at
 least 0.5 ns of margin there.
 
+Read energy by block group
+--------------------------
+
+`make energy-split` runs the energy bench's schedule (all 16 bits reading 0 at tt, seven reads in
+the window) on a copy of levwake_macro whose blocks each draw from a supply source of their
+group (scripts/gen_energy_split.py, bench/energy_split.sp). Column 0 with its sense and the
+replica column are one drawn cell with one supply pin, so they are one group. The groups add up
+to the total of the same run within 0.05%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group (pJ a read)
+     - before
+     - after
+   * - precharge and sense inverters, columns 1 to 15
+     - 1.398
+     - 1.399
+   * - column pair (column 0 and its sense, the replica)
+     - 0.811
+     - 0.113
+   * - predecoder
+     - 0.748
+     - 0.745
+   * - delay line
+     - 0.715
+     - 0.714
+   * - SE flops and Q drivers
+     - 0.563
+     - 0.561
+   * - wordline and TWL drivers (and the firing-gate driver after)
+     - 0.285
+     - 0.285
+   * - arbiter
+     - 0.104
+     - 0.067
+   * - array, columns 1 to 15, and write drivers
+     - 0.000
+     - 0.000
+   * - total
+     - 4.624
+     - 3.884
+
+"Before" is the landed design with the replica firing in every read (the tree of the last CI
+run, with the split bench added), "after" is this tree, both with the extracted column pair. The
+replica no longer discharges rblr in reads, which saves 0.70 pJ, and the arbiter, held in reset
+outside the search, saves 0.04 pJ. The energy bench itself gives 3.882 pJ (`signoff sim` energy at
+tt), against the specification's 5 pJ and the project's stretch row of 3.5 pJ, which is not met
+yet. The largest items left are the sense inverters, the predecoder and the delay line.
+
 Simulation time
 ---------------
 

@@ -37,7 +37,7 @@ temperature that the power stage sets.
             CODE[3:0]->| delay line  |--------+----------->| arbiter   |--EARLY-->
                        | + starving  |                     +-----------+
                        | bank        |         controller (SystemVerilog):
-                       +-------------+         WAKE, EARLY -> CODE, CAL, FIRE, READY, FAULT
+                       +-------------+         WAKE, EARLY -> CODE, FIRE, READY, FAULT
 ```
 
 ## Results
