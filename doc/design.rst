@@ -281,16 +281,34 @@ while rblr falls, which a held bitline cannot show. The bench prints SE less TRI
 code and the next, with the model's own error, and flags a decision closer than that error as a
 tie. The attempts that led here are in doc/notes/model-replica-parts.md.
 
-The model bench (levwake/model_bench.py, a command bench) runs its decks at each corner through
-the corner's header and netlists, with the column pair's extraction: DC and AC sweeps of the
-sense inverter, a cell, a starving unit and the column pair; the held read and the replica's
-discharge deck for the replica's terms; the timing path (the predecoder, the timing line's and
-row 0's drivers with their neighbours, the column pair, the delay line and the arbiter, loaded as
-in the slice) in a fire cycle (FIRE high, READY low, no RWL), as the search decides, at codes 0
-and 15 at each temperature; and the
-delay line alone at all 16 codes for its monotonicity and the delay-against-code curve. It then
-runs the margin deck without mismatch, controller and all, for the transistors' code and SE
-delay. The line alone has a lighter TWL than the timing path, so its delays are 40 to 50 ps
+The model bench (levwake/model_bench.py, a command bench) runs the decks of bench/model at each
+corner through the corner's header and netlists, with the column pair's extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - runs
+   * - blocks.sp
+     - DC and AC sweeps of the sense inverter, a cell, a starving unit and the column pair
+   * - held.sp
+     - the timing path in a read of row 0 with both read bitlines held, for the replica's onset
+       and drive, at codes 0 and 15 at each temperature
+   * - inverter.sp
+     - the replica's discharge and inverter, for alpha C_RBL and t_inv
+   * - fire.sp
+     - the timing path in a fire cycle (FIRE high, READY low, no RWL), as the search decides, at
+       codes 0 and 15 at each temperature
+   * - line.sp
+     - the delay line alone at all 16 codes, for its monotonicity and the delay-against-code curve
+
+The timing path is the predecoder, the timing line's and row 0's drivers with their neighbours,
+the firing net's driver on FIRE, the column pair, the delay line and the arbiter, loaded as in
+the slice. Each deck runs by hand in its folder with the kit's .lib line and the supply set at
+its top. The bench puts the corner's header and netlists in their place, and writes its
+temperatures, codes and sweep ends into the deck's quoted settings, repeating the lines after
+``* each run`` once for each run. The bench then runs the margin deck without mismatch,
+controller and all, for the transistors' code and SE delay. The line alone has a lighter TWL than the timing path, so its delays are 40 to 50 ps
 shorter and serve only for the curve's shape and the check of the line's equation against all 16
 codes.
 

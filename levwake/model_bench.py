@@ -18,6 +18,7 @@ from levwake.schedule import ScheduleError
 from levwake.waves import WaveError, crossings, falling, integrate, read_waves, rising, sample
 
 ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "bench" / "model"
 HD_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 # the thermal terms span the specification's junction range
 THERMAL_TEMPS = (-40, 25, 125)
@@ -26,19 +27,15 @@ LEAF_CELLS = (
     "levwake_wl_driver", "levwake_delay_line", "levwake_arbiter", "levwake_colpair",
 )
 CAP_BIASES = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0)
-AC_HZ = 1e6
-# the first edge waits for the operating point to settle, which at ff, 1.98 V, -40 C starts from a
-# state no circuit reaches (clock node at 0.92 V, bitlines at 0.1 V) when true gmin stepping ends
+# first edge and end of the timing decks in bench/model; the first edge waits for the operating
+# point to settle, which at ff, 1.98 V, -40 C starts from a state no circuit reaches (clock node
+# at 0.92 V, bitlines at 0.1 V) when true gmin stepping ends
 FIRST_EDGE_NS = 6.0
 TRAN_STOP_NS = FIRST_EDGE_NS + 4.0
-RL_RISE_NS = FIRST_EDGE_NS
-# the inverter deck's discharge reaches the trip point within this time at every corner
-INVERTER_WINDOW_NS = 3.0
 # a precharged node must be this close to vdd when twl starts to rise, taken at TWL_START of vdd,
 # below every device's threshold, because by half vdd the line's ramp has begun to fall
 PRECHARGE_TOLERANCE = 0.01
 TWL_START = 0.1
-ROWS = 16
 SED_FILE = "model_sed.txt"
 PS = 1e-12
 NS = 1e-9
@@ -100,263 +97,203 @@ def tag(temperature):
     return f"m{-int(temperature)}" if temperature < 0 else f"p{int(temperature)}"
 
 
-# dc and ac deck: trip point, cell and unit currents, bitline capacitances
+# block decks in bench/model, rendered for this corner
 
-def dc_deck(settings, temperatures):
+RUN_MARK = "* each run"
+NETLIST_INCLUDE = "../../netlist/"
+# a setting is quoted and holds no $, so that loop variables and ngspice's own options are left alone
+SETTING = re.compile(r'^set\s+(\w+)\s*=\s*("[^"$]*"|\((?:\s*"[^"$]*")+\s*\))\s*$')
+DEFINITION = re.compile(r"^(?:set|let|foreach)\s+(\w+)")
+REFERENCE = re.compile(r"\$&?(\w+)")
+
+
+class Deck:
+    """A deck of bench/model. Its .lib line stands for the corner's header, its netlist includes for
+    the corner's netlists, and its quoted `set NAME = "VALUE"` lines in .control are the settings
+    that every rendering must give. The lines after `* each run` are repeated for every run."""
+
+    def __init__(self, name, folder=None):
+        self.path = Path(folder or DECKS) / name
+        try:
+            lines = self.path.read_text().splitlines()
+        except OSError as error:
+            raise BenchError(f"{self.path}: {error.strerror}") from None
+        if not lines or not lines[0].strip() or lines[0].startswith("."):
+            raise BenchError(f"{self.path}: the first line is not a title")
+        starts = [index for index, line in enumerate(lines) if line.strip() == ".control"]
+        ends = [index for index, line in enumerate(lines) if line.strip() == ".endc"]
+        if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+            raise BenchError(f"{self.path}: expected one .control section")
+        self.title = lines[0]
+        self.netlist = statements(lines[1:starts[0]])
+        control = lines[starts[0]:ends[0]]
+        self.tail = lines[ends[0]:]
+        marks = [index for index, line in enumerate(control) if line.strip() == RUN_MARK]
+        if len(marks) > 1:
+            raise BenchError(f"{self.path}: more than one '{RUN_MARK}'")
+        split = marks[0] if marks else len(control)
+        self.preamble, self.run = control[:split], control[split:]
+        self.common = settings_in(self.preamble, self.path)
+        self.each = settings_in(self.run, self.path)
+        if set(self.common) & set(self.each):
+            raise BenchError(f"{self.path}: a setting both before and after '{RUN_MARK}'")
+        defined = {match.group(1) for line in control for match in DEFINITION.finditer(line.strip())}
+        unknown = sorted({match.group(1) for line in control for match in REFERENCE.finditer(line)} - defined)
+        if unknown:
+            raise BenchError(f"{self.path}: .control uses variables it never sets: {', '.join(unknown)}")
+
+    def render(self, settings, common=None, runs=None, replace=None):
+        """The deck for one ngspice run: the corner's header and netlists in place of the .lib line
+        and the netlist includes, element statements replaced by their first word, and the control
+        section with its settings and one copy of the run block for each run."""
+        common = common or {}
+        replace = dict(replace or {})
+        check_names(self.path, "settings", self.common, common)
+        if self.run:
+            if not runs:
+                raise BenchError(f"{self.path}: no runs given")
+            for run in runs:
+                check_names(self.path, "run settings", self.each, run)
+        elif runs:
+            raise BenchError(f"{self.path}: runs given to a deck without '{RUN_MARK}'")
+
+        lines = [self.title]
+        found = {".lib": 0, ".param vdd": 0}
+        for statement in self.netlist:
+            words = statement[0].split()
+            first = words[0].lower() if words else ""
+            if first == ".lib":
+                found[".lib"] += 1
+                lines += header_lines(settings)
+            elif first == ".param" and len(words) > 1 and words[1].startswith("vdd="):
+                found[".param vdd"] += 1
+            elif first == ".include" and len(words) > 1 and words[1].startswith(NETLIST_INCLUDE):
+                cell = Path(words[1]).stem
+                if cell not in LEAF_CELLS:
+                    raise BenchError(f"{self.path}: includes {words[1]}, which is not a leaf cell of the bench")
+            elif words and words[0] in replace:
+                lines += replace.pop(words[0])
+            else:
+                lines += statement
+        missing = [what for what, count in found.items() if count != 1]
+        if missing:
+            raise BenchError(f"{self.path}: expected one {' and one '.join(missing)} line")
+        if replace:
+            raise BenchError(f"{self.path}: no element {', '.join(sorted(replace))} to replace")
+
+        lines += substitute(self.preamble, common)
+        for run in runs or ():
+            lines += substitute(self.run, run)
+        return "\n".join(lines + self.tail) + "\n"
+
+
+def statements(lines):
+    """Netlist lines grouped with their continuation lines."""
+    grouped = []
+    for line in lines:
+        if line.startswith("+") and grouped:
+            grouped[-1].append(line)
+        else:
+            grouped.append([line])
+    return grouped
+
+
+def settings_in(lines, path):
+    names = [match.group(1) for match in (SETTING.match(line.strip()) for line in lines) if match]
+    doubled = sorted({name for name in names if names.count(name) > 1})
+    if doubled:
+        raise BenchError(f"{path}: settings set twice: {', '.join(doubled)}")
+    return names
+
+
+def check_names(path, what, expected, given):
+    missing = sorted(set(expected) - set(given))
+    unknown = sorted(set(given) - set(expected))
+    if missing:
+        raise BenchError(f"{path}: {what} left at the deck's own values: {', '.join(missing)}")
+    if unknown:
+        raise BenchError(f"{path}: {what} that the deck does not have: {', '.join(unknown)}")
+
+
+def substitute(lines, values):
+    out = []
+    for line in lines:
+        match = SETTING.match(line.strip())
+        if not match:
+            out.append(line)
+            continue
+        value = values[match.group(1)]
+        if isinstance(value, (list, tuple)):
+            text = "( " + " ".join(f'"{quoted(item)}"' for item in value) + " )"
+        else:
+            text = f'"{quoted(value)}"'
+        out.append(f"set {match.group(1)} = {text}")
+    return out
+
+
+def quoted(value):
+    text = str(value)
+    if not text or any(character in text for character in '"$ '):
+        raise BenchError(f"setting value {text!r} is empty or holds a quote, a $ or a space")
+    return text
+
+
+def write_deck(folder, name, text):
+    path = Path(folder) / name
+    path.write_text(text)
+    return path
+
+
+def volts(level):
+    """0, or vdd as Python prints it, which is how the decks have been given their levels."""
+    return f"{level}" if level else "0"
+
+
+def code_levels(code, vdd):
+    return {f"c{bit}": volts(vdd if code >> bit & 1 else 0) for bit in range(4)}
+
+
+def blocks_deck(settings, temperatures):
     vdd = settings["SIGNOFF_VDD"]
-    zeros = " ".join(["0"] * ROWS)
-    lines = ["* levwake model: dc and ac block simulations"] + header_lines(settings) + [
-        "vvdd vdd 0 {vdd}",
-        "* sense inverter, precharge off",
-        "vsw swin 0 0",
-        "xsense swin vdd sout vdd 0 levwake_sense",
-        "* one cell's read port, state forced through the write port",
-        "vbl cbl 0 {vdd}",
-        "vwbl cwbl 0 0",
-        "vwblb cwblb 0 {vdd}",
-        "vwwl cwwl 0 {vdd}",
-        "vrwl crwl 0 {vdd}",
-        "xcell cwbl cwblb cbl cwwl crwl vdd 0 levwake_bitcell",
-        "* one starving unit, on",
-        "vut utop 0 {vdd}",
-        "xunit utop vdd vdd vdd 0 levwake_delay_unit",
-        "* the drawn column pair, precharge and wordlines off, for the bitline capacitances",
-        "vca acrbl 0 dc {vdd} ac 0",
-        "vcr acrblr 0 dc {vdd} ac 0",
-        f"xca vdd vdd acrbl acso {zeros} {zeros} 0 vdd acrblr actrip vdd vdd 0 levwake_colpair",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=12",
-    ]
-    for temperature in temperatures:
-        name = tag(temperature)
-        lines += [
-            f"option temp={temperature}",
-            f"dc vsw {0.2 * vdd:.4f} {0.85 * vdd:.4f} 2m",
-            f"wrdata trip_{name}.txt v(sout)",
-            "alter vwbl dc=0",
-            f"alter vwblb dc={vdd}",
-            f"alter vrwl dc={vdd}",
-            f"dc vbl 0 {vdd} 10m",
-            f"wrdata cell_on_{name}.txt i(vbl)",
-            f"dc vbl 0 {vdd} 10m vrwl {GATE_LOW * vdd:.4f} {vdd * (1 + 1e-6):.6f} {GATE_STEP * vdd:.5f}",
-            f"wrdata cell_gate_{name}.txt i(vbl) v(crwl)",
-            "alter vrwl dc=0",
-            f"dc vbl 0 {vdd} 10m",
-            f"wrdata cell_leak0_{name}.txt i(vbl)",
-            f"alter vwbl dc={vdd}",
-            "alter vwblb dc=0",
-            f"dc vbl 0 {vdd} 10m",
-            f"wrdata cell_leak1_{name}.txt i(vbl)",
-            f"dc vut 0 {vdd} 10m",
-            f"wrdata unit_{name}.txt i(vut)",
-        ]
-        for index, share in enumerate(CAP_BIASES):
-            for source, net in (("vca", "rbl"), ("vcr", "rblr")):
-                other = "vcr" if source == "vca" else "vca"
-                lines += [
-                    f"alter {source} dc={share * vdd:.4f}",
-                    f"alter {other} dc={share * vdd:.4f}",
-                    f"alter @{source}[acmag]=1",
-                    f"alter @{other}[acmag]=0",
-                    f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
-                    f"let cap_{net}_{name}_{index} = abs(imag(i({source}))) / (2 * pi * {AC_HZ:g})",
-                    f"print cap_{net}_{name}_{index}",
-                ]
-        lines += ["alter vwbl dc=0", f"alter vwblb dc={vdd}", f"alter vrwl dc={vdd}",
-                  f"alter vca dc={vdd}", f"alter vcr dc={vdd}"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-# timing path decks: the race in a fire cycle, and a read with both bitlines held
-
-CYCLES = {
-    # ce, ready, fire
-    "fire": (0, 0, 1),
-    "read": (1, 1, 0),
-}
-RACE_NETS = "twl xdl.ramp se xarb.sed rblr trip xarb.tripd rbl early"
-HELD_NETS = "twl rwl0 xdl.ramp xarb.sed i(vhold_rbl) i(vhold_rblr)"
+    common = {
+        "vdd": f"{vdd}",
+        "trip_low": f"{0.2 * vdd:.4f}",
+        "trip_high": f"{0.85 * vdd:.4f}",
+        "gate_low": f"{GATE_LOW * vdd:.4f}",
+        "gate_high": f"{vdd * (1 + 1e-6):.6f}",
+        "gate_step": f"{GATE_STEP * vdd:.5f}",
+        "biases": [f"{share * vdd:.4f}" for share in CAP_BIASES],
+    }
+    runs = [{"temperature": f"{temperature}", "name": tag(temperature)} for temperature in temperatures]
+    return Deck("blocks.sp").render(settings, common, runs)
 
 
 def path_deck(settings, plan, cycle):
-    """The predecoder, the timing line's and row 0's drivers, the drawn column pair, the delay line
-    and the arbiter, with the slice's loads. A fire cycle races the replica as the search does; a
-    read of row 0 holds both bitlines at vdd, so the sources' currents show the firing cells and
-    row 0's cell turning on, and SE is timed with the columns' sense-enable gates open."""
-    rise = RL_RISE_NS
-    ce, ready, fire = CYCLES[cycle]
-    rwl = " ".join(["rwl0"] + ["0"] * (ROWS - 1))
-    wwl = " ".join(["0"] * ROWS)
-    held = cycle == "read"
-    lines = [f"* levwake model: timing path in a {cycle} cycle"] + header_lines(settings) + [
-        f".include {Path(settings['PDK_ROOT']) / HD_SPICE}",
-        "vvdd vdd 0 {vdd}",
-        "* precharge and the wordlines follow the clock as in the macro",
-        f"vclk clksrc 0 pwl(0 0 {rise}n 0 {rise + 0.1}n {{vdd}})",
-        "xdrv_clk clksrc 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2",
-        f"vce ce 0 {{{ce} * vdd}}",
-        f"vready ready 0 {{{ready} * vdd}}",
-        f"vfire fire 0 {{{fire} * vdd}}",
-        "xpre clk ce 0 0 0 0 0 ready fire twl rl0 rl1 rl2 rl3 tl wl0 wl1 wl2 wl3 row0 row1 row2 row3 pcb wen wenb rdy"
-        " vdd 0 levwake_predecoder",
-        "* timing line and row 0 drivers, with the other drivers on their lines",
-        "xwlt tl 0 vdd twl wwlt vdd 0 levwake_wl_driver",
-        "xwld0 tl 0 0 twld0 wwld0 vdd 0 levwake_wl_driver",
-        "xwld1 tl 0 0 twld1 wwld1 vdd 0 levwake_wl_driver",
-        "xwld2 tl 0 0 twld2 wwld2 vdd 0 levwake_wl_driver",
-        "xwl0 rl0 wl0 row0 rwl0 wwl0 vdd 0 levwake_wl_driver",
-        "xwl4 rl0 wl0 row1 rwl4 wwl4 vdd 0 levwake_wl_driver",
-        "xwl8 rl0 wl0 row2 rwl8 wwl8 vdd 0 levwake_wl_driver",
-        "xwl12 rl0 wl0 row3 rwl12 wwl12 vdd 0 levwake_wl_driver",
-        "xwl1 rl1 wl1 row0 rwl1 wwl1 vdd 0 levwake_wl_driver",
-        "xwl2 rl2 wl2 row0 rwl2 wwl2 vdd 0 levwake_wl_driver",
-        "xwl3 rl3 wl3 row0 rwl3 wwl3 vdd 0 levwake_wl_driver",
-        "* wire estimates as in the slice",
-        "ctl tl 0 10f",
-        "crl0 rl0 0 10f",
-        "crow0 row0 0 10f",
-        "cwt twl 0 12f",
-        "cwr0 rwl0 0 12f",
-        "cpc pcb 0 15f",
-        "cse se 0 12f",
-        "crdy rdy 0 12f",
-        "* read-access gates of the 15 other columns on rwl0, drains precharged",
-    ]
-    lines += [f"xrg{column} vdd rwl0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
-              for column in range(1, ROWS)]
-    lines += ["* precharge gates of the 15 other columns on pcb"]
-    lines += [f"xpg{column} vdd pcb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"
-              for column in range(1, ROWS)]
-    lines += ["* the firing cells' lower read gates follow fire, as in the macro",
-              "xwlf fire 0 vdd firing wwlf vdd 0 levwake_wl_driver",
-              "cwfi firing 0 10f",
-              f"xcp vdd vdd rbl so {rwl} {wwl} twl pcb rblr trip firing vdd 0 levwake_colpair"]
-    if held:
-        lines += ["* both read bitlines held at vdd", "vhold_rbl rbl 0 {vdd}", "vhold_rblr rblr 0 {vdd}"]
-    lines += [
-        "* code held by sources, altered between runs",
-        "vc0 c0 0 0",
-        "vc1 c1 0 0",
-        "vc2 c2 0 0",
-        "vc3 c3 0 0",
-        "xdl twl c0 c1 c2 c3 se vdd 0 levwake_delay_line",
-        "* se clocks column 0's flop, the 15 other columns' sense-enable gates and the arbiter",
-    ]
-    lines += ["xsf0 so se rdy q0 vdd 0 levwake_sense_flop"] + sense_gate_copies("rdy")
-    lines += [
-        f"varb arbrst 0 pwl(0 {{vdd}} {rise - 0.3}n {{vdd}} {rise - 0.2}n 0)",
-        "xarb se trip twl arbrst early vdd 0 levwake_arbiter",
-        "* row 0 holds the selected zero and every other row the leakiest data, 0",
-    ]
-    lines += [f".ic v(xcp.c{row}_q)=0 v(xcp.c{row}_qb)={{vdd}}" for row in range(ROWS)]
-    nets = HELD_NETS if held else RACE_NETS
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", f"save {nets}"]
+    """The timing path in a fire cycle (fire.sp) or in a read of row 0 with both read bitlines held
+    (held.sp), at each temperature and code of the plan."""
     vdd = settings["SIGNOFF_VDD"]
-    for temperature, codes in plan:
-        lines.append(f"option temp={temperature}")
-        for code in codes:
-            for bit in range(4):
-                level = vdd if code >> bit & 1 else 0
-                lines.append(f"alter vc{bit} dc={level}")
-            lines += [
-                f"tran 2p {TRAN_STOP_NS}n 0 10p",
-                f"wrdata {cycle}_{tag(temperature)}_{code}.txt {nets}",
-            ]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    runs = [dict(temperature=f"{temperature}", name=tag(temperature), code=f"{code}", **code_levels(code, vdd))
+            for temperature, codes in plan for code in codes]
+    return Deck(f"{cycle}.sp").render(settings, runs=runs)
 
 
 def inverter_deck(settings, sinks):
-    """The replica's skewed inverter alone: its own drawn bitline, released by the precharge, is
-    discharged from 6 ns by four firing cells' DC current curve times their drive, and TRIP is
-    taken where the arbiter's latch sees it. TWL stays low, so no onset or coupling enters."""
-    zeros = " ".join(["0"] * ROWS)
+    """The replica's inverter, with one sink for each temperature in place of the deck's own."""
     start = FIRST_EDGE_NS
-    lines = ["* levwake model: replica sense inverter alone"] + header_lines(settings) + [
-        "vvdd vdd 0 {vdd}",
-        "vrbl rbl 0 {vdd}",
-        f"vpcb pcb 0 pwl(0 0 {start - 0.2}n 0 {start - 0.1}n {{vdd}})",
-        "* one current sink for each temperature, enabled by its own source",
-    ]
-    for temperature, volts, amps in sinks:
+    lines = []
+    for temperature, curve_volts, amps in sinks:
         name = tag(temperature)
-        points = ", ".join(f"{volt:.4f}, {amp:.6e}" for volt, amp in zip(volts, amps))
+        points = ", ".join(f"{volt:.4f}, {amp:.6e}" for volt, amp in zip(curve_volts, amps))
         lines += [f"ven_{name} en_{name} 0 0",
                   f"bsink_{name} rblr 0 i = v(en_{name}) * (time > {start}n) * pwl(v(rblr), {points})"]
-    lines += [
-        f"xcp vdd vdd rbl so {zeros} {zeros} 0 pcb rblr trip vdd vdd 0 levwake_colpair",
-        "* trip drives the arbiter's input, as in the race, with se held low",
-        f"varb arbrst 0 pwl(0 {{vdd}} {start - 0.3}n {{vdd}} {start - 0.2}n 0)",
-        "xarb 0 trip vdd arbrst early vdd 0 levwake_arbiter",
-        ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-        "save rblr xarb.tripd",
-    ]
-    for temperature, _, _ in sinks:
-        name = tag(temperature)
-        enables = [f"alter ven_{tag(other)} dc={int(other == temperature)}" for other, _, _ in sinks]
-        lines += [f"option temp={temperature}"] + enables + [
-            f"tran 2p {start + INVERTER_WINDOW_NS}n 0 10p",
-            f"wrdata inverter_{name}.txt rblr xarb.tripd",
-        ]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    runs = [{"temperature": f"{temperature}", "name": tag(temperature)} for temperature, _, _ in sinks]
+    return Deck("inverter.sp").render(settings, runs=runs, replace={"ven_p25": lines, "bsink_p25": []})
 
-
-def sense_gate_copies(ready):
-    """The 15 other columns' sense-enable gates with their clock inverters, as se sees them."""
-    lines = []
-    for column in range(1, ROWS):
-        gate, stack, clock = f"sgb{column}", f"sgx{column}", f"sg{column}"
-        lines += [
-            f"xsg{column}p1 {gate} se vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.18 ad=0.1595 as=0.1595 pd=1.68 ps=1.68",
-            f"xsg{column}p2 {gate} {ready} vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.18 ad=0.1595 as=0.1595 pd=1.68 ps=1.68",
-            f"xsg{column}n1 {gate} se {stack} 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1176 pd=2.26 ps=1.12",
-            f"xsg{column}n2 {stack} {ready} 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2436 pd=1.12 ps=2.26",
-            f"xsg{column}cp {clock} {gate} vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-            f"xsg{column}cn {clock} {gate} 0 0 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68",
-        ]
-    return lines
-
-
-# line deck: the delay line alone at every code, with its own TWL driver and the same se load
 
 def line_deck(settings, temperature):
-    rise = RL_RISE_NS
-    lines = ["* levwake model: delay line at every code"] + header_lines(settings) + [
-        "vvdd vdd 0 {vdd}",
-        f"vrl rlsrc 0 pwl(0 0 {rise}n 0 {rise + 0.1}n {{vdd}})",
-        "xi1 rlsrc rlb vdd 0 levwake_pd_inv",
-        "xi2 rlb tl vdd 0 levwake_pd_inv4",
-        "ctl tl 0 10f",
-        "xwlt tl 0 vdd twl wwlt vdd 0 levwake_wl_driver",
-        "cwt twl 0 12f",
-        "* the replica's four firing read gates on twl",
-    ] + [f"xfire{cell} vdd 0 vdd 0 twl vdd 0 levwake_bitcell" for cell in range(4)] + [
-        "vc0 c0 0 0",
-        "vc1 c1 0 0",
-        "vc2 c2 0 0",
-        "vc3 c3 0 0",
-        "xdl twl c0 c1 c2 c3 se vdd 0 levwake_delay_line",
-        "cse se 0 12f",
-        "vrdy rdy 0 0",
-        "vtrip trip 0 0",
-        "xsf0 vdd se rdy q0 vdd 0 levwake_sense_flop",
-    ] + sense_gate_copies("rdy") + [
-        "xarb se trip twl vdd early vdd 0 levwake_arbiter",
-        ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-        "save twl se xarb.sed xdl.ramp",
-        f"option temp={temperature}",
-    ]
     vdd = settings["SIGNOFF_VDD"]
-    for code in range(model.CODES):
-        for bit in range(4):
-            lines.append(f"alter vc{bit} dc={vdd if code >> bit & 1 else 0}")
-        lines += [f"tran 2p {TRAN_STOP_NS}n 0 10p", f"wrdata line_{code}.txt twl xarb.sed xdl.ramp"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    runs = [dict(code=f"{code}", **code_levels(code, vdd)) for code in range(model.CODES)]
+    return Deck("line.sp").render(settings, {"temperature": f"{temperature}"}, runs)
 
 
 def line_delay(path, vdd):
@@ -636,7 +573,7 @@ def block_figures(folder, values, temperature, vdd):
                                         model.REPLICA_CELLS * held0["drive"] * np.abs(curve.data[:, 1]), vdd, v_trip)
     drives = []
     for code, held in ((0, held0), (model.CODES - 1, held15)):
-        crossing = replica_crossing(folder / f"read_{name}_{code}.txt", table, vdd, v_trip, capacitance)
+        crossing = replica_crossing(folder / f"held_{name}_{code}.txt", table, vdd, v_trip, capacitance)
         drives.append(c_replica * (vdd - v_trip) / (model.REPLICA_CELLS * i_cell * (crossing - held["t_wl"])))
     figures = dict(
         vdd=vdd,
@@ -674,7 +611,7 @@ def held_reads(folder, values, temperature, vdd):
     i_cell = effective_current(folder / f"cell_on_{name}.txt", v_trip, vdd)
     i_top = current_at(folder / f"cell_on_{name}.txt", vdd)
     discharge = mean_capacitance(values, "rblr", name) * (vdd - v_trip) / (model.REPLICA_CELLS * i_cell)
-    return tuple(held_times(folder / f"read_{name}_{code}.txt", vdd, model.REPLICA_CELLS * i_top, i_top, discharge)
+    return tuple(held_times(folder / f"held_{name}_{code}.txt", vdd, model.REPLICA_CELLS * i_top, i_top, discharge)
                  for code in (0, model.CODES - 1))
 
 
@@ -780,18 +717,14 @@ def simulate_blocks(settings, folder, line=True):
     temperatures = sorted(set(THERMAL_TEMPS) | {corner_temp})
     plan = [(temperature, (0, model.CODES - 1)) for temperature in temperatures]
 
-    dc = folder / "model_blocks_dc.sp"
-    dc.write_text(dc_deck(settings, temperatures))
-    values = printed_values(run_ngspice(dc, folder))
+    deck = write_deck(folder, "model_blocks_dc.sp", blocks_deck(settings, temperatures))
+    values = printed_values(run_ngspice(deck, folder))
 
-    for cycle in ("fire", "read"):
-        deck = folder / f"model_{cycle}.sp"
-        deck.write_text(path_deck(settings, plan, cycle))
-        run_ngspice(deck, folder)
+    for cycle in ("fire", "held"):
+        run_ngspice(write_deck(folder, f"model_{cycle}.sp", path_deck(settings, plan, cycle)), folder)
 
-    inverter = folder / "model_inverter.sp"
-    inverter.write_text(inverter_deck(settings, inverter_sinks(folder, values, temperatures, vdd)))
-    run_ngspice(inverter, folder)
+    sinks = inverter_sinks(folder, values, temperatures, vdd)
+    run_ngspice(write_deck(folder, "model_inverter.sp", inverter_deck(settings, sinks)), folder)
 
     blocks, measured = {}, {}
     for temperature in temperatures:
@@ -800,9 +733,7 @@ def simulate_blocks(settings, folder, line=True):
     if not line:
         return temperatures, blocks, measured, None
 
-    deck = folder / "model_line.sp"
-    deck.write_text(line_deck(settings, corner_temp))
-    run_ngspice(deck, folder)
+    run_ngspice(write_deck(folder, "model_line.sp", line_deck(settings, corner_temp)), folder)
     delays = [line_delay(folder / f"line_{code}.txt", vdd) for code in range(model.CODES)]
     return temperatures, blocks, measured, delays
 
