@@ -244,9 +244,9 @@ matched inverters on its side. Times run from TWL at half VDD.
    * - replica
      - t_R(c) = t_WL(c) + alpha C_RBL (VDD - V_trip) / (d(c) I_cell) + t_inv(c)
    * - t_WL(c)
-     - a read of row 0 with both read bitlines held at VDD: the time at which a step of the
-       firing cells' settled current would have moved the charge that the held source moved by
-       the end of TWL's edge
+     - a read of row 0 with the firing cells' driver on FIRE high, as in a fire cycle, and both
+       read bitlines held at VDD: the time at which a step of the firing cells' settled current
+       would have moved the charge that the held source moved by the end of TWL's edge
    * - I_cell
      - one cell's DC read current against bitline voltage, averaged as (VDD - V_trip) over the
        integral of dV / I(V)
@@ -268,11 +268,15 @@ matched inverters on its side. Times run from TWL at half VDD.
      - Delta T = R_th P_stage
 
 The calibrated code is the largest code whose SE still comes after TRIP, less the guard step. No
-term is read back from the replica's crossing in the race, so scaling I_cell, C_RBL or V_trip
-moves the code (tests/test_model.py). t_WL and d depend on the code because the line's starving
-stacks hang on TWL and hold it lower at code 15; both are taken at codes 0 and 15 and follow the
-ramp's time in between. The model's terms are interpolated linearly in temperature between block
-runs at -40, 25 and 125 C and the corner's own temperature.
+term is read back from the replica's crossing in the race, so scaling I_cell, C_RBL or V_trip moves
+the code (tests/test_model.py). In the held read the firing cells' driver alone sees FIRE high,
+while the predecoder sees a plain read. FIRE at the predecoder would start TWL through the fire
+path, 42 ps earlier against CLK than a read does, and would move row 0's onset against TWL by as
+much (`signoff sim` model at tt on the schematic column pair, doc/notes/model-held-read-fire.md).
+t_WL and d depend on the code because the line's starving stacks hang on TWL and hold it lower at
+code 15; both are taken at codes 0 and 15 and follow the ramp's time in between. The model's terms
+are interpolated linearly in temperature between block runs at -40, 25 and 125 C and the corner's
+own temperature.
 
 The model's TRIP comes 1 to 8 ps before the race's at codes 0 and 15 at the ten points (five
 corners, each at its own temperature and at the other end of the junction range), and its code
@@ -292,8 +296,8 @@ corner through the corner's header and netlists, with the column pair's extracti
    * - blocks.sp
      - DC and AC sweeps of the sense inverter, a cell, a starving unit and the column pair
    * - held.sp
-     - the timing path in a read of row 0 with both read bitlines held, for the replica's onset
-       and drive, at codes 0 and 15 at each temperature
+     - the timing path in a read of row 0 with the firing cells on and both read bitlines held,
+       for the replica's onset and drive, at codes 0 and 15 at each temperature
    * - inverter.sp
      - the replica's discharge and inverter, for alpha C_RBL and t_inv
    * - fire.sp
@@ -302,15 +306,15 @@ corner through the corner's header and netlists, with the column pair's extracti
    * - line.sp
      - the delay line alone at all 16 codes, for its monotonicity and the delay-against-code curve
 
-The timing path is the predecoder, the timing line's and row 0's drivers with their neighbours,
-the firing net's driver on FIRE, the column pair, the delay line and the arbiter, loaded as in
-the slice. Each deck runs by hand in its folder with the kit's .lib line and the supply set at
-its top. The bench puts the corner's header and netlists in their place, and writes its
-temperatures, codes and sweep ends into the deck's quoted settings, repeating the lines after
-``* each run`` once for each run. The bench then runs the margin deck without mismatch,
-controller and all, for the transistors' code and SE delay. The line alone has a lighter TWL than the timing path, so its delays are 40 to 50 ps
-shorter and serve only for the curve's shape and the check of the line's equation against all 16
-codes.
+The timing path is the predecoder, the timing line's and row 0's drivers with their neighbours, the
+firing net's driver on FIRE, the column pair, the delay line and the arbiter, loaded as in the
+slice. Each deck runs by hand in its folder with the kit's .lib line and the supply set at its top.
+The bench puts the corner's header and netlists in their place, and writes its temperatures, codes
+and sweep ends into the deck's quoted settings, repeating the lines after ``* each run`` once for
+each run. The bench then runs the margin deck without mismatch, controller and all, for the
+transistors' code and SE delay, and takes that code where the selected-zero read starts. The line
+alone has a lighter TWL than the timing path, so its delays are 40 to 50 ps shorter and serve only
+for the curve's shape and the check of the line's equation against all 16 codes.
 
 The thermal bench (levwake/thermal_bench.py, at ff_hot) calibrates the slice at -40 C, then reads
 the selected zero and the selected one at 125 C with the controller's outputs held at that code,

@@ -650,7 +650,7 @@ def slice_deck(settings, folder, temperature=None, held_code=None):
         elif words[:1] == [".param"] and words[1].startswith("vdd="):
             continue
         elif held_code is not None and words[:1] == ["xctrl"]:
-            line = held_controller(held_code)
+            line = held_controller(line, held_code)
         elif line.strip().startswith(".control") and temperature is not None:
             line = f".control\noption temp={temperature}"
         elif words[:1] == ["save"]:
@@ -664,13 +664,23 @@ def slice_deck(settings, folder, temperature=None, held_code=None):
     return "\n".join(lines) + "\n"
 
 
-def held_controller(code):
-    """Controller outputs from held levels through the same bridge delays and edges."""
-    levels = {f"code{bit}": code >> bit & 1 for bit in range(4)}
-    levels.update(cal=0, fire=0, ready=1, fault=0, arb_rst=1)
+CONTROLLER_INPUTS = ("clk", "wake", "early")
+HELD_LEVELS = {"cal": 0, "fire": 0, "ready": 1, "fault": 0, "arb_rst": 1}
+
+
+def held_controller(line, code):
+    """Sources in place of the controller instance `line`, one for each of its outputs, at the held
+    levels with the code fixed."""
+    nets = line.split()[3:-1]
+    levels = {f"code{bit}": code >> bit & 1 for bit in range(4)} | HELD_LEVELS
+    outputs = [net for net in nets if net not in CONTROLLER_INPUTS]
+    unknown = [net for net in outputs if net not in levels]
+    needed = {f"code{bit}" for bit in range(4)} | {"fire", "ready", "arb_rst"}
+    if unknown or not needed <= set(outputs):
+        raise BenchError(f"the controller's ports in bench/margin.sp are not the known ones: {' '.join(nets)}")
     lines = ["* controller outputs held, code fixed"]
-    for net, level in levels.items():
-        lines.append(f"vh_{net} {net} 0 {{{level} * vdd}}")
+    for net in outputs:
+        lines.append(f"vh_{net} {net} 0 {{{levels[net]} * vdd}}")
     lines.append("ch_early early 0 2f")
     return "\n".join(lines)
 
@@ -678,7 +688,7 @@ def held_controller(code):
 def slice_times(folder, vdd):
     """Code searched by the slice and its TWL-to-SE delay, SE as the arbiter sees it, in the
     selected-zero read."""
-    from levwake.figures import searches
+    from levwake.figures import code_at, searches
     from levwake.margin_figures import COLUMNS, WAVE_FILE, read_cycle
     from levwake.schedule import default_path, read_schedule
 
@@ -691,10 +701,15 @@ def slice_times(folder, vdd):
         raise BenchError(f"{SED_FILE} and {WAVE_FILE} have different time points")
     half = vdd / 2
     wakes = [entry.t_ns for entry in schedule.events if entry.op == "wake_up"]
-    _, codes = searches(wave, half, wakes[0] * NS)
-    if len(codes) != 1:
-        raise BenchError(f"the slice searched {len(codes)} times, expected once")
+    ends, _ = searches(wave, half, wakes[0] * NS)
+    if len(ends) != 1:
+        raise BenchError(f"the slice searched {len(ends)} times, expected once")
     clock, stop = read_cycle(wave, schedule, "selected_zero", half)
+    if clock <= ends[0]:
+        raise BenchError("the selected-zero read comes before READY rises")
+    # the code is read where the selected-zero read starts, because READY may rise on the same
+    # edge that applies the guard step and the code bits can still be moving at READY's crossing
+    code = code_at(wave, clock, half)
     twl = rising(wave.time, wave["twl"], half)
     twl = twl[(twl > clock) & (twl < stop)]
     if not len(twl):
@@ -703,7 +718,7 @@ def slice_times(folder, vdd):
     se = se[(se > twl[0]) & (se < stop)]
     if not len(se):
         raise BenchError("no SE rise at the arbiter in the selected-zero read")
-    return codes[0], se[0] - twl[0]
+    return code, se[0] - twl[0]
 
 
 # bench

@@ -1,5 +1,6 @@
 import re
 
+import numpy as np
 import pytest
 
 from levwake import model, model_bench
@@ -65,12 +66,23 @@ def test_inverter_sinks_replace_the_decks_own():
     assert "bsink_m40 rblr 0 i = v(en_m40) * (time > 6.0n) * pwl(v(rblr), 0.0000, 0.000000e+00" in text
 
 
+def netlist_lines(name):
+    return [line for statement in model_bench.Deck(name).netlist for line in statement]
+
+
+def test_firing_cells_conduct_in_both_timing_decks():
+    fire, held = netlist_lines("fire.sp"), netlist_lines("held.sp")
+    assert "vfire fire 0 {vdd}" in fire and "xwlf fire 0 vdd firing wwlf vdd 0 levwake_wl_driver" in fire
+    assert "vfire fire 0 0" in held and "vready ready 0 {vdd}" in held
+    assert "vfire_cells fire_cells 0 {vdd}" in held
+    assert "xwlf fire_cells 0 vdd firing wwlf vdd 0 levwake_wl_driver" in held
+
+
 def test_fire_and_held_decks_share_their_path():
     def circuit(name):
-        deck = model_bench.Deck(name)
-        own = ("vce ", "vready ", "vfire ", "vhold_")
-        return [line for statement in deck.netlist for line in statement
-                if line.strip() and not line.startswith(("*",) + own)]
+        own = ("*", "vce ", "vready ", "vfire", "vhold_")
+        return [line.replace("xwlf fire_cells ", "xwlf fire ") for line in netlist_lines(name)
+                if line.strip() and not line.startswith(own)]
 
     assert circuit("fire.sp") == circuit("held.sp")
 
@@ -120,3 +132,84 @@ def test_replacing_a_missing_element_fails(tmp_path):
     (tmp_path / "small.sp").write_text(DECK)
     with pytest.raises(model_bench.BenchError, match="no element bload"):
         model_bench.Deck("small.sp", tmp_path).render(SETTINGS, {"vdd": "1.62"}, [{"name": "m40"}], {"bload": []})
+
+
+def write_slice_waves(folder, ready_ns, code_ns):
+    """A slice run whose READY rises at ready_ns, whose code moves from 5 to 4 at code_ns, and
+    whose selected-zero read times SE 600 ps after TWL."""
+    from levwake.margin_figures import COLUMNS, WAVE_FILE, only_read
+    from levwake.schedule import default_path, read_schedule
+
+    schedule = read_schedule(default_path("margin"))
+    read = only_read(schedule, "selected_zero").t_ns
+    edge = 0.05
+    steps = {"ready": [(ready_ns, 1)], "clk": [(read, 1), (read + schedule.period_ns / 2, 0)],
+             "twl": [(read + 1.0, 1)], "se": [(read + 1.6, 1)], "code0": [(code_ns, 0)], "code2": [(0, 1)]}
+    starts = {"code0": 1}
+    breaks = sorted({0.0, schedule.duration_ns} | {t + d for pairs in steps.values() for t, _ in pairs
+                                                   for d in (0, edge)})
+    time = np.array(breaks)
+
+    def signal(name):
+        level, points = starts.get(name, 0), []
+        for t, value in steps.get(name, []):
+            points += [(t, level), (t + edge, value)]
+            level = value
+        if not points:
+            return np.full(len(time), 1.8 * level)
+        ts, vs = zip(*points)
+        return 1.8 * np.interp(time, ts, vs)
+
+    names = COLUMNS
+    rows = np.column_stack([time * 1e-9] + [signal(name) for name in names])
+    lines = ["time " + " ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    (folder / WAVE_FILE).write_text("\n".join(lines) + "\n")
+    sed = np.column_stack([time * 1e-9, signal("se")])
+    (folder / model_bench.SED_FILE).write_text(
+        "time xs.xarb.sed\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in sed) + "\n")
+    return read
+
+
+def test_slice_code_is_read_where_the_read_starts(tmp_path):
+    from levwake.margin_figures import only_read
+    from levwake.schedule import default_path, read_schedule
+
+    schedule = read_schedule(default_path("margin"))
+    read = only_read(schedule, "selected_zero").t_ns
+    # the code bits still moving as READY crosses half vdd
+    ready = read - 2 * schedule.period_ns + 0.1
+    write_slice_waves(tmp_path, ready, ready + 0.02)
+    code, se = model_bench.slice_times(tmp_path, 1.8)
+    assert code == 4
+    assert se == pytest.approx(600e-12, abs=1e-15)
+
+
+def test_slice_read_before_ready_fails(tmp_path):
+    from levwake.margin_figures import only_read
+    from levwake.schedule import default_path, read_schedule
+
+    read = only_read(read_schedule(default_path("margin")), "selected_zero").t_ns
+    write_slice_waves(tmp_path, read + 5, read + 5)
+    with pytest.raises(model_bench.BenchError, match="before READY"):
+        model_bench.slice_times(tmp_path, 1.8)
+
+
+@pytest.mark.parametrize("ports", [
+    "code0 code1 code2 code3 cal fire ready fault arb_rst",
+    "code0 code1 code2 code3 fire ready fault arb_rst",
+])
+def test_held_controller_follows_the_ports(ports):
+    text = model_bench.held_controller(f"xctrl vdrv 0 clk wake early {ports} levwake_ctrl_bridge", 6)
+    sources = [line.split()[1] for line in text.splitlines() if line.startswith("vh_")]
+    assert sources == ports.split()
+    assert "vh_code1 code1 0 {1 * vdd}" in text and "vh_fire fire 0 {0 * vdd}" in text
+    assert "vh_ready ready 0 {1 * vdd}" in text
+
+
+@pytest.mark.parametrize("ports", [
+    "code0 code1 code2 code3 fire ready fault arb_rst trim",
+    "code0 code1 code2 fire ready fault arb_rst",
+])
+def test_held_controller_refuses_other_ports(ports):
+    with pytest.raises(model_bench.BenchError, match="controller's ports"):
+        model_bench.held_controller(f"xctrl vdrv 0 clk wake early {ports} levwake_ctrl_bridge", 6)

@@ -1,4 +1,4 @@
-Levwake model bench: timing path in a read of row 0 with both read bitlines held at vdd
+Levwake model bench: timing path in a read of row 0 with the firing cells on and both read bitlines held at vdd
 * by hand, in this folder: set the corner on the .lib line and vdd in .param and in the quoted settings, then ngspice -b held.sp
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
@@ -79,8 +79,10 @@ xpg13 vdd pcb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xpg14 vdd pcb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpg15 vdd pcb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* the firing cells' lower read gates follow fire, as in the macro
-xwlf fire 0 vdd firing wwlf vdd 0 levwake_wl_driver
+* the firing cells' lower read gates as in a fire cycle: fire is raised at their driver alone,
+* because at the predecoder it would start twl through the fire path, ahead of a read's twl
+vfire_cells fire_cells 0 {vdd}
+xwlf fire_cells 0 vdd firing wwlf vdd 0 levwake_wl_driver
 cwfi firing 0 10f
 xcp vdd vdd rbl so rwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 twl pcb rblr trip firing vdd 0 levwake_colpair
 
