@@ -270,10 +270,17 @@ def blocks_deck(settings, temperatures):
 
 def path_deck(settings, plan, cycle):
     """The timing path in a fire cycle (fire.sp) or in a read of row 0 with both read bitlines held
-    (held.sp), at each temperature and code of the plan."""
+    (held.sp), at each temperature and code of the plan. The held read runs with the firing cells
+    on (files held_*) and off (files read_*)."""
     vdd = settings["SIGNOFF_VDD"]
-    runs = [dict(temperature=f"{temperature}", name=tag(temperature), code=f"{code}", **code_levels(code, vdd))
-            for temperature, codes in plan for code in codes]
+    runs = []
+    for temperature, codes in plan:
+        for code in codes:
+            run = dict(temperature=f"{temperature}", name=tag(temperature), code=f"{code}", **code_levels(code, vdd))
+            if cycle == "held":
+                runs += [{**run, "cells": volts(vdd), "kind": "held"}, {**run, "cells": "0", "kind": "read"}]
+            else:
+                runs.append(run)
     return Deck(f"{cycle}.sp").render(settings, runs=runs)
 
 
@@ -405,9 +412,21 @@ def onset(time, current, start, settled, reference):
     return settled - integrate(time, current, start, settled) / reference
 
 
-def held_times(path, vdd, i_firing, i_column, discharge):
-    """From a read with both bitlines held: the firing cells' onset and their drive over the
-    discharge, row 0's onset, and SE at the arbiter, all from TWL at half VDD.
+def held_wave(path, vdd):
+    wave = read_waves(path)
+    wave.require(["twl", "rwl0", "xdl.ramp", "xarb.sed", "i(vhold_rbl)", "i(vhold_rblr)"])
+    if wave.time[-1] < TRAN_STOP_NS * NS * (1 - 1e-6):
+        raise BenchError(f"{path}: ends at {wave.time[-1]:.3e} s, run cut short")
+    twl = twl_rise(wave, vdd, path)
+    check_precharged(wave, twl_start(wave, vdd, path), vdd, ["xdl.ramp"], path)
+    return wave, twl
+
+
+def held_times(path, vdd, i_firing, i_column, discharge, read_path=None):
+    """From a read with both bitlines held and the firing cells on: their onset and their drive
+    over the discharge, all from TWL at half VDD. Row 0's onset and SE at the arbiter come from
+    the same read with the firing cells off (read_path), as in a read of the macro, or from this
+    one without it.
 
     The onset is taken where the access devices conduct, counted in charge: the current that the
     held bitline's source delivers is integrated from TWL at half VDD until TWL has finished its
@@ -415,26 +434,25 @@ def held_times(path, vdd, i_firing, i_column, discharge):
     The charge that TWL couples into rblr over its edge is counted with it. TWL settles below VDD
     under the line's load, so the settled current is the drive times the DC current, and the
     model discharges the bitline at that current from the onset on."""
-    wave = read_waves(path)
-    wave.require(["twl", "rwl0", "xdl.ramp", "xarb.sed", "i(vhold_rbl)", "i(vhold_rblr)"])
+    wave, twl = held_wave(path, vdd)
     time = wave.time
-    if time[-1] < TRAN_STOP_NS * NS * (1 - 1e-6):
-        raise BenchError(f"{path}: ends at {time[-1]:.3e} s, run cut short")
-    twl = twl_rise(wave, vdd, path)
-    check_precharged(wave, twl_start(wave, vdd, path), vdd, ["xdl.ramp"], path)
     edge_end = first_after(rising(time, wave["twl"], EDGE_DONE * vdd), twl, "TWL settling", path)
     settled = edge_end + (edge_end - twl)
     firing = -wave["i(vhold_rblr)"]
     stop = max(twl + discharge, settled + DRIVE_WINDOW_PS * PS)
     drive = integrate(time, firing, settled, stop) / (stop - settled) / i_firing
-    t_wl = onset(time, firing, twl, settled, drive * i_firing)
+    t_wl = onset(time, firing, twl, settled, drive * i_firing) - twl
 
+    if read_path is not None:
+        path = read_path
+        wave, twl = held_wave(path, vdd)
+        time = wave.time
     rwl = first_after(rising(time, wave["rwl0"], vdd / 2), twl - 0.5 * NS, "RWL rise", path)
     column_end = first_after(rising(time, wave["rwl0"], EDGE_DONE * vdd), rwl, "RWL settling", path)
     column_settled = column_end + (column_end - rwl)
-    t_column = onset(time, -wave["i(vhold_rbl)"], rwl, column_settled, i_column) + (rwl - twl)
+    t_column = onset(time, -wave["i(vhold_rbl)"], rwl, column_settled, i_column)
     se = first_after(rising(time, wave["xarb.sed"], vdd / 2), twl, "SE rise at the arbiter", path)
-    return {"t_wl": t_wl - twl, "drive": drive, "t_wl_column": t_column - twl, "se": se - twl}
+    return {"t_wl": t_wl, "drive": drive, "t_wl_column": t_column - twl, "se": se - twl}
 
 
 def inverter_delay(path, vdd, v_trip):
@@ -604,14 +622,16 @@ def block_figures(folder, values, temperature, vdd):
 
 
 def held_reads(folder, values, temperature, vdd):
-    """Onsets and drive of the held reads at codes 0 and 15."""
+    """Onsets and drive of the held reads at codes 0 and 15, the firing cells' from the reads
+    with them on and row 0's from those with them off."""
     name = tag(temperature)
     folder = Path(folder)
     v_trip = trip_point(folder / f"trip_{name}.txt", vdd)
     i_cell = effective_current(folder / f"cell_on_{name}.txt", v_trip, vdd)
     i_top = current_at(folder / f"cell_on_{name}.txt", vdd)
     discharge = mean_capacitance(values, "rblr", name) * (vdd - v_trip) / (model.REPLICA_CELLS * i_cell)
-    return tuple(held_times(folder / f"held_{name}_{code}.txt", vdd, model.REPLICA_CELLS * i_top, i_top, discharge)
+    return tuple(held_times(folder / f"held_{name}_{code}.txt", vdd, model.REPLICA_CELLS * i_top, i_top, discharge,
+                            read_path=folder / f"read_{name}_{code}.txt")
                  for code in (0, model.CODES - 1))
 
 

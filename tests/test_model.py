@@ -405,6 +405,24 @@ def test_held_read_drive_is_taken_against_the_dc_current(tmp_path):
     assert held["t_wl"] == pytest.approx(30 * PS, abs=0.5 * PS)
 
 
+def test_column_onset_and_se_come_from_the_read_with_the_cells_off(tmp_path):
+    time = np.linspace(0, 10 * NS, 10001)
+    write_wave(tmp_path / "held.txt", time, held_read(time, 6.08 * NS))
+    # the plain read's TWL rises 40 ps later, row 0 10 ps after it, SE 550 ps after it
+    plain = held_read(time - 40e-12, 1e-6)
+    plain["rwl0"] = edge(time, 6.05 * NS, 0.1 * NS)
+    plain["xarb.sed"] = edge(time, 6.63 * NS, 0.02 * NS)
+    plain["i(vhold_rbl)"] = -100 * UA * (time > 6.16 * NS)
+    write_wave(tmp_path / "read.txt", time, plain)
+    held = model_bench.held_times(tmp_path / "held.txt", 1.8, 400 * UA, 100 * UA, 300 * PS,
+                                  read_path=tmp_path / "read.txt")
+    assert held["t_wl"] == pytest.approx(30 * PS, abs=0.5 * PS)
+    assert held["drive"] == pytest.approx(1.0, rel=1e-3)
+    # TWL is at half VDD at 6.09 ns in the plain read
+    assert held["t_wl_column"] == pytest.approx(70 * PS, abs=0.5 * PS)
+    assert held["se"] == pytest.approx(550 * PS, abs=0.5 * PS)
+
+
 def test_unsettled_bitline_is_refused(tmp_path):
     # a failed operating point left rblr at 0.1 V, and the clock's settling did not restore it
     time = np.linspace(0, 10 * NS, 10001)

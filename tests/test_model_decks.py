@@ -53,6 +53,10 @@ def test_runs_repeat_with_their_settings():
     decks = rendered()
     assert decks["fire"].count("\ntran ") == 2 * len(TEMPERATURES)
     assert 'set code = "15"\n' in decks["held"] and 'set c3 = "1.62"\n' in decks["held"]
+    # the held read runs with the firing cells on, then off
+    assert decks["held"].count("\ntran ") == 4 * len(TEMPERATURES)
+    assert decks["held"].count('set cells = "1.62"\nset kind = "held"\n') == 2 * len(TEMPERATURES)
+    assert decks["held"].count('set cells = "0"\nset kind = "read"\n') == 2 * len(TEMPERATURES)
     assert decks["line"].count("\ntran ") == model.CODES
     assert 'set temperature = "-40.0"' in decks["line"]
     assert decks["blocks"].count("\noption temp=$temperature") == len(TEMPERATURES)

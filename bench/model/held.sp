@@ -1,4 +1,4 @@
-Levwake model bench: timing path in a read of row 0 with the firing cells on and both read bitlines held at vdd
+Levwake model bench: timing path in a read of row 0 with both read bitlines held at vdd, firing cells on or off
 * by hand, in this folder: set the corner on the .lib line and vdd in .param and in the quoted settings, then ngspice -b held.sp
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
@@ -79,8 +79,8 @@ xpg13 vdd pcb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xpg14 vdd pcb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpg15 vdd pcb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* the firing cells' lower read gates as in a fire cycle: fire is raised at their driver alone,
-* because at the predecoder it would start twl through the fire path, ahead of a read's twl
+* the firing cells' lower read gates: on as in a fire cycle for the replica's terms, off as in a
+* read for the column's; fire at the predecoder would start twl through the fire path instead
 vfire_cells fire_cells 0 {vdd}
 xwlf fire_cells 0 vdd firing wwlf vdd 0 levwake_wl_driver
 cwfi firing 0 10f
@@ -225,12 +225,17 @@ set c0 = "0"
 set c1 = "0"
 set c2 = "0"
 set c3 = "0"
+* the firing cells' driver input in volts, and the file it goes to: held with the cells on, read
+* with them off
+set cells = "1.8"
+set kind = "held"
 option temp=$temperature
+alter vfire_cells dc=$cells
 alter vc0 dc=$c0
 alter vc1 dc=$c1
 alter vc2 dc=$c2
 alter vc3 dc=$c3
 tran 2p 10n 0 10p
-wrdata held_{$name}_{$code}.txt twl rwl0 xdl.ramp xarb.sed i(vhold_rbl) i(vhold_rblr)
+wrdata {$kind}_{$name}_{$code}.txt twl rwl0 xdl.ramp xarb.sed i(vhold_rbl) i(vhold_rblr)
 .endc
 .end
