@@ -273,6 +273,8 @@ the code (tests/test_model.py). In the held read the firing cells' driver alone 
 while the predecoder sees a plain read. FIRE at the predecoder would start TWL through the fire
 path, 42 ps earlier against CLK than a read does, and would move row 0's onset against TWL by as
 much (`signoff sim` model at tt on the schematic column pair, doc/notes/model-held-read-fire.md).
+Row 0's onset against TWL and the read's SE offset come from the same read with the firing cells
+off, as in a read of the macro, because the cells' access gates load TWL only while they conduct.
 t_WL and d depend on the code because the line's starving stacks hang on TWL and hold it lower at
 code 15; both are taken at codes 0 and 15 and follow the ramp's time in between. The model's terms
 are interpolated linearly in temperature between block runs at -40, 25 and 125 C and the corner's
@@ -296,8 +298,9 @@ corner through the corner's header and netlists, with the column pair's extracti
    * - blocks.sp
      - DC and AC sweeps of the sense inverter, a cell, a starving unit and the column pair
    * - held.sp
-     - the timing path in a read of row 0 with the firing cells on and both read bitlines held,
-       for the replica's onset and drive, at codes 0 and 15 at each temperature
+     - the timing path in a read of row 0 with both read bitlines held, with the firing cells on
+       for the replica's onset and drive and off for row 0's onset and the read's SE, at codes 0
+       and 15 at each temperature
    * - inverter.sp
      - the replica's discharge and inverter, for alpha C_RBL and t_inv
    * - fire.sp
