@@ -685,7 +685,7 @@ def slice_deck(settings, folder, temperature=None, held_code=None):
 
 
 CONTROLLER_INPUTS = ("clk", "wake", "early")
-HELD_LEVELS = {"cal": 0, "fire": 0, "ready": 1, "fault": 0, "arb_rst": 1}
+HELD_LEVELS = {"fire": 0, "ready": 1, "fault": 0, "arb_rst": 1}
 
 
 def held_controller(line, code):
