@@ -708,7 +708,7 @@ def held_controller(line, code):
 def slice_times(folder, vdd):
     """Code searched by the slice and its TWL-to-SE delay, SE as the arbiter sees it, in the
     selected-zero read."""
-    from levwake.figures import code_at, searches
+    from levwake.figures import code_at
     from levwake.margin_figures import COLUMNS, WAVE_FILE, read_cycle
     from levwake.schedule import default_path, read_schedule
 
@@ -721,7 +721,8 @@ def slice_times(folder, vdd):
         raise BenchError(f"{SED_FILE} and {WAVE_FILE} have different time points")
     half = vdd / 2
     wakes = [entry.t_ns for entry in schedule.events if entry.op == "wake_up"]
-    ends, _ = searches(wave, half, wakes[0] * NS)
+    ends = rising(wave.time, wave["ready"], half)
+    ends = ends[ends > wakes[0] * NS]
     if len(ends) != 1:
         raise BenchError(f"the slice searched {len(ends)} times, expected once")
     clock, stop = read_cycle(wave, schedule, "selected_zero", half)

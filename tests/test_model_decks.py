@@ -199,8 +199,8 @@ def test_slice_read_before_ready_fails(tmp_path):
 
 
 @pytest.mark.parametrize("ports", [
-    "code0 code1 code2 code3 cal fire ready fault arb_rst",
     "code0 code1 code2 code3 fire ready fault arb_rst",
+    "code3 code2 code1 code0 arb_rst fault ready fire",
 ])
 def test_held_controller_follows_the_ports(ports):
     text = model_bench.held_controller(f"xctrl vdrv 0 clk wake early {ports} levwake_ctrl_bridge", 6)
