@@ -80,6 +80,7 @@ def draw(run_folder, schedule, output):
     bit = changing_bit(schedule, read)
     time = wave.time / NS
 
+    clock = rising(wave.time, wave["clk"], vdd / 2) / NS
     figure, axes = plt.subplots(1, 2, figsize=(10, 4.2), dpi=DPI, gridspec_kw={"width_ratios": [2.2, 1]})
     for axis, (start, stop), names in ((axes[0], wake_panel, WAKE_TRACES), (axes[1], read_panel, READ_TRACES)):
         inside = (time >= start) & (time <= stop)
@@ -87,11 +88,14 @@ def draw(run_folder, schedule, output):
             values, numeric = trace(wave, name, read, bit, vdd)
             offset = 1.5 * (len(names) - 1 - row)
             if numeric:
-                axis.step(time[inside], offset + values[inside] / 16, where="post", color="#333333", lw=1)
-                changes = np.flatnonzero(np.diff(values[inside]) != 0) + 1
-                for index in [0, *changes]:
-                    axis.text(time[inside][index] + 0.3, offset + 0.25, str(int(values[inside][index])),
-                              fontsize=7)
+                # the code as each rising clock edge sees it, so the bits' skew shows no false value
+                edges = clock[(clock >= start) & (clock <= stop)]
+                seen = [int(values[np.searchsorted(time, edge)]) for edge in edges]
+                axis.step([start, *edges, stop], offset + np.array([seen[0], *seen, seen[-1]]) / 16,
+                          where="post", color="#333333", lw=1)
+                for index, (edge, code) in enumerate(zip(edges, seen)):
+                    if index == 0 or code != seen[index - 1]:
+                        axis.text(edge + 0.3, offset + 0.25, str(code), fontsize=7)
             else:
                 axis.plot(time[inside], offset + values[inside], color="#1f77b4", lw=1)
             axis.text(start, offset + 0.5, LABELS.get(name, name.upper()) + " ", ha="right", va="center",
@@ -102,7 +106,6 @@ def draw(run_folder, schedule, output):
         for side in ("left", "right", "top"):
             axis.spines[side].set_visible(False)
 
-    clock = rising(wave.time, wave["clk"], vdd / 2) / NS
     ready = rising(wave.time, wave["ready"], vdd / 2) / NS
     ready = ready[(ready > wake_panel[0]) & (ready < wake_panel[1])]
     if not len(ready):
