@@ -9,8 +9,9 @@ and captured by a flop on the rising edge of the sense enable SE.
 The sense timing is calibrated at every wake. A replica read column, whose four forced-zero cells
 discharge about six and a half columns' worth of bitline, races a current-starved delay line whose starving bank
 is set by a 4-bit code. A latch arbiter decides which edge came first, and a SystemVerilog
-controller runs a successive-approximation search on the code, lowers the result by one guard
-step and only then raises READY. The replica, the columns and the delay line's final stage are
+controller runs a successive-approximation search on the code, one clock cycle a step, lowers
+the result by one guard step and only then raises READY. The replica's firing cells conduct only
+during the search, so the replica bitline rests precharged in reads. The replica, the columns and the delay line's final stage are
 made of the same devices, so the calibrated timing follows process, supply and the local
 temperature that the power stage sets.
 
@@ -191,9 +192,9 @@ Setup and hold of CE, WE, A and D are 1 ns before the rising and after the falli
 | netlist/ | one subcircuit a block; levwake_column, levwake_macro and levwake_slice are typed out by scripts/gen_netlists.py, levwake_colpair by scripts/gen_colpair.py |
 | rtl/ | the controller and its cosimulation top |
 | flow/ | the controller's configuration and constraints for the stock OpenROAD flow |
-| bench/ | ngspice decks, the controller bridge, the bench harness, the generated stimulus and the crossing corners; bench/ctrl/ holds the controller's testbench and reset test |
+| bench/ | ngspice decks, the controller bridge, the bench harness, the generated stimulus, the crossing corners and the energy split by block group; bench/model/ holds the timing model's block decks and bench/ctrl/ the controller's testbench and reset test |
 | levwake/ | the Python package: stimulus generator, the access-time, pattern, margin, wordline and energy extractors, the timing model and its model and thermal benches |
-| scripts/ | sizing sweeps over the kit's models, the netlist generators, the column pair's drawing, plot and coupling table, the controller's kit-cell mapping and flow script, and the datasheet's figure collector and plots |
+| scripts/ | sizing sweeps over the kit's models, the netlist generators, the column pair's drawing, plot and coupling table, the controller's kit-cell mapping and flow script, the energy split's macro variant, and the datasheet's figure collector, plots and timing diagram |
 | tables/ | sizing tables written by scripts/table_*.py |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | tests/ | extractor and generator tests, their stored cases, and the planted faults |
@@ -234,13 +235,14 @@ signoff/pending, which is the list of what is not met or not built yet.
 | make setup | pip install of the four packages | 2 s with the packages present | 0.1 GB |
 | make build | the controller's cosimulation library and kit-cell mapping, the column pair's drawing | 14 s | 0.3 GB |
 | make test | the Python tests | 27 s | 0.1 GB |
-| make macro-tt | the macro bench at tt | 23 min | 3.1 GB |
+| make macro-tt | the macro bench at tt | 20 to 23 min | 3.4 GB |
 | make check | build, tests and both sign-off configurations | 242 min (53 min of wall time on 8 cores), most of it five macro runs of 19 to 23 min | 4.0 GB a job |
 | make crossings | margin, write_hold and standby_high at the four crossing corners, one run at a time | about 80 min | 3.7 GB |
 | make ctrl-bench | the controller's testbench in Icarus | under 1 s | 0.01 GB |
 | make ctrl-reset | the controller's reset test in Icarus | under 1 s | 0.01 GB |
 | make ctrl-flow | the controller through the stock OpenROAD flow | 80 s | 0.6 GB |
 | make layout-png | the column pair's drawing and its plot | 2 s | 0.1 GB |
+| make energy-split | the energy bench at tt with one supply source for each block group | 6.3 min | 3.4 GB |
 
 The figures are `/usr/bin/time -v` totals on this 8-core machine with other simulations running
 beside, except that of `make check`, which is the clean-clone CI run recorded above. That of
@@ -250,4 +252,7 @@ the other benches fill the remaining cores.
 `make layout` draws the column pair into build/layout/, and `make layout-png` redraws
 doc/levwake_colpair_layout.png from it. `make datasheet-figures RUNS=build/signoff/levwake`
 collects the figures of a whole sign-off run into doc/datasheet/figures.csv and redraws the
-datasheet's plots from it. `make crossings` runs outside CI.
+datasheet's plots from it. `python3 scripts/plot_timing.py RUN_FOLDER` draws the datasheet's
+timing diagram from the waveform of a macro bench run at tt (`signoff sim signoff/levwake.toml
+macro --corner tt` leaves it in build/signoff/levwake.sim.macro/spec/macro/tt). `make crossings`
+and `make energy-split` run outside CI.
