@@ -34,9 +34,22 @@ predecoder's FIRE stays low in both. The replica terms do not depend on which pa
 Row 0's onset had RWL's lag behind TWL added twice, once in the onset, which is a time, and once
 more as the lag itself. It is now the onset less TWL's crossing.
 
-On the schematic column pair the replica bitline has no wire load, so the replica is fast and the
-codes are high (14 at tt for the model and the slice alike). They are not comparable with the
-codes of the extracted column pair.
+With the firing track drawn, the model bench gives these figures at the five corners (`signoff
+sim` model at each corner, extracted column pair; the other end of the junction range after the
+comma):
+
+| corner | model's code | slice's code | SE error at the slice's code (%) | code difference |
+|---|---|---|---|---|
+| tt | 4, 4 | 4, 4 | 0.41, 0.63 | 0 |
+| ss_cold | 3, 3 | 3, 3 | 0.65, 0.14 | 0 |
+| ff_hot | 4, 4 | 4, 4 | 0.56, 0.70 | 0 |
+| sf_cold | 4, 5 | 5, 5 | 0.04, 1.12 | -1 |
+| fs_hot | 4, 3 | 4, 3 | 0.27, 0.57 | 0 |
+
+The line was monotonic at every corner. The miss at sf_cold comes from the line's equation, not
+from the replica (doc/notes/model-line-sf-cold.md). On the schematic column pair the replica
+bitline has no wire load, so the replica is fast and the codes are high (14 at tt and ss_cold for
+the model and the slice alike).
 
 The race in a fire cycle drives the firing net from its FIRE source through the same driver copy
 and 10 fF of wire as the slice and the macro.
