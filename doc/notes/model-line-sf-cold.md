@@ -21,6 +21,10 @@ and its line 6.9 to 7.9 ps early, so the line's equation through codes 0 and 15 
 the error (its largest error against the line alone over the 16 codes is 0.83% there). The bench
 flags the decision as a tie, with SE less TRIP of -0.24 ps against a model error of 11.4 ps.
 
-Open: the row model_code fails at sf_cold by one code. A line term taken from the race at more
-codes than 0 and 15, or the line alone's curve scaled onto the race's end codes, would remove the
-7.9 ps. The race above took 1.5 CPU minutes for its three codes.
+Open: the row model_code fails at sf_cold by one code. The line alone departs from its own
+equation through codes 0 and 15 by 7.5 ps at code 6 at sf_cold. Added to the model's line at each
+code, that departure would give code 5 at sf_cold and leave the codes at the other four corners as
+they are (worked from the printed line delays and margins of these runs, not simulated). The line
+deck runs at the corner's temperature alone, so the other end of the junction range and the
+thermal bench would need a line deck of their own. The race above took 1.5 CPU minutes for its
+three codes.
