@@ -564,3 +564,41 @@ def test_tie_inside_the_model_error():
     values = dict(model_bench.point_figures(timing, exact, 1.2 * half_step / line(6), 5, line(5), "")[0])
     assert values["tie"] == 1
     assert values["model_error_ps"] == pytest.approx(1.2 * half_step / PS)
+
+
+def test_line_shape_of_an_exact_line_is_flat():
+    delays = [50 * PS + 400 * PS * 10 / (10 + code) for code in range(model.CODES)]
+    assert model.line_shape(delays) == pytest.approx([0.0] * model.CODES, abs=1e-12)
+
+
+@pytest.mark.parametrize("code, bump", [(6, 1.02), (11, 0.97)])
+def test_line_shape_carries_a_departure_into_the_line(code, bump):
+    delays = [50 * PS + 400 * PS * 10 / (10 + index) for index in range(model.CODES)]
+    delays[code] *= bump
+    shape = model.line_shape(delays)
+    assert shape[code] == pytest.approx(bump - 1, rel=1e-9)
+    assert shape[0] == pytest.approx(0.0, abs=1e-12) and shape[-1] == pytest.approx(0.0, abs=1e-12)
+    timing = model.timing(figures(), shape)
+    assert timing.line(code) == pytest.approx(line(code) * bump, rel=1e-9)
+    assert timing.line(code + 0.5) == pytest.approx(line(code + 0.5) * (1 + (bump - 1) / 2), rel=1e-9)
+    assert timing.line(-1) == pytest.approx(model.timing(figures()).line(-1), rel=1e-12)
+
+
+def test_a_late_line_at_one_code_moves_the_code():
+    # TRIP just after code 6's SE on the plain equation: a line 2% later there makes code 6 late
+    trip = line(6) + 5 * PS
+    block = with_trip(trip)
+    assert model.right_code(model.timing(block)) == 5
+    delays = [line(code) - 100 * PS for code in range(model.CODES)]
+    delays[6] = (line(6) - 100 * PS) * 1.02
+    assert model.right_code(model.timing(block, model.line_shape(delays))) == 6
+
+
+@pytest.mark.parametrize("delays, message", [
+    ([1e-9] * 15, "needs 16 delays"),
+    ([1e-9] * 15 + [2e-9], "not faster at code 15"),
+    ([1e-9] * 15 + [float("nan")], "not finite"),
+])
+def test_bad_line_shapes_fail(delays, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.line_shape(delays)
