@@ -1,6 +1,6 @@
 """Timing model of the replica race, the delay line and the leaking one, with thermal coupling.
 
-Delay line      t_DL(c) = (t_0 + K / (I_base + c I_unit) + t_buf(c)) (1 + s(c))
+Delay line      t_DL(c) = t_0 + K / (I_base + c I_unit) + t_buf(c)
 Replica         t_R(c)  = t_WL(c) + alpha C_RBL (VDD - V_trip) / (d(c) I_cell) + t_inv
 Column          t_col   = t_WL,col + C_RBL (VDD - V_trip) / I_cell
 Leaking one     droop   = 15 I_leak t / C_RBL
@@ -9,9 +9,7 @@ Local rise      dT      = R_th P_stage
 Times are taken from TWL at half VDD, and SE and TRIP where the arbiter's latches see them. The line
 is timed in a fire cycle, as the search races it, and a read adds its own offset to SE. d(c) is the
 firing cells' mean drive over the discharge with TWL as the line at code c leaves it, against their
-fully-on DC current. s(c) is the delay line's own departure from that equation through its end
-codes, measured on the line alone at all 16 codes at the corner's temperature and taken as the same
-share at every temperature.
+fully-on DC current.
 SI units throughout.
 """
 
@@ -128,7 +126,6 @@ class Timing:
     t_inv: float
     cell_volts: tuple
     cell_amps: tuple
-    line_shape: tuple = ()
 
     def ramp(self, code):
         """Ramp time of the delay line, t_0 + K / (I_base + c I_unit)."""
@@ -142,16 +139,9 @@ class Timing:
         """Inverter and SE buffer, linear in the ramp's own time between the two simulated codes."""
         return self.buffer_code0 + self.share(code) * (self.buffer_code15 - self.buffer_code0)
 
-    def shape(self, code):
-        """The line's departure from its equation at a code, linear between whole codes and none
-        outside 0 to 15 or where no shape was measured."""
-        if not self.line_shape or not 0 <= code <= CODES - 1:
-            return 0.0
-        return float(np.interp(code, np.arange(CODES), self.line_shape))
-
     def line(self, code):
         """SE in a fire cycle, as the search times it."""
-        return (self.ramp(code) + self.buffer(code)) * (1 + self.shape(code))
+        return self.ramp(code) + self.buffer(code)
 
     def read_line(self, code):
         """SE in a read, where the columns' sense-enable gates are open and load se differently."""
@@ -211,22 +201,8 @@ class Timing:
         return zero, one
 
 
-def line_shape(delays):
-    """Share by which the line alone departs at each code from t_0 + K / (I_base + c I_unit)
-    through its delays at codes 0 and 15; zero at both end codes."""
-    if len(delays) != CODES:
-        raise ModelError(f"the line's shape needs {CODES} delays, got {len(delays)}")
-    delays = [_finite(f"line delay at code {code}", delay, positive=True) for code, delay in enumerate(delays)]
-    i_base = float(BASE_UNITS)
-    k = (delays[0] - delays[-1]) / (1 / i_base - 1 / (i_base + CODES - 1))
-    t_0 = delays[0] - k / i_base
-    if k <= 0:
-        raise ModelError("the line alone is not faster at code 15 than at code 0")
-    return tuple(delay / (t_0 + k / (i_base + code)) - 1 for code, delay in enumerate(delays))
-
-
-def timing(block, shape=()):
-    """Model terms from one corner's block figures, with the line's measured shape where given."""
+def timing(block):
+    """Model terms from one corner's block figures."""
     i_unit = block.i_unit
     i_base = BASE_UNITS * i_unit
     i_full = i_base + (CODES - 1) * i_unit
@@ -243,7 +219,6 @@ def timing(block, shape=()):
         t_wl=block.t_wl, t_wl15=block.t_wl15, drive0=block.drive0, drive15=block.drive15,
         t_wl_column=block.t_wl_column, alpha=alpha, c_rbl=block.c_rbl, i_cell=block.i_cell,
         i_leak=block.i_leak, t_inv=block.t_inv, cell_volts=block.cell_volts, cell_amps=block.cell_amps,
-        line_shape=tuple(shape),
     )
 
 

@@ -841,16 +841,14 @@ def measure(settings, stdout):
     opposite = opposite_temperature(corner_temp)
     temperatures, blocks, measured, delays = simulate_blocks(settings, folder)
     ordered = [blocks[temperature] for temperature in temperatures]
-    # the line alone, measured at every code, corrects the equation's shape between its end codes
-    shape = model.line_shape(delays)
-    timing = model.timing(blocks[corner_temp], shape)
+    timing = model.timing(blocks[corner_temp])
     monotonic = int(all(later < earlier for earlier, later in zip(delays, delays[1:])))
     line_error = line_interpolation_error(delays)
 
     # the slice searched at the corner's temperature and at the other end of the junction range
     own, own_difference = point_figures(timing, measured[corner_temp], line_error,
                                         *calibrate_slice(settings, folder / "slice", corner_temp), "")
-    other, other_difference = point_figures(model.timing(blocks[opposite], shape), measured[opposite], line_error, *calibrate_slice(
+    other, other_difference = point_figures(model.timing(blocks[opposite]), measured[opposite], line_error, *calibrate_slice(
         settings, folder / f"slice_{tag(opposite)}", opposite), "_opposite")
     worst = own_difference if abs(own_difference) >= abs(other_difference) else other_difference
 
@@ -894,7 +892,7 @@ def measure(settings, stdout):
         out.append((f"model_trip_{code}_ps", timing.replica(code) / PS))
     for temperature in temperatures:
         name = tag(temperature)
-        at = model.timing(blocks[temperature], shape)
+        at = model.timing(blocks[temperature])
         out.append((f"model_right_{name}", model.right_code(at)))
         out.append((f"crossing_{name}", model.crossing_code(at)))
         out.append((f"v_trip_mv_{name}", at.v_trip * 1e3))
