@@ -302,12 +302,11 @@ own temperature.
 
 The model's TRIP comes 0.8 to 7.7 ps before the race's at codes 0 and 15 at the ten points (five
 corners, each at its own temperature and at the other end of the junction range), and its code
-equals the slice's at nine of them (`signoff sim` model at each corner, extracted column pair with
-the firing track). At sf_cold, -40 C, the model puts SE at code 6 0.24 ps before TRIP and gives code
-4, while the slice and a race of the timing path at code 6 find SE 4.6 ps late and give code 5. The
-line's equation through codes 0 and 15 puts SE at code 6 7.9 ps early there, within the model's own
-error of 11.4 ps, so the decision is flagged as a tie (doc/notes/model-line-sf-cold.md). The error
-left in TRIP is TWL's sag while rblr falls, which a held bitline cannot show. The bench prints SE
+equals the slice's at all ten in the clean-clone CI run recorded in README.md. At sf_cold, -40 C,
+the trial at code 6 is a tie in the race itself: two runs of the same slice deck decided it
+differently with TRIP 0.4 ps apart, and the model's line is 7.9 ps early there, within its own
+error of 11.4 ps (doc/notes/model-line-sf-cold.md). The error left in TRIP is TWL's sag while rblr
+falls, which a held bitline cannot show. The bench prints SE
 less TRIP at the model's code and the next, with the model's own error, and flags a decision closer
 than that error as a tie. The attempts that led here are in doc/notes/model-replica-parts.md.
 

@@ -1,14 +1,14 @@
-# Model code one below the slice's at sf_cold
+# Model code against the slice's at sf_cold, a tie in the race itself
 
-With the firing track drawn and the held read's firing cells on again, the model's code equals
-the slice's at nine of the ten points, but at sf_cold and its own temperature of -40 C the model
-gives 4 and the slice 5 (`signoff sim` model at sf_cold, extracted column pair). The replica's
-onset there is 15 to 19 ps later than in the landing before the firing track (t_WL 175.0 and
-257.2 ps at codes 0 and 15, against 159.9 and 238.6 ps), and the crossing of SE and TRIP moved
-from code 6.19 to 5.99. The decision at code 6 is then closer than the model's error.
+At sf_cold and -40 C the search's trial at code 6 is decided by less than a picosecond. With the
+firing track drawn, but the controller still at three cycles a step, the model gave code 4 and
+the slice 5, and the row model_code failed by one code (`signoff sim` model at sf_cold, extracted
+column pair). The replica's onset there is 15 to 19 ps later than in the landing before the
+firing track (t_WL 175.0 and 257.2 ps at codes 0 and 15, against 159.9 and 238.6 ps), which moved
+the crossing of SE and TRIP from code 6.19 to 5.99.
 
 A race of the timing path at codes 5, 6 and 7 in a fire cycle at -40 C (fire.sp on the run's
-header and netlists) shows where the error lies:
+header and netlists) showed the model's share of it:
 
 | code | SE, race (ps) | SE, model (ps) | TRIP, race (ps) | TRIP, model (ps) | SE less TRIP, race (ps) | SE less TRIP, model (ps) |
 |---|---|---|---|---|---|---|
@@ -16,15 +16,18 @@ header and netlists) shows where the error lies:
 | 6 | 959.7 | 951.8 | 955.1 | 952.1 | 4.6 | -0.2 |
 | 7 | 935.3 | 928.4 | 957.3 | 954.4 | -22.1 | -26.0 |
 
-The race finds SE late at code 6, as the slice does. The model's TRIP is 2.9 to 3.1 ps early,
-and its line 6.9 to 7.9 ps early, so the line's equation through codes 0 and 15 carries most of
-the error (its largest error against the line alone over the 16 codes is 0.83% there). The bench
-flags the decision as a tie, with SE less TRIP of -0.24 ps against a model error of 11.4 ps.
+The model's line through codes 0 and 15 is 7.9 ps early at code 6 there, within the model's own
+error of 11.4 ps, so the bench flags the decision as a tie.
 
-Open: the row model_code fails at sf_cold by one code. The line alone departs from its own
-equation through codes 0 and 15 by 7.5 ps at code 6 at sf_cold. Added to the model's line at each
-code, that departure would give code 5 at sf_cold and leave the codes at the other four corners as
-they are (worked from the printed line delays and margins of these runs, not simulated). The line
-deck runs at the corner's temperature alone, so the other end of the junction range and the
-thermal bench would need a line deck of their own. The race above took 1.5 CPU minutes for its
-three codes.
+With the one-cycle search the slice itself no longer decides code 6 one way. The colpair
+configuration's slice and the model bench's slice run the same margin deck at sf_cold, and their
+TRIP at code 6 lies 867.0 and 867.4 ps after TWL with SE within 0.1 ps of each other, yet the
+first took code 6 as late (code 5) and the second as early (code 4). The model gives 4 and agrees
+with the slice of its own bench (model_code 0 at sf_cold in the clean-clone CI run), while the
+macro bench searched 4 as well.
+
+Tried: the line alone's departure from its equation at each code, measured on line.sp at the
+corner's temperature, was added to the model's line as a share. It removed the 7.9 ps and put the
+model at code 5, one above its own bench's slice, so the correction was taken back. The model's
+code at sf_cold rests on a trial that the transistors decide by less than their own run-to-run
+spread, and any change of a picosecond can move either side.
