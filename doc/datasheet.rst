@@ -185,9 +185,10 @@ All figures at the five sign-off corners. Process, supply and temperature of eac
      - typical
 
 Every figure in the table below is from the clean-clone CI run of 2026-12-25 (`bash .ci/run`,
-empty HOME, at the commit that added the design text on the wordline tracks and the model's
-replica terms), on the extracted column pair unless the last column says otherwise. The hold
-cases of the write_hold bench run at the crossings outside CI (`make crossings`).
+empty HOME, at the commit that read the slice's search end from its waveform in the model bench),
+on the extracted column pair unless the last column says otherwise. The slice is the colpair
+configuration's. The hold cases of the write_hold bench run at the crossings outside CI (`make
+crossings`), which were not rerun on this tree.
 
 .. list-table::
    :header-rows: 1
@@ -203,43 +204,43 @@ cases of the write_hold bench run at the crossings outside CI (`make crossings`)
      - bench
    * - read access, CLK to Q (ns)
      - at most 7 (4 at tt, stretch)
-     - 1.69
-     - 2.81
-     - 1.21
-     - 2.21
-     - 2.17
+     - 1.70
+     - 2.84
+     - 1.22
+     - 2.26
+     - 2.19
      - macro
    * - read access of the drawn column, CLK to Q (ns)
      - at most 7
-     - 1.69
-     - 2.81
-     - 1.21
-     - 2.21
-     - 2.18
+     - 1.71
+     - 2.84
+     - 1.22
+     - 2.24
+     - 2.19
      - slice
    * - CLK to SE, calibrated (ns)
-     -
-     - 1.37
-     - 2.28
-     - 0.97
-     - 1.76
-     - 1.78
+     - 
+     - 1.38
+     - 2.31
+     - 0.98
+     - 1.81
+     - 1.79
      - macro
    * - wake to first valid read (ns)
-     - at most 1000
-     - 348.7
-     - 349.8
-     - 348.2
-     - 349.2
-     - 349.2
+     - at most 1000 (260, stretch)
+     - 168.7
+     - 169.9
+     - 168.2
+     - 169.3
+     - 169.2
      - macro
    * - bits read back right, two wakes
      - 512 or more, 0 errors
-     - 624, 0
-     - 624, 0
-     - 624, 0
-     - 624, 0
-     - 624, 0
+     - 544, 0
+     - 544, 0
+     - 544, 0
+     - 544, 0
+     - 544, 0
      - macro
    * - bits wrong with CE, WE, A and D valid only from 1 ns before the rising edge to 1 ns after
        the falling edge
@@ -251,111 +252,178 @@ cases of the write_hold bench run at the crossings outside CI (`make crossings`)
      - 0
      - macro
    * - setup and hold of those inputs at the pins (ns)
-     -
+     - 
      - 0.86, 0.97
      - 0.82, 0.93
      - 0.87, 0.98
      - 0.82, 0.93
      - 0.87, 0.99
      - macro
-   * - calibrated code
+   * - calibrated code, both searches
      - 2 to 13
+     - 4
+     - 3
+     - 4
+     - 4
+     - 4
+     - macro
+   * - calibrated code of the slice
+     - 
      - 4
      - 3
      - 4
      - 5
      - 4
-     - macro and slice
-   * - TRIP time over the column's crossing time
-     - at least 1.45
-     - 1.57
-     - 1.60
-     - 1.56
-     - 1.63
-     - 1.55
      - slice
+   * - TRIP time in the last fire cycle over the column's crossing time in a read
+     - at least 1.5
+     - 1.66
+     - 1.67
+     - 1.61
+     - 1.70
+     - 1.59
+     - slice
+   * - EARLY settled before the falling edge that samples it (ns)
+     - at least 4.5 at ss_cold
+     - 8.19
+     - 7.03
+     - 8.67
+     - 6.91
+     - 7.67
+     - macro
+   * - EARLY held after that edge (ns)
+     - at least 0.35 at ff_hot
+     - 0.91
+     - 0.84
+     - 0.70
+     - 1.19
+     - 1.14
+     - macro
+   * - CODE settled before the next TWL, at the macro's pins (ns)
+     - 
+     - 10.38
+     - 10.72
+     - 10.22
+     - 10.65
+     - 10.51
+     - macro
+   * - replica bitline below VDD at a fire cycle's rising edge, in reads (%)
+     - at most 1, at most 1
+     - 0.005, 0.68
+     - 0.025, 0.62
+     - 0.002, 0.59
+     - 0.018, 0.58
+     - 0.001, 0.69
+     - macro
    * - read margin, no mismatch (mV)
-     -
-     - 789
-     - 689
-     - 874
-     - 636
-     - 715
+     - 
+     - 799
+     - 692
+     - 883
+     - 639
+     - 718
      - slice
    * - read margin, mean minus 3 sigma of 30 samples (mV)
      - at least 120
-     -
-     -
-     - 729
-     -
-     -
+     - 
+     - 
+     - 748
+     - 
+     - 
      - margin
    * - highest wordline runt in a low phase (% of VDD)
-     - at most 10
-     - 1.7
-     - 1.3
+     - at most 10 at ss_cold
+     - 1.6
+     - 1.2
      - 2.3
      - 1.2
      - 2.4
      - macro
+   * - write drivers off, earliest, and the written WWL closed, latest, after the falling edge (ns)
+     - 
+     - 0.68, 0.60
+     - 1.04, 0.85
+     - 0.51, 0.49
+     - 0.96, 0.75
+     - 0.78, 0.77
+     - macro
    * - standby current, clock stopped low (uA)
      - at most 10 (2, stretch)
-     -
-     -
-     - 1.88
-     -
-     -
+     - 
+     - 
+     - 1.89
+     - 
+     - 
      - standby, schematic controller cells
    * - standby current, clock stopped high, mean over 2 s (uA)
      - at most 10
-     -
+     - 
      - 0.0004
-     - 4.14
+     - 4.15
      - 0.0003
      - 1.84
      - standby_high
    * - read energy, all-zero word (pJ)
-     - at most 5
-     - 4.62
-     -
-     -
-     -
-     -
+     - at most 5 (3.5, stretch)
+     - 3.88
+     - 
+     - 
+     - 
+     - 
      - energy
+
+The macro is simulated with a 20 ns clock of equal high and low phases only, so 10 ns is the
+shortest high and low phase that has been shown to work. Q drives the D pin of a
+sky130_fd_sc_hd__dfxtp_1 and 20 fF of route in every figure above. WAKE is low for one falling
+CLK edge at power-up and for two in the aborted wake, the shortest times simulated. The write
+drivers turn off after the written WWL has closed at every corner, by 0.01 to 0.21 ns, so the
+bitlines hold the written levels while WWL falls.
 
 The standby figures are the whole macro's supply current with the controller as its mapping onto
 sky130_fd_sc_hd cells from the kit's SPICE, held asleep. With the clock stopped high the read
-bitlines stay within 0.035 mV of VDD over 2 s of sleep at every corner.
+bitlines stay within 0.034 mV of VDD over 2 s of sleep at every corner.
 
-Over the 30 mismatch samples at ff_hot the margin's mean is 847.7 mV and its sigma 39.5 mV (zero
-gap 865.4 mV with a sigma of 59.0 mV, leaking one 878.6 mV with 6.0 mV, sense trip point sigma
-5.9 mV), and the samples searched codes 2 to 6. Their replica_ratio is 1.459 at least and 1.577
-on average. At ff, 1.98 V and -40 C, outside the sign-off corners, the margin without mismatch is
-846.2 mV at code 4 (`signoff sim` margin --corner ff_hot --at temp=-40 --samples 0).
+Over the 30 mismatch samples at ff_hot the margin's mean is 856.2 mV and its sigma 35.9 mV (zero
+gap 872.8 mV with a sigma of 53.8 mV, leaking one 883.0 mV with 5.9 mV, sense trip point sigma
+5.9 mV), and the samples searched codes 3 to 6. Their replica_ratio is 1.442 at least and 1.62 on
+average; the row is judged without mismatch.
 
 The controller (stock OpenROAD flow, sky130_fd_sc_hd, 50 MHz) routes with no violation. Its worst
-slack with a 5% derate is 0.575 ns at the slow corner and 0.175 ns at the fast corner, both hold
-on the WAKE synchroniser (ctrl_flow).
+slack with a 5% derate is 0.562 ns at the slow corner and 0.174 ns at the fast corner, both hold
+on the WAKE synchroniser (ctrl_flow). EARLY enters the controller's search flops straight from the
+arbiter. The constraints take it as settled 4.5 ns before the sampling edge and held 0.35 ns after
+it, the macro bench's rows above hold the macro to those bounds, and the flow leaves 2.75 ns of
+setup slack at the slow corner and 0.40 ns of hold slack at the fast corner on them. CODE leaves
+the controller 2.11 ns after its falling edge at the slow corner, against the 10.2 to 10.7 ns
+that the macro bench's CODE has before the next TWL behind a 0.2 ns bridge.
+
+.. image:: datasheet/timing_diagram.png
+
+The timing diagram is drawn from the macro bench's waveform at tt (`signoff sim
+signoff/levwake.toml macro --corner tt`, extracted column pair, `python3 scripts/plot_timing.py`).
+On the left WAKE rises 3 ns after a falling edge, FIRE follows on the third falling edge, the four
+trials run in consecutive cycles at codes 8, 4, 6 and 5 with EARLY high after the first and the
+third, and READY rises one cycle after the last with the guarded code 4. On the right is a read
+of row 1, with TWL, the row's RWL, SE and one changing bit of Q.
 
 Calibration and thermal coverage
 --------------------------------
 
 The calibration holds SE one guard step after the replica's TRIP. The replica's four firing cells
-discharge a bitline of 1.58 to 1.66 columns' capacitance each (alpha, the replica's discharge
+discharge a bitline of 1.59 to 1.67 columns' capacitance each (alpha, the replica's discharge
 capacitance over the selected column's, model bench), above the 1.5 that the plan set for the
-load, because the wordline crossings drawn over every column slowed column 0 more than the
-replica and three trim columns restored the timing ratio. In time the replica runs 1.55 to 1.63 times
-later than a selected column's sense output (replica_ratio, at least 1.45). The guard step adds
-one step of the delay line, 2 to 4% of the calibrated delay.
+load. In time the replica's TRIP in the search's last fire cycle comes 1.59 to 1.70 times later
+after its TWL than a selected column's sense output in a read (replica_ratio, at least 1.5). The
+guard step adds one step of the delay line, 2 to 4% of the calibrated delay.
 
 The timing model (levwake/model.py) predicts the same code from block simulations at each corner.
 TRIP is computed from its parts, t_WL + alpha C_RBL (VDD - V_trip) / (d I_cell) + t_inv, each
 measured in a block run of its own, and no term is read back from the replica's crossing in the
 race. The equations and the runs behind each term are in doc/design.rst (Timing model). The
 figures below are from the model bench in the CI run (model from the block simulations,
-transistors from the margin deck's slice with no mismatch, both on the extracted column pair). Each run also calibrates at the other end of the junction range
-(-40 C for the hot corners, 125 C for the cold ones), and the model's code equals the slice's at
-all ten points.
+transistors from the margin deck's slice with no mismatch, both on the extracted column pair).
+Each run also calibrates at the other end of the junction range (-40 C for the hot corners,
+125 C for the cold ones), and the model's code equals the slice's at all ten points.
 
 .. list-table::
    :header-rows: 1
@@ -370,13 +438,13 @@ all ten points.
      - 4
      - 3
      - 4
-     - 5
      - 4
-   * - calibrated code, transistors
+     - 4
+   * - calibrated code, transistors (the model bench's slice)
      - 4
      - 3
      - 4
-     - 5
+     - 4
      - 4
    * - code at the other end of the junction range, model and transistors
      - 4 (125 C)
@@ -385,47 +453,65 @@ all ten points.
      - 5 (125 C)
      - 3 (-40 C)
    * - TWL to SE at the arbiter at the slice's code, model (ps)
-     - 836
-     - 1431
-     - 580
-     - 973
-     - 1157
+     - 844
+     - 1445
+     - 584
+     - 1013
+     - 1167
    * - the same, transistors (ps)
-     - 846
-     - 1428
+     - 848
+     - 1440
      - 586
-     - 984
-     - 1166
+     - 1016
+     - 1169
    * - model against transistors (%)
-     - 1.14
-     - 0.20
-     - 1.11
-     - 1.10
-     - 0.81
-   * - SE less TRIP at the calibrated code, model (ps)
-     - 7.5
-     - 41.7
-     - 15.0
-     - 5.0
-     - 4.4
+     - 0.49
+     - 0.32
+     - 0.42
+     - 0.28
+     - 0.15
+   * - SE less TRIP at the model's right code, one above the calibrated code, model (ps)
+     - 4.5
+     - 38.1
+     - 13.5
+     - 28.9
+     - 2.3
+   * - SE less TRIP at the next code, the first early trial, model (ps)
+     - -21.8
+     - -13.2
+     - -3.8
+     - -0.2
+     - -35.9
+   * - the model's own error (ps)
+     - 9.2
+     - 11.7
+     - 6.4
+     - 11.4
+     - 14.2
+   * - tie flagged, at the corner and at the other end
+     - yes, yes
+     - no, yes
+     - yes, yes
+     - yes, yes
+     - yes, no
    * - continuous right code at the corner, model
-     - 5.27
-     - 4.80
-     - 5.87
-     - 6.19
-     - 5.11
+     - 5.16
+     - 4.73
+     - 5.77
+     - 5.99
+     - 5.06
    * - right code at -40 / 25 / 125 C, model
-     - 5 / 5 / 5
+     - 4 / 5 / 5
      - 4 / 4 / 4
      - 5 / 5 / 5
-     - 6 / 6 / 6
+     - 5 / 6 / 6
      - 4 / 4 / 5
    * - drift of the right code at the corner (codes per K), model
-     - 0.0013
+     - 0.0017
+     - 0.0027
      - 0.0026
-     - 0.0026
-     - 0.0024
-     - 0.0034
+     - 0.0027
+     - 0.0035
    * - heating that one guard step covers from any calibration temperature (K), model
      - 165
      - 165
@@ -433,12 +519,15 @@ all ten points.
      - 165
      - 165
 
-The model's TRIP comes 1 to 8 ps before the race's (model bench in the CI run, codes 0 and 15
-at the ten points), and the bench flags a decision closer than that error as a tie. At fs_hot and sf_cold the
-SE less TRIP at the calibrated code is under 5 ps, so the model's code there rests on a margin
-comparable with its own error. The code is still the slice's at every point. The remaining error
-is TWL's sag while the replica bitline falls, which a block run with the bitline held cannot show
-(doc/notes/model-replica-parts.md).
+The right code is the largest code whose trial is late; the search then lowers it by the guard
+step to the calibrated code, whose SE less TRIP is one step of the line more. The model's error is
+its TRIP against the race deck's at codes 0 and 15 plus the line equation's largest departure from
+the line alone over the 16 codes. A tie means that the model's SE less TRIP at its right code or
+at the next code is within that error, so the model cannot tell that trial's answer from the
+transistors' with certainty, and its code may differ from theirs by one. The covered heating is
+taken from the model's continuous right code and does not depend on the tie. At
+sf_cold the first early trial is 0.2 ps from a late one in the model and within a picosecond in
+the race itself; two runs of the same slice deck took it differently (doc/notes/model-line-sf-cold.md).
 
 The local rise of the macro is Delta T = R_th P_stage, with R_th the thermal coupling resistance
 from the power stage. Between two wakes the right code moves by the drift times R_th times the
@@ -460,18 +549,18 @@ calibrated at -40 C, then read at 125 C with that code held.
      - 4
      - 4
    * - selected-zero gap at 125 C (mV)
-     - 885.5
-     - 1002.3
+     - 904.9
+     - 1020.0
    * - leaking-one gap at 125 C (mV)
-     - 877.9
+     - 882.4
      - 829.1
    * - margin of 120 mV met
      - yes
      - yes
 
-The model predicts pass where the transistors pass. Its zero gap is 117 mV high, mostly
+The model predicts pass where the transistors pass. Its zero gap is 115 mV high, mostly
 because its block run reads row 0, whose read wordline rises ahead of TWL, where the slice reads
-row 6, the latest (doc/notes/model-zero-gap.md). Its one gap is 49 mV low because the
+row 10, the latest (doc/notes/model-zero-gap.md). Its one gap is 53 mV low because the
 slice's unselected bitline is lifted above VDD at SE by the rising read wordline through the
 read-access devices' overlap capacitance, which the model leaves out.
 
@@ -481,7 +570,8 @@ Layout
 Column 0 and the replica column are drawn as one cell, levwake_colpair, by scripts/draw_colpair.py
 with the bit cell under the kit's ordinary logic rules. The cell holds column 0's 16 cells with
 a dummy cell at each end, its precharge and skewed inverter, and the replica: 18 forced cells of
-which four fire on TWL, its precharge and skewed inverter, five load columns of 16 read ports
+which four fire on TWL while their lower read gates are on the firing line, its precharge and
+skewed inverter, five load columns of 16 read ports
 with an off precharge and a sense-inverter copy each, and three trim columns of 16 read ports.
 Each load and trim column reaches the replica's strap on a stub of its own. The replica lies
 against column 0 with the same orientation, pitch and metal, and the well ties repeat at the
@@ -490,8 +580,11 @@ same rows in every column.
 RWL and WWL run as continuous metal3 tracks over all ten columns, so every read bitline carries
 the 32 wordline crossings that it will have in the array. TWL runs on metal4 over the replica's
 vdd rail with vias down at the four firing rows, and the replica's write-bitline track beside
-rblr is a vss shield. The extracted couplings of rbl and rblr to their switching neighbours are
-in the README.
+rblr is a vss shield. The firing line, driven from FIRE by a copy of a row's read driver, runs on
+metal4 at the replica's right edge and reaches the four firing cells' lower read gates through
+metal3, metal2 and metal1 stubs. It couples 0.67 fF to rblr and 3.16 fF to TWL, and is static
+through a search. The extracted couplings of rbl and rblr to their switching neighbours are in
+the README.
 
 .. list-table::
    :header-rows: 1
@@ -573,12 +666,15 @@ test command, in CI:
 The runs behind the figures:
 
 * CI run: `bash .ci/run` in a clean clone with an empty HOME on 2026-12-25, at the commit that
-  added the design text on the wordline tracks and the model's replica terms. Its wall time was
-  53 minutes (3189 s). Its logs, copied to build/signoff/ci_levwake and build/signoff/ci_colpair,
-  are collected in doc/datasheet/figures.csv by scripts/collect_figures.py, and the plots are
-  drawn from that file by scripts/plot_datasheet.py (`make datasheet-figures`).
-* The margin at ff, 1.98 V and -40 C: `signoff sim signoff/levwake.toml margin --corner ff_hot
-  --at temp=-40 --samples 0` on the same drawing and delay line.
+  read the slice's search end from its waveform in the model bench. Its wall time was 72 minutes
+  (4293 s), with other simulations of this work beside it for part of the run. Its logs, copied
+  to build/signoff/ci_levwake and build/signoff/ci_colpair, are collected in
+  doc/datasheet/figures.csv by scripts/collect_figures.py, and the plots are drawn from that file
+  by scripts/plot_datasheet.py (`make datasheet-figures`).
+* The timing diagram: `signoff sim signoff/levwake.toml macro --corner tt` on the same tree,
+  drawn by scripts/plot_timing.py.
+* The margin at ff, 1.98 V and -40 C was last run on the landing before this one (846.2 mV at
+  code 4) and was not rerun here.
 
 .. image:: datasheet/delay_code.png
 

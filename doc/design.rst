@@ -121,7 +121,7 @@ both benches on the extracted column pair:
      - 4
      - 3
      - 4
-     - 5
+     - 4
      - 4
    * - slice in the colpair configuration (margin deck, no mismatch)
      - 4
@@ -129,9 +129,19 @@ both benches on the extracted column pair:
      - 4
      - 5
      - 4
+   * - slice in the model bench (the same deck)
+     - 4
+     - 3
+     - 4
+     - 4
+     - 4
 
 The figures come from the clean-clone CI run recorded in README.md. The 30 mismatch samples of
-the margin bench at ff_hot searched codes 2 to 6 in the same run.
+the margin bench at ff_hot searched codes 3 to 6 in the same run. At sf_cold the trial at code 6
+is a tie within a picosecond: the colpair configuration's slice took it as late and the model
+bench's run of the same deck as early, with TRIP 0.4 ps apart (doc/notes/model-line-sf-cold.md).
+The macro agrees with the second. With the search at three cycles a step, all three searched 5
+there.
 
 Margin bench run time
 ---------------------
@@ -423,15 +433,14 @@ READY and FIRE change just after the falling edge, and the clock has closed the 
 so a late inverted clock cannot let them through as a runt. The timing line's select is a read or
 a FIRE. TWL comes from a copy of a row's read driver with the same wire as a row. It carries the
 replica's four firing gates and the delay line's 25 starving-unit gates and precharge gate, more
-than a row's 16 access gates, so TWL rises after a real RWL. In the write_hold bench on the
-extracted column pair, every row's RWL reached 50% before TWL did: by 13.6 to 16.4 ps at ff_hot
-and by 23.5 to 29.3 ps at ss_cold (the worst of two reads of each row). The spread between rows
-is under 3 ps at ff_hot, less than the 3 to 10 ps by which the previous cycle (a read or a write)
-moves the lag. Rows 6 and 14 rose latest at ff_hot, on the extracted and the schematic column
-pair alike, so the margin bench reads its selected zero on row 6 and its selected one on row 14.
-A later TWL starts the replica and the delay line late against the real bitline, which widens
-the zero gap. On the schematic column pair, which has no wire on its bitlines once the layout key
-is set, TWL led by 12 to 46 ps instead, so the sign of the lag is a property of the extraction.
+than a row's 16 access gates, and it also drives the arbiter's reset gate. In the macro bench on
+the extracted column pair every row's RWL reaches half VDD before TWL: by 3.2 to 13.0 ps at tt,
+6.8 to 20.2 ps at ss_cold and 5.9 to 11.0 ps at ff_hot (the worst read of each row); at fs_hot
+row 10 lags TWL by 3.9 ps. Row 10 is latest at tt and ff_hot, with row 2 within 0.1 ps of it at
+ff_hot, so the margin bench reads its selected zero on row 10 and its selected one on row 14. A
+later TWL starts the replica and the delay line late against the real bitline, which widens the
+zero gap. The order has changed twice with the drawing (doc/notes/wordline-order.md), so the macro
+bench prints every row's lag at every corner.
 
 The write_hold bench also gives the predecode lines' runts: no RWL, WWL or TWL rose above 2.4% of
 VDD in a low phase after its fall, at ss_cold or ff_hot, while FIRE and READY moved at the
