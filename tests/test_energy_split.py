@@ -105,28 +105,16 @@ def test_project_netlist(tmp_path):
     assert groups == {f"vdd_{group}" for group in gen.GROUP_ORDER}
 
 
-def test_unknown_instance(tmp_path):
-    macro = MACRO.replace("xarb se trip", "xspare a y vdd vss levwake_spare\nxarb se trip")
-    with pytest.raises(gen.SplitError, match="instance xspare of levwake_spare"):
-        gen.split_macro(library(tmp_path, macro))
-
-
-def test_other_element(tmp_path):
-    macro = MACRO.replace("cwr0 rwl0 vss 12f", "rwr0 rwl0 vss 100")
-    with pytest.raises(gen.SplitError, match="rwr0 is neither"):
-        gen.split_macro(library(tmp_path, macro))
-
-
-def test_supply_pin_not_on_vdd(tmp_path):
-    macro = MACRO.replace("xdl twl se vdd vss", "xdl twl se vdd_gated vss")
-    with pytest.raises(gen.SplitError, match="xdl has vdd_gated on its vdd pin"):
-        gen.split_macro(library(tmp_path, macro))
-
-
-def test_empty_group(tmp_path):
-    macro = MACRO.replace("xdl twl se vdd vss levwake_delay_line\n", "")
-    with pytest.raises(gen.SplitError, match="no block in the supply group delay_line"):
-        gen.split_macro(library(tmp_path, macro))
+@pytest.mark.parametrize("old, new, message", [
+    ("xarb se trip", "xspare a y vdd vss levwake_spare\nxarb se trip", "instance xspare of levwake_spare"),
+    ("cwr0 rwl0 vss 12f", "rwr0 rwl0 vss 100", "rwr0 is neither"),
+    ("xdl twl se vdd vss", "xdl twl se vdd_gated vss", "xdl has vdd_gated on its vdd pin"),
+    ("xdl twl se vdd vss levwake_delay_line\n", "", "no block in the supply group delay_line"),
+])
+def test_macro_that_cannot_be_split(tmp_path, old, new, message):
+    assert old in MACRO
+    with pytest.raises(gen.SplitError, match=message):
+        gen.split_macro(library(tmp_path, MACRO.replace(old, new)))
 
 
 def test_missing_files(tmp_path):

@@ -322,18 +322,14 @@ def test_replica_ratio_ignores_trip_in_the_read(tmp_path):
     assert figures["replica_ratio"][0] == pytest.approx(2.3 / 1.7, rel=1e-3), stderr
 
 
-def test_fire_rising_after_twl_is_no_fire_cycle(tmp_path):
-    # every FIRE pulse rises 0.3 ns after its cycle's TWL, so no TWL rise comes while FIRE is high
-    write_wave(tmp_path, fire_form="pulse", fire_span=(TWL_NS + 0.3, 13.0), trip_ns=2.0, column_ns=1.0)
-    write_trip(tmp_path)
-    status, figures, stderr = run(tmp_path)
-    assert status == 1
-    assert "replica_ratio" not in figures
-    assert "no fire cycle before READY rose" in stderr
-
-
-def test_no_fire_cycle_before_ready(tmp_path):
-    write_wave(tmp_path, ready_ns=FIRES[0] - 9.5)
+# every FIRE pulse rising 0.3 ns after its cycle's TWL, so that no TWL rise comes while FIRE is
+# high, and READY rising before the first fire cycle
+@pytest.mark.parametrize("changes", [
+    dict(fire_form="pulse", fire_span=(TWL_NS + 0.3, 13.0), trip_ns=2.0, column_ns=1.0),
+    dict(ready_ns=FIRES[0] - 9.5),
+])
+def test_no_fire_cycle_before_ready(tmp_path, changes):
+    write_wave(tmp_path, **changes)
     write_trip(tmp_path)
     status, figures, stderr = run(tmp_path)
     assert status == 1
