@@ -536,89 +536,57 @@ The five macro runs start first and the shorter benches fill the cores as they e
 whole-macro run waits for another: the write and hold cases are part of the macro bench's
 schedule, and standby_high runs at the four corners its reasons name.
 
+The CPU minutes of each bench in the second clean-clone run of this landing (README.md), read
+from the CPU time of each of its simulator processes by sampling them every 15 s, so each figure
+may be short by up to a quarter of a minute a process:
+
 .. list-table::
    :header-rows: 1
-   :widths: 18 22 16 14 14 16
+   :widths: 22 34 14 14
 
    * - bench
      - runs in CI
      - CPU a run (min)
-     - peak memory (GB)
      - CPU in CI (min)
-     - source
    * - macro
      - five corners
-     - 18.6 to 22.8
-     - 3.1
-     - about 100
-     - tt, ss_cold, ff_hot
+     - 21.6
+     - 108.2
+   * - model and thermal
+     - model at five corners, each with two slice calibrations, thermal at ff_hot, and the
+       starving-bank fault (the model at tt)
+     - about 11
+     - 75.0
    * - margin
-     - ff_hot, 30 samples and the plain run
-     - 1.1 to 1.5
-     - 1.4
-     - 40.5
-     - ff_hot, -j 2
-   * - model
-     - five corners, each at two temperatures
-     - 7.4 to 8.1
-     - 2.5
-     - 38
-     - every corner
-   * - thermal
-     - ff_hot
-     - 7.3
-     - 2.5
-     - 7.3
-     - ff_hot
+     - ff_hot, 30 samples
+     - 0.9
+     - 26.8
    * - standby_high
      - ss_cold, sf_cold, fs_hot, ff_hot
-     - 1.1 to 3.4
-     - 3.7
-     - 8.9
-     - every corner
-   * - standby
-     - ff_hot
-     - 3.4
-     - 3.7
-     - 3.4
-     - ff_hot
-   * - energy
-     - tt
-     - 8.6
-     - 3.1
-     - 8.6
-     - tt
-   * - controller checks
-     - bench, reset test, flow
-     - 1.3 (flow)
-     - 0.6
-     - 1.3
-     - one run
+     - 8.7 on average
+     - 34.8
+   * - energy, standby
+     - tt, ff_hot
+     - 6.4, 2.7
+     - 9.1
    * - signoff/colpair.toml
-     - DRC, LVS, extraction, slice at five corners, four faults
-     - 16.5 whole
-     - 1.4
-     - 16.5
-     - one run, -j 2
-   * - faults of signoff/levwake.toml
-     - starving bank (model at tt), guard step skipped (controller bench)
-     - 5.8 and under 0.1
-     - 2.5
-     - 5.9
-     - one run each
-   * - build and tests
+     - DRC, LVS, extraction, slice at five corners, four faults (two rerun the slice at five
+       corners)
+     - 0.9 a slice
+     - 12.9
+   * - controller checks, build and tests
+     - bench, reset test, flow, cosimulation library, mapping, 367 tests
      -
-     - 0.7
-     - 0.3
-     - 0.7
-     - one run
+     - about 2
 
-The figures are `/usr/bin/time -v` totals of `signoff sim` or `signoff run` at the corners named
-under source, each with other simulations beside it. They add up to about 231 CPU minutes, over
-the plan's aim of about 220 by the model bench, whose replica terms added the held read, the
-discharge deck and the gate sweep of the cell (3 to 3.5 CPU minutes a corner before, 7.4 to 8.1
-now). The clean-clone CI run recorded in README.md took 53 minutes of wall time on this machine
-and 242 CPU minutes, user and system time of all its processes; a second one on the final tree
-took 60 minutes and 257 CPU minutes. On a machine of 2 cores that is about two hours, at CI's
-limit there. The model bench's added decks are the first
-place to cut to bring it under the aim.
+The search at one cycle a step took the idle cycles out of the macro, margin and energy
+schedules, but the cycles it removed were cheap: a macro run that simulates 1950 ns now costs
+about what the 2810 ns run did, because every cycle left has switching in it. The first clean-clone
+run of this landing took 254 CPU minutes at -j 4 with other simulations beside it for part of the
+run, and the second, alone at -j 5, 285 CPU minutes (16822 s user and 278 s system): more runs
+side by side share the memory bus and count more CPU time each. Both are over the limit of 220
+CPU minutes, so a machine of 2 cores
+would not finish CI within its two hours. The largest shares are the five macro runs, the model
+bench with its slice calibrations at two temperatures and its held reads with the firing cells
+on and off, and the standby_high runs at the cold corners. Cutting them is the next step of the
+budget, before the array's extraction adds to every whole-macro run.

@@ -56,8 +56,9 @@ two standby benches.
 
 Every figure below is extracted and comes from one clean-clone CI run (`bash .ci/run`, empty
 HOME) on 2026-12-25 at the commit that read the slice's search end from its waveform in the model
-bench, with no simulation of this work beside it. Only documents and the timing diagram's script
-changed after it.
+bench, with other simulations of this work beside it for part of the run. Only documents, tests
+and the timing diagram's script changed after it, and a second clean-clone run of the final tree,
+alone, gave the same verdicts.
 
 | figure | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | bench |
 |---|---|---|---|---|---|---|---|
@@ -116,7 +117,7 @@ was wrong. The margin's mean was 856.2 mV with a sigma of 35.9 mV (zero gap 872.
 replica_ratio was 1.442 at least and 1.62 on average; it is a figure there, and its row is judged
 without mismatch.
 
-Verdicts of that run: signoff/colpair.toml SIGNOFF PASS; signoff/levwake.toml SIGNOFF_LEVWAKE.
+Verdicts of that run: signoff/colpair.toml SIGNOFF PASS; signoff/levwake.toml SIGNOFF PASS.
 signoff/pending lists only the cells, the planted array fault, the modes and the variant of the
 plan that are not built yet. The release runs have not been made on this tree.
 
@@ -157,7 +158,30 @@ extraction (`python3 scripts/colpair_coupling.py`, nets under 0.05 fF summed):
 firing and twl share 3.16 fF at the replica's via stack. firing is static through a search, so
 that coupling is a load on TWL, not a kick on rblr.
 
-SIGNOFF_CI_TIME
+CI took 69 minutes (4132 s of wall time, `/usr/bin/time -v` around `bash .ci/run` in a
+fresh clone of main with an empty HOME) on this 8-core machine with nothing else running, and
+285 CPU minutes (16822 s user and 278 s system). That is over the aim of about 200 and the
+limit of 220 CPU minutes, and on a machine of 2 cores it would take longer than CI's two hours. A
+first clean-clone run of the same simulated tree, at -j 4 with other simulations of this work
+beside it for part of the run, took 72 minutes (4293 s) and 254 CPU minutes (15057 s user and
+202 s system); more runs side by side share the memory bus and count more CPU time each.
+The phases of the second run:
+
+| phase | wall (min) | what ran |
+|---|---|---|
+| build and tests | 0.6 | cosimulation library, kit-cell mapping, drawing, 367 tests |
+| colpair | 16, beside the macro runs | DRC, LVS, extraction, slice at five corners, four faults, on one job |
+| macro | 20 to 23.5 | the five macro runs side by side |
+| the rest | 34.5 | 30 margin samples, model at five corners, thermal, standby, standby_high at four corners, energy, controller checks |
+| faults | 10.4 | starving bank (model at tt) and the skipped guard step |
+
+signoff/levwake.toml ran at -j 5 from the 23 GB available and signoff/colpair.toml beside it on
+one job. The longest bench is the macro bench: 21.6 CPU minutes a corner and 3.4 GB peak, its
+five corners side by side in 20 to 23.5 minutes of wall time. The CPU minutes of each bench are in
+doc/design.rst (Simulation time). The shorter schedules took out only idle cycles, which cost
+little, so the macro runs cost about what they did before; the model bench's slice calibrations
+and held reads and the standby_high runs at the cold corners are the other large shares.
+
 
 The macro has no feedback amplifier and no self-biased block. The starving bank is switched by
 CODE and nothing is biased by a loop, so no stability or start-up row applies.
@@ -230,7 +254,7 @@ signoff/pending, which is the list of what is not met or not built yet.
 | make build | the controller's cosimulation library and kit-cell mapping, the column pair's drawing | 14 s | 0.3 GB |
 | make test | the Python tests | 27 s | 0.1 GB |
 | make macro-tt | the macro bench at tt | 20 to 23 min | 3.4 GB |
-| make check | build, tests and both sign-off configurations | 242 min (53 min of wall time on 8 cores), most of it five macro runs of 19 to 23 min | 4.0 GB a job |
+| make check | build, tests and both sign-off configurations | 285 min (69 min of wall time on 8 cores), 108 min of it five macro runs | 4.0 GB a job |
 | make crossings | margin, write_hold and standby_high at the four crossing corners, one run at a time | about 80 min | 3.7 GB |
 | make ctrl-bench | the controller's testbench in Icarus | under 1 s | 0.01 GB |
 | make ctrl-reset | the controller's reset test in Icarus | under 1 s | 0.01 GB |
