@@ -14,7 +14,7 @@ include mk/energy_split.mk
 
 # python packages the project imports or tests with
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest gdstk matplotlib
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest gdstk matplotlib klayout
 
 build: cosim ctrl-cells layout
 

@@ -597,6 +597,8 @@ the README.
      - 4.46 by 2.25 um
    * - Magic DRC, KLayout DRC
      - clean
+   * - implant enclosure nsd.5a, psd.5a (scripts/implant_rules.py)
+     - no marker
    * - netgen LVS
      - match
 
@@ -653,7 +655,9 @@ test command, in CI:
      - what it judges
      - verdict in the CI run
    * - signoff/colpair.toml
-     - the drawn column pair: Magic and KLayout DRC, netgen LVS, extraction, and the slice bench on
+     - the drawn column pair: Magic and KLayout DRC (the kit's deck here, which holds no implant
+       enclosure rule; nsd.5a and psd.5a are checked by scripts/implant_rules.py in make test),
+       netgen LVS, extraction, and the slice bench on
        the extraction at the five corners (read access, replica_ratio, search_in_range, wrong
        reads); four planted faults
      - SIGNOFF PASS

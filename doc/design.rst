@@ -47,7 +47,14 @@ pitch. The load and trim columns have a 1.6 um pitch and carry their own rblr wi
 height of the array, so the replica bitline carries the wire of nine columns. Each load and trim
 column's read ports reach the strap on a stub of their own, so a port left out of the drawing
 changes a device that LVS compares (the load_port fault). A row of well ties crosses every column
-below the bottom dummy, between rows 7 and 8, and above the top dummy. The senses sit below the
+below the bottom dummy, between rows 7 and 8, and above the top dummy. In a bit column's tap row
+the right ptap's psdm stops 0.125 um over the tap and nsdm fills the 0.175 um strip above it: the
+C diffusion of the cell above starts 0.105 um over the row, and nsd.5a asks 0.125 um of nsdm
+round it. The top tap row is the same cell mirrored, so that strip lies against the dummy row
+and not alone at the array's edge, where it would be under nsdm's 0.38 um width. The kit's
+KLayout deck here holds no implant enclosure rule; scripts/implant_rules.py checks nsd.5a and
+psd.5a on the drawing in make test, with a planted fault (tests/faults/tap_implant.patch) that
+draws the ptap's psdm over the whole row and must give four nsd.5a markers. The senses sit below the
 array under a metal3 strap that joins the rblr wires.
 
 RWL and WWL run as continuous metal3 tracks over all ten columns, on the layer that the array

@@ -537,3 +537,30 @@ constraints written into it, and who worked cases by hand and with a small model
      - The built controller lowers FIRE and raises the arbiter reset on the edge that samples the
        check of code 0; the controller bench checks FIRE low after every search.
      - Controller bench, right code 0 and early at every code. No fault.
+
+Implant rules of the drawn column pair
+--------------------------------------
+
+The drawn column pair is held to the kit's implant enclosure rules, which the kit's KLayout deck on
+this machine does not hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, state
+   * - R8-1
+     - nsd.5a (nsdm encloses the diffusion and tap that it dopes by 0.125 um): with the right
+       ptap's psdm over the whole tap row, the C diffusion of the bit cell over the bottom and the
+       middle tap row has 0.105 um of nsdm below it; four markers, in column 0 and the replica.
+     - moderate
+     - The right ptap's psdm stops 0.125 um over the tap and nsdm fills the strip above it; the
+       top tap row is mirrored, so that strip never lies alone at the array's edge. The
+       extraction is the same, byte for byte, with the psdm over the whole row and without.
+     - scripts/implant_rules.py in make test: no nsd.5a or psd.5a marker on the drawing, and the
+       planted fault tests/faults/tap_implant.patch gives the four markers.
+       signoff run signoff/colpair.toml --only drawn: DRC clean, LVS match. Met.

@@ -215,9 +215,13 @@ def bittap(width=W, ntap=True):
         rect(c, LI, min(xm - 0.085, xc - 0.165), 0.365, max(xm + 0.085, xc + 0.165), 0.535)
         square(c, MCON, xm, 0.45, 0.17)
     if ntap:
+        # the right ptap's psdm stops 0.125 over the tap (psd.5a); nsdm fills the strip above it,
+        # so that the bit cell's C diffusion, 0.105 over this row and over the ptap, keeps its 0.125
+        # enclosure by nsdm (nsd.5a)
         rect(c, PSDM, 0, 0, 0.735, h)
-        rect(c, PSDM, width - 0.735, 0, width, h)
+        rect(c, PSDM, width - 0.735, 0, width, 0.6 + 0.125)
         rect(c, NSDM, 0.735, 0, width - 0.735, h)
+        rect(c, NSDM, width - 0.735, 0.6 + 0.125, width, h)
     else:
         rect(c, PSDM, 0, 0, width, h)
     if ntap:
@@ -381,8 +385,10 @@ def build():
     width = 2 * W + (LOAD_COLUMNS + TRIM_COLUMNS) * WP
     for name, x in columns:
         bitlike = name in ("c", "r")
-        for yt in taps:
+        for yt in taps[:-1]:
             top.add(gdstk.Reference(tap if bitlike else porttap, (x, yt)))
+        # the top tap row is mirrored: its nsdm strip goes down to the dummy row, as no cell is above
+        top.add(gdstk.Reference(tap if bitlike else porttap, (x, taps[-1] + th), x_reflection=True))
         for row in cell_rows:
             cell = bit if bitlike else (dummy if isinstance(row, str) else real)
             if name == "r" and row in FIRING_ROWS:

@@ -48,7 +48,9 @@ The datasheet is doc/datasheet.rst, with its plots in doc/datasheet/.
 Column 0 and the replica column are drawn (levwake_colpair, 1175.5 um2), with RWL and WWL as
 continuous metal3 tracks over every column, TWL on a metal4 track of its own and the firing
 cells' lower read gates on a firing track beside it, clean in Magic's and the kit's KLayout DRC
-and matching in netgen LVS. Every bench simulates the capacitance-only extraction of that cell
+and matching in netgen LVS. The kit's KLayout deck on this machine holds no implant enclosure
+rule, so scripts/implant_rules.py checks nsd.5a and psd.5a (nsdm and psdm enclose the diffusion
+and tap that they dope by 0.125 um) on the drawing in `make test`: no marker. Every bench simulates the capacitance-only extraction of that cell
 with the rest of the macro as schematic: transistor netlists of this repository with estimated
 wire loads. The controller is cosimulated (Verilator in d_cosim) in the macro, margin, energy,
 model and thermal benches, and simulated as its Yosys mapping onto sky130_fd_sc_hd cells in the
@@ -128,7 +130,9 @@ devices in the layout against 510); a replica whose five load columns are left o
 drawing and the schematic matches in LVS but fails replica_ratio at every corner (0.872 to 1.012);
 one load column left out of both fails replica_ratio at two corners (1.465 at fs_hot). In the
 macro: a starving bank whose most significant device is one unit fails model_code_tt; a
-controller that skips the guard step fails its testbench (2864 failures). The drawn nets'
+controller that skips the guard step fails its testbench (2864 failures). In `make test`, a
+copy of the drawing script whose tap rows have the right ptap's psdm over the whole row gives four
+nsd.5a markers in scripts/implant_rules.py (tests/faults/tap_implant.patch). The drawn nets'
 capacitances against the estimates they replace (`signoff run signoff/colpair.toml`, pex, sums of
 Magic's capacitors):
 
@@ -212,7 +216,7 @@ Setup and hold of CE, WE, A and D are 1 ns before the rising and after the falli
 | flow/ | the controller's configuration and constraints for the stock OpenROAD flow |
 | bench/ | ngspice decks, the controller bridge, the bench harness, the generated stimulus, the crossing corners and the energy split by block group; bench/model/ holds the timing model's block decks and bench/ctrl/ the controller's testbench and reset test |
 | levwake/ | the Python package: stimulus generator, the access-time, pattern, margin, wordline and energy extractors, the timing model and its model and thermal benches |
-| scripts/ | sizing sweeps over the kit's models, the netlist generators, the column pair's drawing, plot and coupling table, the controller's kit-cell mapping and flow script, the energy split's macro variant, and the datasheet's figure collector, plots and timing diagram |
+| scripts/ | sizing sweeps over the kit's models, the netlist generators, the column pair's drawing, its implant enclosure check, plot and coupling table, the controller's kit-cell mapping and flow script, the energy split's macro variant, and the datasheet's figure collector, plots and timing diagram |
 | tables/ | sizing tables written by scripts/table_*.py |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | tests/ | extractor and generator tests, their stored cases, and the planted faults |
