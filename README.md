@@ -179,6 +179,13 @@ The phases of the second run:
 | the rest | 34.5 | 30 margin samples, model at five corners, thermal, standby, standby_high at four corners, energy, controller checks |
 | faults | 10.4 | starving bank (model at tt) and the skipped guard step |
 
+The clean-clone run of commit b03a5e4, whose drawing differs only in the tap rows' implants and
+whose extraction and figures are the same, took 94 minutes (5625 s) and 390 CPU minutes (23061 s
+user and 318 s system), alone at -j 5 on a new 8-core machine of this kind: rc 0, both
+configurations SIGNOFF PASS. Its levwake spec phase took 4711 s and its faults 861 s, against 624
+s for the same faults in the run above, so the same simulations counted about 1.37 times the CPU
+time there. Each bench's share was not sampled in that run.
+
 signoff/levwake.toml ran at -j 5 from the 23 GB available and signoff/colpair.toml beside it on
 one job. The longest bench is the macro bench: 21.6 CPU minutes a corner and 3.4 GB peak, its
 five corners side by side in 20 to 23.5 minutes of wall time. The CPU minutes of each bench are in
@@ -258,7 +265,7 @@ signoff/pending, which is the list of what is not met or not built yet.
 | make build | the controller's cosimulation library and kit-cell mapping, the column pair's drawing | 14 s | 0.3 GB |
 | make test | the Python tests | 27 s | 0.1 GB |
 | make macro-tt | the macro bench at tt | 20 to 23 min | 3.4 GB |
-| make check | build, tests and both sign-off configurations | 285 min (69 min of wall time on 8 cores), 108 min of it five macro runs | 4.0 GB a job |
+| make check | build, tests and both sign-off configurations | 285 min (69 min of wall time on 8 cores), 108 min of it five macro runs; 390 min (94 min) on a slower machine of this kind | 4.0 GB a job |
 | make crossings | margin, write_hold and standby_high at the four crossing corners, one run at a time | about 80 min | 3.7 GB |
 | make ctrl-bench | the controller's testbench in Icarus | under 1 s | 0.01 GB |
 | make ctrl-reset | the controller's reset test in Icarus | under 1 s | 0.01 GB |
