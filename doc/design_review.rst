@@ -559,8 +559,8 @@ this machine does not hold.
        middle tap row has 0.105 um of nsdm below it; four markers, in column 0 and the replica.
      - moderate
      - The right ptap's psdm stops 0.125 um over the tap and nsdm fills the strip above it; the
-       top tap row is mirrored, so that strip never lies alone at the array's edge. The
-       extraction is the same, byte for byte, with the psdm over the whole row and without.
+       top tap row is mirrored, so that strip never lies alone at the array's edge
+       (doc/notes/tap-row-implants.md). The extraction is the same, byte for byte, with the psdm over the whole row and without.
      - scripts/implant_rules.py in make test: no nsd.5a or psd.5a marker on the drawing, and the
        planted fault tests/faults/tap_implant.patch gives the four markers.
        signoff run signoff/colpair.toml --only drawn: DRC clean, LVS match. Met.
