@@ -468,8 +468,9 @@ constraints written into it, and who worked cases by hand and with a small model
        read, a sleep of two clock periods, eight calibration cycles. The budget table in
        doc/design.rst is rewritten from the clean-clone run.
      - CI CPU total and phases in README.md: 285 CPU minutes in a clean-clone run alone,
-       against 220, and 390 in the next one on a slower machine of this kind. Not met; the macro runs cost about what they did before, because the cycles
-       taken out were idle ones (doc/design.rst, Simulation time).
+       against 220, and 390 and 407 in the next two on a slower machine of this kind. Not
+       met; the macro runs cost about what they did before, because the cycles taken out were
+       idle ones (doc/design.rst, Simulation time).
    * - R6-7
      - The design record said every RWL leads TWL and that rows 6 and 14 rise latest, while the
        CI figures showed TWL leading and rows 2, 10 and 6 latest.

@@ -179,16 +179,26 @@ The phases of the second run:
 | the rest | 34.5 | 30 margin samples, model at five corners, thermal, standby, standby_high at four corners, energy, controller checks |
 | faults | 10.4 | starving bank (model at tt) and the skipped guard step |
 
-The clean-clone run of commit b03a5e4, whose drawing differs only in the tap rows' implants and
-whose extraction and figures are the same, took 94 minutes (5625 s) and 390 CPU minutes (23061 s
-user and 318 s system), alone at -j 5 on a new 8-core machine of this kind: rc 0, both
-configurations SIGNOFF PASS. Its levwake spec phase took 4711 s and its faults 861 s, against 624
-s for the same faults in the run above, so the same simulations counted about 1.37 times the CPU
-time there. Each bench's share was not sampled in that run.
+The last clean-clone runs, of commits b03a5e4 and 59afbee (the drawing differs from the run above
+only in the tap rows' implants; the extraction and every figure are the same), ran alone at -j 5 on
+a new 8-core machine of this kind, rc 0 and both configurations SIGNOFF PASS. b03a5e4, cloned
+beside ../shared: 94 minutes (5625 s) and 390 CPU minutes (23061 s user and 318 s system).
+59afbee, cloned into a fresh temporary folder with an empty HOME, where the lock check has nothing
+to compare (N/A): 102 minutes (6097 s) and 407 CPU minutes (24097 s user and 319 s system).
+Phases of the 59afbee run: build and tests under a minute (379 tests), levwake spec 4954 s with
+the column pair's checks (244 s) and faults (393 s) beside it, levwake faults 1089 s. The same
+faults took 624 s in the run above, so this machine counts about 1.4 times the CPU time for the
+same simulations. CPU minutes of each bench in the 59afbee run, read every 15 s from /proc (a
+run's last 15 s can be missed, so short runs count low; 388 of the 407 minutes were seen): macro
+141.7 (28.3 a corner, 3.25 GB peak), model 79.3, standby_high 58.3 (3.74 GB peak), margin 44.9,
+starving-bank fault 17.1, thermal 15.7, energy 9.5, column pair slice 5.9 and its two slice
+faults 10.6, standby 4.0, controller flow 0.8.
 
 signoff/levwake.toml ran at -j 5 from the 23 GB available and signoff/colpair.toml beside it on
 one job. The longest bench is the macro bench: 21.6 CPU minutes a corner and 3.4 GB peak, its
-five corners side by side in 20 to 23.5 minutes of wall time. The CPU minutes of each bench are in
+five corners side by side in 20 to 23.5 minutes of wall time (28.3 CPU minutes a corner and
+3.25 GB peak in the 59afbee run on the slower machine); standby_high holds the most memory, 3.74 GB
+in that run. The CPU minutes of each bench are in
 doc/design.rst (Simulation time). The shorter schedules took out only idle cycles, which cost
 little, so the macro runs cost about what they did before; the model bench's slice calibrations
 and held reads and the standby_high runs at the cold corners are the other large shares.
@@ -265,7 +275,7 @@ signoff/pending, which is the list of what is not met or not built yet.
 | make build | the controller's cosimulation library and kit-cell mapping, the column pair's drawing | 14 s | 0.3 GB |
 | make test | the Python tests | 27 s | 0.1 GB |
 | make macro-tt | the macro bench at tt | 20 to 23 min | 3.4 GB |
-| make check | build, tests and both sign-off configurations | 285 min (69 min of wall time on 8 cores), 108 min of it five macro runs; 390 min (94 min) on a slower machine of this kind | 4.0 GB a job |
+| make check | build, tests and both sign-off configurations | 285 min (69 min of wall time on 8 cores), 108 min of it five macro runs; 407 min (102 min), 142 min of it five macro runs, on a slower machine of this kind | 4.0 GB a job |
 | make crossings | margin, write_hold and standby_high at the four crossing corners, one run at a time | about 80 min | 3.7 GB |
 | make ctrl-bench | the controller's testbench in Icarus | under 1 s | 0.01 GB |
 | make ctrl-reset | the controller's reset test in Icarus | under 1 s | 0.01 GB |
